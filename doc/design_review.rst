@@ -1,0 +1,159 @@
+==============================
+TULKA front end: design review
+==============================
+
+1 Scope
+=======
+
+The plan of the first integrator was reviewed before any design work for
+ordinary operation, limits and mode changes, and budgets. Nine faults came out
+of that review, and one more case came from a second reading of the plan
+(second review, case 1). Each is kept here with the case that shows it, the
+fix taken in the design, and the test or run that covers it. Where that test
+does not exist yet, the row names the row of ``signoff/pending`` that holds it.
+No limit of the specification was eased for any of them.
+
+2 Faults
+========
+
+Table 1 lists the faults of the first review.
+
+.. list-table:: Table 1. Faults of the first review
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The native follower M2 sits about 1.17 V above the substrate at ss,
+       -40 C and 1.3 V, so its Vgs is +0.01 to +0.12 V and not negative. M3's
+       load is left with 0.01 to 0.12 V, the booster gain falls from 59 to 6
+       and the NMOS-side output resistance from 440 to 42 MOhm. Tables without
+       a source-to-body axis could not show this.
+     - blocks the design
+     - gm/ID tables swept over Vsb; M3 in deep weak inversion so that X sits
+       near 0.44 V (ss, -40 C) and 0.26 V (ff, 125 C); M2 at 0.1 uA/um or less;
+       the headroom budget worked at each device's own Vsb; a folded-cascode
+       booster against a reference as the fallback.
+     - ``checks:sizing`` (margin report at own Vsb), then the ``op`` bench's
+       saturation margins at the crossings (``checks:crossings``)
+   * - R2
+     - No probe broke the booster loops. M3 (about 120 uS into 15 to 40 fF)
+       crosses at 0.35 to 0.9 GHz while the follower pole sits at 120 to
+       260 MHz, so an uncompensated booster can ring without any AC bench
+       seeing it.
+     - misses a binding row
+     - Compensation capacitor at M3's drain, boosters as cells of their own,
+       and a Tian probe at each booster input, judged by the binding
+       ``pm_booster`` row (55 degrees).
+     - ``frontend:spec:pm_booster*``, ``cells:booster_n``, ``cells:booster_p``
+   * - R3
+     - Raw vrefp currents carry the OTA offset at 0.25 % per mV. With a sigma
+       of 1.4 to 1.7 mV the 3-sigma figure reaches 1.1 to 1.3 % against the
+       0.5 % row, while only Rd was budgeted.
+     - misses a binding row
+     - Each level current is referred to the drive vrefp - vcmi by its own
+       measured summing node, which leaves the state-impedance mismatch of
+       the source paper (A 3.3-mW Sigma-Delta Modulator for UMTS in 0.18-um
+       CMOS, Section VI-B). The offset has its own row. Each state is taken
+       from its own servoed operating point.
+     - ``frontend:spec:dac_mismatch*``, with a test that moves one summing
+       node by 2 mV and sees the figure stay within 0.02 %. The Rd pair alone
+       is measured now by the ``rd_mismatch`` row of
+       ``signoff/primitives.toml``.
+   * - R4
+     - The composed ``loop`` and ``dcgain`` benches did not hold the
+       integrator, and an inductor servo tied the summing nodes' common mode
+       to vocm. At ss_lowrc in the +1 state the input pair then splits
+       60/10 uA and the gain reads 6 dB or more low.
+     - misses a binding row by accident
+     - Every bench holds the whole extracted integrator. ``loop`` and
+       ``dcgain`` break the loop at gates on labelled nets. Servos act on the
+       differential input only.
+     - ``checks:surgery``; the ``op`` bench reports the summing-node common
+       mode against vcmi within 10 mV (``cells:integrator``)
+   * - R5
+     - A 1 % on-resistance rule for S5 at 0.70 V needs about 680 um devices at
+       ss, -40 C, whose gate charge costs about 0.27 mA at 40 MHz, and the
+       supply row was read from a DC operating point.
+     - misses a binding row
+     - S5 is sized to settle n1 - n2 within 2 ns; the 1 % rule holds for S1 to
+       S4. The supply row is the mean current of a clocked transient.
+     - ``frontend:spec:supply_current*``
+   * - R6
+     - The return-to-zero DAC delivers its 16 uA for half of each period, so
+       full scale is 0.4 V peak, not 0.8 V. At the old -3 dBFS point the loop
+       overloads. The slew row read the RC ramp, not the OTA.
+     - costs time
+     - Full scale 0.4 V peak, -3 dBFS at 0.28 V. The slew row became the
+       summing-node glitch and settling rows.
+     - ``study:loop_model`` (stable at -3 dBFS); the ``step`` bench under
+       ``cells:integrator``
+   * - R7
+     - ngspice applies no temperature coefficient to the res_xhigh_po body,
+       while silicon falls by about 24 % at 125 C. k1 then spreads from 0.20
+       to 0.45 and the worst corner keeps only 130 mV of up-swing.
+     - costs time
+     - The loop model applies the coefficient by hand and the swing check runs
+       at k1 = 0.45; C is raised if it fails. Every figure that depends on the
+       resistors says so.
+     - ``study:loop_model``. The ``rd_mismatch`` row is a ratio and does not
+       depend on the coefficient.
+   * - R8
+     - With only the NMOS booster narrowed the faulted gain stays near 76 dB,
+       so the planted booster fault would not fail the gain row. A plain PMOS
+       side gives only 47 to 62 dB.
+     - costs time
+     - Both cascodes are boosted and the fault narrows the input devices of
+       both booster cells. If a correct design still keeps 66 dB the fault
+       stays a listed miss; the design is not weakened.
+     - ``faults:booster_min_width`` with the sizing's faulted-gain prediction
+       (``checks:sizing``)
+   * - R9
+     - 2 x 4 pF with a ring of dummies cannot fit 5,000 um2, because capm.3
+       and capm.2b set the pitch at the unit size plus 1.48 um.
+     - costs margin
+     - The area budget carries 8,600 um2 for the MiM arrays and about
+       37,000 um2 in all.
+     - ``cells:mim_array``, then the ``area`` stretch row
+
+3 Second review
+===============
+
+Table 2 lists the cases of the second review that held for the plan. Each was
+found by reading the plan; none has been simulated yet.
+
+.. list-table:: Table 2. Cases of the second review
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The ``pm_cm`` probe moves the gate of every device on cmfb_ctl,
+       including the CMFB's diode load, whose gate and drain share that net.
+       The probe then measures the diode's local loop together with the
+       common-mode loop. With a common-mode crossing extrapolated to 60 MHz,
+       a folding-node pole at 60 MHz and a diode pole at 150 MHz, the true
+       loop crosses at 46 MHz with 36 degrees, while the probed sum crosses
+       near 121 MHz and reads about 83 degrees.
+     - misses a binding row
+     - At cmfb_ctl the surgery moves only the gates of the PMOS current
+       sources and leaves the diode load's gate on its drain. The surgery
+       tests get a case with a diode-connected device on the broken net.
+     - ``checks:surgery_diode``, ``frontend:spec:pm_cm*``
+
+4 What is covered now
+=====================
+
+The resistor array of the Rd design point and the P+ ring pass drc, pex and
+lef in ``signoff run signoff/primitives.toml``, and the array passes lvs. The
+ring alone is not judged by lvs, because the sign-off command refuses a cell
+whose schematic holds no device. Its stand-in is a layout test, and the item
+is open in ``signoff/pending``.

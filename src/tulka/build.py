@@ -1,0 +1,39 @@
+# ==============================================================================
+# build.py  writes GDS, SPICE and LEF of the listed cells
+# ==============================================================================
+
+import argparse
+import pathlib
+
+from .cells import CONFIGURATIONS
+from .layout import write_gds
+
+
+def build(configuration: str, out: pathlib.Path, only: list[str] | None = None) -> list[str]:
+    cells = CONFIGURATIONS[configuration]
+    names = only or list(cells)
+    unknown = [name for name in names if name not in cells]
+    if unknown:
+        raise SystemExit(f"no cell {', '.join(unknown)} in configuration {configuration}")
+    for folder in ("gds", "spice", "lef"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    for name in names:
+        cell = cells[name]
+        write_gds([cell.gds()], str(out / "gds" / f"{name}.gds"))
+        (out / "spice" / f"{name}.spice").write_text(cell.spice())
+        (out / "lef" / f"{name}.lef").write_text(cell.lef())
+    return names
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser(description="write the views of a configuration's cells")
+    parser.add_argument("configuration", choices=sorted(CONFIGURATIONS))
+    parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("build"))
+    parser.add_argument("--cell", action="append", help="only this cell (repeatable)")
+    args = parser.parse_args()
+    for name in build(args.configuration, args.out, args.cell):
+        print(f"built {name}")
+
+
+if __name__ == "__main__":
+    main()

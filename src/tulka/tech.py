@@ -1,0 +1,118 @@
+# ==============================================================================
+# tech.py  sky130 layers, drawn rules and device names
+# ==============================================================================
+
+from dataclasses import dataclass
+
+KIT = "sky130"
+DBU_NM = 1
+GRID_NM = 5
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    gds: int
+    datatype: int
+    pin_datatype: int | None = None
+    label_datatype: int | None = None
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str
+    um: float
+
+    @property
+    def nm(self) -> int:
+        return round(self.um * 1000)
+
+
+def nm(um: float) -> int:
+    return round(um * 1000)
+
+
+def um(value_nm: int) -> float:
+    return value_nm / 1000
+
+
+def on_grid(value_um: float) -> bool:
+    return abs(value_um * 1000 / GRID_NM - round(value_um * 1000 / GRID_NM)) < 1e-6
+
+
+# ------------------------------------------------------------------------------
+# GDS layers
+# ------------------------------------------------------------------------------
+
+TAP     = Layer("tap",     65, 44)
+POLY    = Layer("poly",    66, 20)
+POLYRES = Layer("polyres", 66, 13)
+LICON   = Layer("licon1",  66, 44)
+NPC     = Layer("npc",     95, 20)
+PSDM    = Layer("psdm",    94, 20)
+URPM    = Layer("urpm",    79, 20)
+LI      = Layer("li1",     67, 20, 16, 5)
+MCON    = Layer("mcon",    67, 44)
+MET1    = Layer("met1",    68, 20, 16, 5)
+VIA1    = Layer("via",     68, 44)
+MET2    = Layer("met2",    69, 20, 16, 5)
+BOUNDARY = Layer("prboundary", 235, 4)
+
+METALS = (LI, MET1, MET2)
+
+# ------------------------------------------------------------------------------
+# Drawn rules (names as in the kit's KLayout and Magic decks)
+# ------------------------------------------------------------------------------
+
+DIFFTAP_SPACE      = Rule("difftap.3", 0.27)
+TAP_WIDTH          = Rule("difftap.1_c", 0.15)
+PSDM_SPACE         = Rule("psdm.1", 0.38)
+PSDM_WIDTH         = Rule("psdm.2", 0.38)
+PSDM_TAP_ENCLOSURE = Rule("psd.5b", 0.125)
+NPC_SPACE          = Rule("npc.2", 0.27)
+URPM_SPACE         = Rule("urpm.2", 0.84)
+URPM_WIDTH         = Rule("urpm.1a", 1.27)
+
+LICON_SIZE         = Rule("licon.3", 0.17)
+LICON_SPACE        = Rule("licon.2", 0.17)
+LICON_TAP_ENCLOSURE = Rule("licon.5c", 0.06)
+LI_WIDTH           = Rule("li.1", 0.17)
+LI_SPACE           = Rule("li.3", 0.17)
+LI_LICON_ENCLOSURE = Rule("li.5", 0.08)
+MCON_SIZE          = Rule("ct.1_a", 0.17)
+MCON_SPACE         = Rule("ct.2", 0.19)
+MET1_MCON_ENCLOSURE = Rule("m1.5", 0.06)
+MET1_WIDTH         = Rule("m1.1", 0.14)
+MET1_SPACE         = Rule("m1.2", 0.14)
+MET1_WIDE_SPACE    = Rule("m1.3ab", 0.28)
+MET1_HOLE_AREA     = Rule("m1.7", 0.14)
+VIA1_SIZE          = Rule("via.1a_a", 0.15)
+VIA1_SPACE         = Rule("via.2", 0.17)
+MET1_VIA1_ENCLOSURE = Rule("via.5a", 0.085)
+MET2_VIA1_ENCLOSURE = Rule("m2.5", 0.085)
+MET2_WIDTH         = Rule("m2.1", 0.14)
+MET2_SPACE         = Rule("m2.2", 0.14)
+MET2_WIDE_SPACE    = Rule("m2.3ab", 0.28)
+
+# precision poly resistor; urpm takes the rpm rules
+POLY_SPACE             = Rule("poly.2", 0.21)
+PRES_DIFF_SPACE        = Rule("poly.9", 0.48)
+PRES_URPM_ENCLOSURE    = Rule("rpm.3", 0.20)
+PRES_PSDM_ENCLOSURE    = Rule("rpm.4", 0.11)
+PRES_NPC_ENCLOSURE     = Rule("rpm.5", 0.095)
+PRES_CONTACT_WIDTH     = Rule("licon.1b", 0.19)
+PRES_CONTACT_LENGTH    = Rule("licon.1c", 2.00)
+PRES_CONTACT_SPACE     = Rule("licon.2c", 0.51)
+PRES_HEAD_LENGTH       = Rule("licon.1c + li.5", 2.08)
+PRES_MIN_LENGTH        = Rule("res_xhigh_po lmin", 0.50)
+LICON_TAP_ENCLOSURE_ONE_SIDE = Rule("licon.7", 0.12)
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+RES_XHIGH_PO = "sky130_fd_pr__res_xhigh_po"
+
+# discrete widths (rpm.1b to rpm.1f) and the licon count in each head (rpm.1g to rpm.1k)
+RES_XHIGH_PO_CONTACTS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
+RES_XHIGH_PO_WIDTHS = tuple(RES_XHIGH_PO_CONTACTS)

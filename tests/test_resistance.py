@@ -1,0 +1,40 @@
+# ==============================================================================
+# test_resistance.py  one emitted Rd by hand and by ngspice
+# ==============================================================================
+
+import pytest
+
+from conftest import model_library, printed, run_ngspice
+from tulka.cells import RD_ARRAY
+
+# res_xhigh_po at tt, from the kit's model: body 2000 ohm/sq on (l - 0.0592) by
+# (w - 0.056), and two heads of 188.2 / (weff + 1.41) ohm
+SHEET, DL, DW, HEAD, HEAD_W = 2000.0, 0.0592, 0.056, 188.2, 1.41
+DRIVE = 0.01
+
+
+def by_hand(array) -> float:
+    weff = array.unit_w - DW
+    unit = SHEET * (array.unit_l - DL) / weff + 2 * HEAD / (weff + HEAD_W)
+    return unit * array.series / array.parallel
+
+
+def test_rd_by_hand_and_by_ngspice(spiceinit):
+    (spiceinit / "array.spice").write_text(RD_ARRAY.spice())
+    ports = " ".join({"a0": "a", "b0": "0"}.get(port, "0") for port in RD_ARRAY.ports())
+    deck = spiceinit / "deck.sp"
+    deck.write_text(f"""rd by operating point
+.lib "{model_library()}" tt
+.include array.spice
+vdrive a 0 {DRIVE}
+xdut {ports} resistor_array
+.control
+op
+let r = -{DRIVE} / i(vdrive)
+echo "r_ohm = $&r"
+.endc
+.end
+""")
+    simulated = printed(run_ngspice(deck), "r_ohm")
+    assert simulated == pytest.approx(by_hand(RD_ARRAY), rel=0.01)
+    assert 23_000 < simulated < 25_000
