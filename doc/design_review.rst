@@ -97,7 +97,7 @@ Table 1 lists the faults of the first review.
        while silicon falls by about 24 % at 125 C. k1 then spreads from 0.20
        to 0.45 and the worst corner keeps only 130 mV of up-swing.
      - costs time
-     - The loop model applies the coefficient by hand and the swing check runs
+     - The loop model applies the coefficient itself and the swing check runs
        at k1 = 0.45; C is raised if it fails. Every figure that depends on the
        resistors says so.
      - ``study:loop_model``. The ``rd_mismatch`` row is a ratio and does not

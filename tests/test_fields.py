@@ -31,10 +31,11 @@ def test_width_not_a_kit_width():
         ResistorArray(**ARRAY | {"unit_w": 2.80})
 
 
-@pytest.mark.parametrize("field", ["series", "parallel", "resistors", "dummies"])
-def test_count_of_zero(field):
+@pytest.mark.parametrize("field, words", [("series", "series count"), ("parallel", "parallel count"),
+                                          ("resistors", "resistor count"), ("dummies", "dummies per end")])
+def test_count_of_zero(field, words):
     ResistorArray(**ARRAY | {field: 1})
-    with pytest.raises(ValueError, match=field.rstrip("s")):
+    with pytest.raises(ValueError, match=words):
         ResistorArray(**ARRAY | {field: 0})
 
 

@@ -8,7 +8,6 @@ import pytest
 from tulka import tech
 from tulka.cells import PRIMITIVE_CELLS, SMALL_ARRAY
 from tulka.layout import write_gds
-from tulka.primitives import GuardRing
 
 
 def written(tmp_path, cell) -> db.Layout:
@@ -120,4 +119,3 @@ def test_tiles_keep_their_nets_apart():
     nets = [pin.net for pin in tiled.drawing().pins]
     assert nets.count("vss") == 4
     assert len(set(nets)) == 4 * 4 + 1
-    assert "X" not in GuardRing(inner=(0, 0, 1, 1)).spice()

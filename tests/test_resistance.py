@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_resistance.py  one emitted Rd by hand and by ngspice
+# test_resistance.py  one emitted Rd, closed form against ngspice
 # ==============================================================================
 
 import pytest
@@ -13,13 +13,13 @@ SHEET, DL, DW, HEAD, HEAD_W = 2000.0, 0.0592, 0.056, 188.2, 1.41
 DRIVE = 0.01
 
 
-def by_hand(array) -> float:
+def closed_form(array) -> float:
     weff = array.unit_w - DW
     unit = SHEET * (array.unit_l - DL) / weff + 2 * HEAD / (weff + HEAD_W)
     return unit * array.series / array.parallel
 
 
-def test_rd_by_hand_and_by_ngspice(spiceinit):
+def test_rd_closed_form_against_ngspice(spiceinit):
     (spiceinit / "array.spice").write_text(RD_ARRAY.spice())
     ports = " ".join({"a0": "a", "b0": "0"}.get(port, "0") for port in RD_ARRAY.ports())
     deck = spiceinit / "deck.sp"
@@ -36,5 +36,5 @@ echo "r_ohm = $&r"
 .end
 """)
     simulated = printed(run_ngspice(deck), "r_ohm")
-    assert simulated == pytest.approx(by_hand(RD_ARRAY), rel=0.01)
+    assert simulated == pytest.approx(closed_form(RD_ARRAY), rel=0.01)
     assert 23_000 < simulated < 25_000

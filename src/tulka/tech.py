@@ -5,7 +5,6 @@
 from dataclasses import dataclass
 
 KIT = "sky130"
-DBU_NM = 1
 GRID_NM = 5
 
 
@@ -56,56 +55,44 @@ MCON    = Layer("mcon",    67, 44)
 MET1    = Layer("met1",    68, 20, 16, 5)
 VIA1    = Layer("via",     68, 44)
 MET2    = Layer("met2",    69, 20, 16, 5)
-BOUNDARY = Layer("prboundary", 235, 4)
 
 METALS = (LI, MET1, MET2)
 
 # ------------------------------------------------------------------------------
-# Drawn rules (names as in the kit's KLayout and Magic decks)
+# Drawn rules, named as in the kit's decks and rule manual
 # ------------------------------------------------------------------------------
 
-DIFFTAP_SPACE      = Rule("difftap.3", 0.27)
-TAP_WIDTH          = Rule("difftap.1_c", 0.15)
-PSDM_SPACE         = Rule("psdm.1", 0.38)
-PSDM_WIDTH         = Rule("psdm.2", 0.38)
-PSDM_TAP_ENCLOSURE = Rule("psd.5b", 0.125)
-NPC_SPACE          = Rule("npc.2", 0.27)
-URPM_SPACE         = Rule("urpm.2", 0.84)
-URPM_WIDTH         = Rule("urpm.1a", 1.27)
+DIFFTAP_SPACE                  = Rule("difftap.3",           0.27)
+PSDM_SPACE                     = Rule("psdm.1",              0.38)
+PSDM_TAP_ENCLOSURE             = Rule("psd.5b",              0.125)
+NPC_SPACE                      = Rule("npc.2",               0.27)
+URPM_SPACE                     = Rule("urpm.2",              0.84)
 
-LICON_SIZE         = Rule("licon.3", 0.17)
-LICON_SPACE        = Rule("licon.2", 0.17)
-LICON_TAP_ENCLOSURE = Rule("licon.5c", 0.06)
-LI_WIDTH           = Rule("li.1", 0.17)
-LI_SPACE           = Rule("li.3", 0.17)
-LI_LICON_ENCLOSURE = Rule("li.5", 0.08)
-MCON_SIZE          = Rule("ct.1_a", 0.17)
-MCON_SPACE         = Rule("ct.2", 0.19)
-MET1_MCON_ENCLOSURE = Rule("m1.5", 0.06)
-MET1_WIDTH         = Rule("m1.1", 0.14)
-MET1_SPACE         = Rule("m1.2", 0.14)
-MET1_WIDE_SPACE    = Rule("m1.3ab", 0.28)
-MET1_HOLE_AREA     = Rule("m1.7", 0.14)
-VIA1_SIZE          = Rule("via.1a_a", 0.15)
-VIA1_SPACE         = Rule("via.2", 0.17)
-MET1_VIA1_ENCLOSURE = Rule("via.5a", 0.085)
-MET2_VIA1_ENCLOSURE = Rule("m2.5", 0.085)
-MET2_WIDTH         = Rule("m2.1", 0.14)
-MET2_SPACE         = Rule("m2.2", 0.14)
-MET2_WIDE_SPACE    = Rule("m2.3ab", 0.28)
+LICON_SIZE                     = Rule("licon.3",             0.17)
+LICON_SPACE                    = Rule("licon.2",             0.17)
+LI_SPACE                       = Rule("li.3",                0.17)
+LI_LICON_ENCLOSURE             = Rule("li.5",                0.08)
+MCON_SIZE                      = Rule("ct.1_a",              0.17)
+MCON_SPACE                     = Rule("ct.2",                0.19)
+MET1_MCON_ENCLOSURE            = Rule("m1.5",                0.06)
+MET1_SPACE                     = Rule("m1.2",                0.14)
+VIA1_SIZE                      = Rule("via.1a_a",            0.15)
+VIA1_SPACE                     = Rule("via.2",               0.17)
+MET1_VIA1_ENCLOSURE            = Rule("via.5a",              0.085)
+MET2_VIA1_ENCLOSURE            = Rule("m2.5",                0.085)
+MET2_SPACE                     = Rule("m2.2",                0.14)
 
 # precision poly resistor; urpm takes the rpm rules
-POLY_SPACE             = Rule("poly.2", 0.21)
-PRES_DIFF_SPACE        = Rule("poly.9", 0.48)
-PRES_URPM_ENCLOSURE    = Rule("rpm.3", 0.20)
-PRES_PSDM_ENCLOSURE    = Rule("rpm.4", 0.11)
-PRES_NPC_ENCLOSURE     = Rule("rpm.5", 0.095)
-PRES_CONTACT_WIDTH     = Rule("licon.1b", 0.19)
-PRES_CONTACT_LENGTH    = Rule("licon.1c", 2.00)
-PRES_CONTACT_SPACE     = Rule("licon.2c", 0.51)
-PRES_HEAD_LENGTH       = Rule("licon.1c + li.5", 2.08)
-PRES_MIN_LENGTH        = Rule("res_xhigh_po lmin", 0.50)
-LICON_TAP_ENCLOSURE_ONE_SIDE = Rule("licon.7", 0.12)
+POLY_SPACE                     = Rule("poly.2",              0.21)
+PRES_DIFF_SPACE                = Rule("poly.9",              0.48)
+PRES_URPM_ENCLOSURE            = Rule("rpm.3",               0.20)
+PRES_NPC_ENCLOSURE             = Rule("rpm.5",               0.095)
+PRES_CONTACT_WIDTH             = Rule("licon.1b",            0.19)
+PRES_CONTACT_LENGTH            = Rule("licon.1c",            2.00)
+PRES_CONTACT_SPACE             = Rule("licon.2c",            0.51)
+PRES_HEAD_LENGTH               = Rule("licon.1c + li.5",     2.08)
+PRES_MIN_LENGTH                = Rule("res_xhigh_po lmin",   0.50)
+LICON_TAP_ENCLOSURE_ONE_SIDE   = Rule("licon.7",             0.12)
 
 # ------------------------------------------------------------------------------
 # Devices
