@@ -168,12 +168,11 @@ class ResistorArray(Primitive):
 
         # dummies: both heads to the ring
         inner = ring.inner_box
-        ends = [(0, self.dummies - 1, inner.x0, None), (self.fingers - self.dummies, self.fingers - 1, None, inner.x1)]
-        for first, last, left, right in ends:
-            for top in (False, True):
-                bar = self.head_box(first, last, top)
-                drawing.add(tech.MET1, Box(left if left is not None else bar.x0, bar.y0,
-                                           right if right is not None else bar.x1, bar.y1))
+        for top in (False, True):
+            bar = self.head_box(0, self.dummies - 1, top)
+            drawing.add(tech.MET1, Box(inner.x0, bar.y0, bar.x1, bar.y1))
+            bar = self.head_box(self.fingers - self.dummies, self.fingers - 1, top)
+            drawing.add(tech.MET1, Box(bar.x0, bar.y0, inner.x1, bar.y1))
 
         # groups joined head to head, terminals strapped out
         for index in range(self.resistors):
