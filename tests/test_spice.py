@@ -42,3 +42,9 @@ def test_subckt_ports_match_pins():
         assert header, cell.name
         pins = {pin.net for pin in cell.drawing().pins}
         assert set(header.group(1).split()) == pins
+
+
+def test_ring_alone_holds_no_device():
+    ring = PRIMITIVE_CELLS["guard_ring_p"]
+    assert devices(ring.spice()) == []
+    assert ".subckt guard_ring_p vss" in ring.spice()
