@@ -43,12 +43,19 @@ def on_grid(value_um: float) -> bool:
 # GDS layers
 # ------------------------------------------------------------------------------
 
+NWELL   = Layer("nwell",   64, 20)
+DIFF    = Layer("diff",    65, 20)
 TAP     = Layer("tap",     65, 44)
 POLY    = Layer("poly",    66, 20)
 POLYRES = Layer("polyres", 66, 13)
 LICON   = Layer("licon1",  66, 44)
 NPC     = Layer("npc",     95, 20)
+NSDM    = Layer("nsdm",    93, 44)
 PSDM    = Layer("psdm",    94, 20)
+LVTN    = Layer("lvtn",    125, 44)
+HVI     = Layer("hvi",     75, 20)
+HVNTM   = Layer("hvntm",   125, 20)
+NATIVE  = Layer("areaid.lvnative", 81, 60)
 URPM    = Layer("urpm",    79, 20)
 LI      = Layer("li1",     67, 20, 16, 5)
 MCON    = Layer("mcon",    67, 44)
@@ -65,6 +72,9 @@ METALS = (LI, MET1, MET2)
 DIFFTAP_SPACE                  = Rule("difftap.3",           0.27)
 PSDM_SPACE                     = Rule("psdm.1",              0.38)
 PSDM_TAP_ENCLOSURE             = Rule("psd.5b",              0.125)
+NSDM_SPACE                     = Rule("nsdm.1",              0.38)
+NSDM_TAP_ENCLOSURE             = Rule("nsd.5b",              0.125)
+IMPLANT_DIFF_ENCLOSURE         = Rule("nsd.5a",              0.125)
 NPC_SPACE                      = Rule("npc.2",               0.27)
 URPM_SPACE                     = Rule("urpm.2",              0.84)
 
@@ -94,11 +104,74 @@ PRES_HEAD_LENGTH               = Rule("licon.1c + li.5",     2.08)
 PRES_MIN_LENGTH                = Rule("res_xhigh_po lmin",   0.50)
 LICON_TAP_ENCLOSURE_ONE_SIDE   = Rule("licon.7",             0.12)
 
+# transistors
+GATE_MIN_WIDTH                 = Rule("difftap.2",           0.42)
+PFET_LVT_MIN_LENGTH            = Rule("poly.1b",             0.35)
+POLY_ENDCAP                    = Rule("poly.8",              0.13)
+DIFF_GATE_EXTENSION            = Rule("poly.7",              0.25)
+LICON_GATE_SPACE               = Rule("licon.11",            0.055)
+DIFF_LICON_ENCLOSURE           = Rule("licon.5a",            0.04)
+DIFF_LICON_ENCLOSURE_ONE_SIDE  = Rule("licon.5c",            0.06)
+POLY_LICON_ENCLOSURE           = Rule("licon.8",             0.05)
+POLY_LICON_ENCLOSURE_ONE_SIDE  = Rule("licon.8a",            0.08)
+POLY_LICON_PSDM_SPACE          = Rule("licon.9",             0.11)
+POLY_LICON_DIFF_SPACE          = Rule("licon.14",            0.19)
+NPC_POLY_LICON_ENCLOSURE       = Rule("licon.15",            0.10)
+NPC_DIFF_LICON_SPACE           = Rule("licon.13",            0.09)
+NPC_WIDTH                      = Rule("npc.1",               0.27)
+LI_MIN_AREA_UM2                = Rule("li.6",                0.0561)
+MET2_WIDTH                     = Rule("m2.1",                0.14)
+VIA1_MET_ENCLOSURE             = Rule("via.4a",              0.055)
+
+# threshold, well and thick-oxide markers
+LVTN_GATE_ENCLOSURE            = Rule("lvtn.4b",             0.18)
+LVTN_SPACE                     = Rule("lvtn.2",              0.38)
+NWELL_LVTN_ENCLOSURE           = Rule("lvtn.10",             0.38)
+NWELL_SPACE                    = Rule("nwell.2a",            1.27)
+NWELL_TAP_ENCLOSURE            = Rule("difftap.10",          0.18)
+NWELL_PDIFF_ENCLOSURE          = Rule("difftap.8",           0.18)
+HVI_DIFF_ENCLOSURE             = Rule("hvdifftap.22",        0.18)
+HVI_LV_DIFF_SPACE              = Rule("hvdifftap.23",        0.18)
+HVI_SPACE                      = Rule("hvi.2a",              0.70)
+HVNTM_DIFF_ENCLOSURE           = Rule("hvntm.3",             0.185)
+HVNTM_LV_NDIFF_SPACE           = Rule("hvntm.4",             0.185)
+HVNTM_PTAP_SPACE               = Rule("hvntm.6a",            0.185)
+HVNTM_SPACE                    = Rule("hvntm.2",             0.70)
+MV_DIFF_SPACE                  = Rule("hvdifftap.15a",       0.30)
+LV_MV_DIFF_SPACE               = Rule("difftap.22 + difftap.23", 0.36)
+
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
 
 RES_XHIGH_PO = "sky130_fd_pr__res_xhigh_po"
+
+
+@dataclass(frozen=True)
+class MosDevice:
+    name: str
+    polarity: str
+    thick: bool
+    l_min: Rule
+    l_max: Rule | None = None
+
+    @property
+    def model(self) -> str:
+        return f"sky130_fd_pr__{self.name}"
+
+    @property
+    def body(self) -> str:
+        return "vss" if self.polarity == "n" else "vdd"
+
+
+# L limits: the project keeps every lvt device at 0.35 um or more, and the
+# native device inside the L range of its model bins
+MOS_DEVICES = {
+    "nfet_01v8_lvt": MosDevice("nfet_01v8_lvt", "n", False, Rule("project lvt minimum", 0.35)),
+    "pfet_01v8_lvt": MosDevice("pfet_01v8_lvt", "p", False, Rule("project lvt minimum", 0.35)),
+    "nfet_03v3_nvt": MosDevice("nfet_03v3_nvt", "n", True, Rule("nfet_03v3_nvt model bins", 0.5),
+                               Rule("nfet_03v3_nvt model bins", 0.9)),
+}
 
 # discrete widths (rpm.1b to rpm.1f) and the licon count in each head (rpm.1g to rpm.1k)
 RES_XHIGH_PO_CONTACTS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}

@@ -1,5 +1,5 @@
 # ==============================================================================
-# guard_ring.py  closed substrate tap ring with its strap
+# guard_ring.py  closed P+ substrate or N-well tap ring
 # ==============================================================================
 
 from dataclasses import dataclass
@@ -8,12 +8,16 @@ from .. import tech
 from ..layout import Box, Drawing, cut_array
 from .base import Primitive, check_grid, check_kit, require
 
-KINDS = {"p": "vss"}
+# kind: net, tap implant, pin use
+KINDS = {"p": ("vss", tech.PSDM, "GROUND"), "n": ("vdd", tech.NSDM, "POWER")}
 
 
 @dataclass(frozen=True)
 class GuardRing(Primitive):
-    """Tap, li and met1 ring of one width around an inner box given in um."""
+    """Tap, li and met1 ring of one width around an inner box given in um.
+
+    The N-well kind also draws the well over the ring and everything inside it.
+    """
 
     inner: tuple[float, float, float, float]
     width: float = 0.34
@@ -35,15 +39,17 @@ class GuardRing(Primitive):
 
         # the implant hole inside the ring must itself be a legal psdm space
         x0, y0, x1, y1 = self.inner
-        least_side = tech.PSDM_SPACE.um + 2 * tech.PSDM_TAP_ENCLOSURE.um
+        space, enclosure = ((tech.PSDM_SPACE, tech.PSDM_TAP_ENCLOSURE) if self.kind == "p"
+                            else (tech.NSDM_SPACE, tech.NSDM_TAP_ENCLOSURE))
+        least_side = space.um + 2 * enclosure.um
         for side, length in (("width", x1 - x0), ("height", y1 - y0)):
             require(length >= least_side - 1e-9,
                     f"ring inner {side} {length:.3f} um is under {least_side:.2f} um, "
-                    f"{tech.PSDM_SPACE.name} plus twice {tech.PSDM_TAP_ENCLOSURE.name}")
+                    f"{space.name} plus twice {enclosure.name}")
 
     @property
     def net(self) -> str:
-        return KINDS[self.kind]
+        return KINDS[self.kind][0]
 
     @property
     def inner_box(self) -> Box:
@@ -83,16 +89,20 @@ class GuardRing(Primitive):
         # met1 strap; the left side carries the pin
         for side in sides[:2] + sides[3:]:
             drawing.add(tech.MET1, side)
-        drawing.pin(self.net, tech.MET1, sides[2], use="GROUND")
+        _, implant, use = KINDS[self.kind]
+        drawing.pin(self.net, tech.MET1, sides[2], use=use)
 
-        # implant ring, reaching psd.5b past the tap on both edges
+        # implant ring, reaching psd.5b (nsd.5b) past the tap on both edges
         enclosure = tech.PSDM_TAP_ENCLOSURE.nm
         inner = self.inner_box.grow(-enclosure)
         outer = self.outer_box.grow(enclosure)
-        drawing.add(tech.PSDM, Box(outer.x0, outer.y0, outer.x1, inner.y0))
-        drawing.add(tech.PSDM, Box(outer.x0, inner.y1, outer.x1, outer.y1))
-        drawing.add(tech.PSDM, Box(outer.x0, inner.y0, inner.x0, inner.y1))
-        drawing.add(tech.PSDM, Box(inner.x1, inner.y0, outer.x1, inner.y1))
+        drawing.add(implant, Box(outer.x0, outer.y0, outer.x1, inner.y0))
+        drawing.add(implant, Box(outer.x0, inner.y1, outer.x1, outer.y1))
+        drawing.add(implant, Box(outer.x0, inner.y0, inner.x0, inner.y1))
+        drawing.add(implant, Box(inner.x1, inner.y0, outer.x1, inner.y1))
+
+        if self.kind == "n":
+            drawing.add(tech.NWELL, self.outer_box.grow(tech.NWELL_TAP_ENCLOSURE.nm))
         return drawing
 
     def ports(self) -> list[str]:
