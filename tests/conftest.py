@@ -21,9 +21,16 @@ def model_library() -> pathlib.Path:
     return path
 
 
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset enable_noisy_r\n"
+
+
 def run_ngspice(deck: pathlib.Path) -> str:
     """Runs one deck in batch mode on one thread and returns what it printed."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
+    # res_xhigh_po is noiseless in ngspice without enable_noisy_r, so every deck sets it
+    init = deck.parent / ".spiceinit"
+    if not init.exists():
+        init.write_text(SPICEINIT)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
                             capture_output=True, text=True, timeout=600)
@@ -41,5 +48,5 @@ def printed(output: str, name: str) -> float:
 
 @pytest.fixture
 def spiceinit(tmp_path):
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / ".spiceinit").write_text(SPICEINIT)
     return tmp_path

@@ -39,9 +39,10 @@ def test_every_coordinate_on_grid(tmp_path, name):
     assert not off, f"{len(off)} points off the {tech.GRID_NM} nm grid, first {off[:3]}"
 
 
-def test_ring_is_one_closed_net_with_its_pin(tmp_path):
-    # stands in for lvs on guard_ring_p, which signoff does not judge (signoff/pending)
-    ring = PRIMITIVE_CELLS["guard_ring_p"]
+@pytest.mark.parametrize("name", ["guard_ring_p", "guard_ring_n"])
+def test_ring_is_one_closed_net_with_its_pin(tmp_path, name):
+    # stands in for lvs on the lone rings, which signoff does not judge (signoff/pending)
+    ring = PRIMITIVE_CELLS[name]
     layout = written(tmp_path, ring)
     for layer in (tech.TAP, tech.LI, tech.MET1):
         shapes = list(region(layout, layer).each())
@@ -58,7 +59,7 @@ def test_ring_is_one_closed_net_with_its_pin(tmp_path):
 
     labels = [shape.text for shape in layout.top_cell().shapes(
         layout.find_layer(tech.MET1.gds, tech.MET1.label_datatype)).each() if shape.is_text()]
-    assert [label.string for label in labels] == ["vss"]
+    assert [label.string for label in labels] == [ring.net]
     assert region(layout, tech.MET1).interacting(db.Region(db.Box(labels[0].trans.disp, labels[0].trans.disp).enlarged(1)))
 
 
@@ -90,8 +91,12 @@ def tile_regions(tiled, step_x, step_y, layer) -> tuple[db.Region, db.Region, db
     return base, base.moved(step_x, 0), base.moved(0, step_y)
 
 
-def test_tile_pitch_is_the_least_legal_one():
-    tiled = PRIMITIVE_CELLS["resistor_array_tiled"]
+TILED = sorted(name for name in PRIMITIVE_CELLS if name.endswith("_tiled"))
+
+
+@pytest.mark.parametrize("name", TILED)
+def test_tile_pitch_is_the_least_legal_one(name):
+    tiled = PRIMITIVE_CELLS[name]
     size = tiled.unit.drawing().bbox()
     gap_x, gap_y = tiled.gaps()
     step_x, step_y = size.width + gap_x, size.height + gap_y
@@ -111,7 +116,21 @@ def test_tile_pitch_is_the_least_legal_one():
     # one grid step closer either breaks a rule or overlaps the bounding boxes
     assert gap_x == 0 or violations(step_x - tech.GRID_NM, step_y)
     assert gap_y == 0 or violations(step_x, step_y - tech.GRID_NM)
-    assert gap_x > 0 and violations(step_x - tech.GRID_NM, step_y) == ["psdm"]
+    if name == "resistor_array_tiled":
+        assert gap_x > 0 and violations(step_x - tech.GRID_NM, step_y) == ["psdm"]
+
+
+def test_n_ring_tiles_are_closed_and_apart(tmp_path):
+    # stands in for lvs on guard_ring_n_tiled (signoff/pending)
+    tiled = PRIMITIVE_CELLS["guard_ring_n_tiled"]
+    layout = written(tmp_path, tiled)
+    for layer in (tech.TAP, tech.LI, tech.MET1, tech.NWELL):
+        pieces = list(region(layout, layer).each())
+        assert len(pieces) == 4, f"{layer.name} is in {len(pieces)} pieces"
+        assert all(piece.holes() == (0 if layer == tech.NWELL else 1) for piece in pieces)
+    labels = sorted(shape.text.string for shape in layout.top_cell().shapes(
+        layout.find_layer(tech.MET1.gds, tech.MET1.label_datatype)).each() if shape.is_text())
+    assert labels == ["vdd_00", "vdd_01", "vdd_10", "vdd_11"]
 
 
 def test_tiles_keep_their_nets_apart():

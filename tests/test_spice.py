@@ -48,3 +48,22 @@ def test_ring_alone_holds_no_device():
     ring = PRIMITIVE_CELLS["guard_ring_p"]
     assert devices(ring.spice()) == []
     assert ".subckt guard_ring_p vss" in ring.spice()
+
+
+def test_mirror_devices_and_nets():
+    from tulka.cells import MIRROR_P
+    rows = devices(MIRROR_P.spice())
+    active = [row for row in rows if row[0].startswith("XM")]
+    dummies = [row for row in rows if row[0].startswith("XD")]
+    assert len(active) == 2 * 3 and len(dummies) == 2
+    assert all(row[4:] == ["vdd", "sky130_fd_pr__pfet_01v8_lvt", "w=2", "l=1"] for row in rows)
+    assert all(row[2] == "ref" and "s" in (row[1], row[3]) for row in active)
+    assert Counter(row[1] if row[1] != "s" else row[3] for row in active) == {"ref": 2, "out": 4}
+    assert all(row[1:4] == ["s", "vdd", "s"] for row in dummies)
+
+
+def test_native_row_devices():
+    from tulka.cells import NATIVE_ROWS
+    rows = devices(NATIVE_ROWS.spice())
+    assert Counter(row[5] for row in rows) == {"sky130_fd_pr__nfet_03v3_nvt": 4, "sky130_fd_pr__nfet_01v8_lvt": 4}
+    assert all(row[4] == "vss" for row in rows)

@@ -2,8 +2,12 @@
 # __init__.py  layout primitives
 # ==============================================================================
 
+from .diff_pair import DiffPair
 from .guard_ring import GuardRing
+from .mirror import Mirror
+from .mos import MosRow
 from .resistor_array import ResistorArray
+from .row_group import RowGroup
 from .tiled import Tiled
 
-__all__ = ["GuardRing", "ResistorArray", "Tiled"]
+__all__ = ["DiffPair", "GuardRing", "Mirror", "MosRow", "ResistorArray", "RowGroup", "Tiled"]

@@ -10,8 +10,13 @@ from .base import Primitive, check_count, require
 
 # spacing that each outer layer needs to its copy in the next tile
 SPACING = {
+    tech.NWELL: tech.NWELL_SPACE,
     tech.TAP: tech.DIFFTAP_SPACE,
     tech.PSDM: tech.PSDM_SPACE,
+    tech.NSDM: tech.NSDM_SPACE,
+    tech.LVTN: tech.LVTN_SPACE,
+    tech.HVI: tech.HVI_SPACE,
+    tech.HVNTM: tech.HVNTM_SPACE,
     tech.URPM: tech.URPM_SPACE,
     tech.NPC: tech.NPC_SPACE,
     tech.POLY: tech.PRES_DIFF_SPACE,
