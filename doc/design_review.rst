@@ -7,8 +7,9 @@ TULKA front end: design review
 
 The plan of the first integrator was reviewed before any design work for
 ordinary operation, limits and mode changes, and budgets. Nine faults came out
-of that review, and one more case came from a second reading of the plan
-(second review, case 1). Each is kept here with the case that shows it, the
+of that review, one more case came from a second reading of the plan (second
+review, case 1), and seven findings came from the review of the plan's first
+amendment. Each is kept here with the case that shows it, the
 fix taken in the design, and the test or run that covers it. Where that test
 does not exist yet, the row names the row of ``signoff/pending`` that holds it.
 No limit of the specification was eased for any of them.
@@ -149,11 +150,106 @@ found by reading the plan; none has been simulated yet.
        tests get a case with a diode-connected device on the broken net.
      - ``checks:surgery_diode``, ``frontend:spec:pm_cm*``
 
-4 What is covered now
+4 Review of the first amendment
+==============================
+
+The amendment interleaves the resistor arrays and folds them into rows, and
+gives the ``dac`` bench a three-state transient. Table 3 lists the findings
+of its review. A1 was confirmed by an ngspice run before the plan changed;
+the others were found by reading.
+
+.. list-table:: Table 3. Findings of the first amendment
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - ngspice treats the res_xhigh_po body as noiseless unless
+       ``enable_noisy_r`` is set. One 2.85 x 20 um unit then gives 1.22 nV
+       per root Hz against 15.4 for 4kTR, and the noise row could not fail.
+     - misses a binding row
+     - The locked front-end limits set ``enable_noisy_r``. Every deck that
+       the tests run sets it in its ``.spiceinit``.
+     - ``frontend:spec:noise*`` (a lone unit's density against 4kTR within
+       2 %)
+   * - A2
+     - Charge per state of a clocked transient carries 100 to 155 fC of line
+       and switch charge on each 214 fC level, so a resistor mismatch m reads
+       as 0.58 to 0.69 m.
+     - makes a work order meaningless
+     - The transient runs 0, +1, 0, -1, 0 from a zero-state operating point
+       and reads each vrefp current in the last 1.5 ns of its half period,
+       referred by the summing node at that instant.
+     - ``frontend:spec:dac_mismatch*`` (a deck with one Rd raised by 1 %)
+   * - A3
+     - At 1 kHz each output sees about 4.5 pF, which caps a good gain near
+       89 dB, so a DC prediction cannot be compared with the reading.
+     - makes a work order impossible
+     - Predictions are made at 1 kHz with the same load.
+     - ``checks:cross_checks``
+   * - A4
+     - The lvt tables stopped at Vsb = 0.6 V, short of S5 (0.70 V) and the
+       PMOS-side booster's input tail (0.6 to 0.8 V at 1.5 V).
+     - makes a work order impossible
+     - The lvt Vsb axis reaches 0.9 V.
+     - ``checks:sizing``
+   * - A5
+     - No planned reading showed the zero state's current, which flows from
+       vxp through both Rd and S5 to vxn.
+     - makes a work order meaningless
+     - Three servoed operating points give it without a resistor value.
+     - ``study:zero_state`` (a planted 5 mV offset reads about 0.1 uA)
+   * - A6
+     - With 10 groups per resistor, an interleave by whole groups is exact in
+       every row only with 1 or 5 rows.
+     - minor
+     - Five rows of ABBA groups, or an interleave by finger.
+     - ``cells:resistor_interleave``
+   * - A7
+     - Two ns after return to zero, n1 - n2 follows the Rd line's own 1.4 ns
+       time constant, so a settling rule cannot size S5.
+     - minor
+     - S5 is sized by the charge still to flow through Rd at the end of the
+       zero half period.
+     - ``frontend:spec:dac_mismatch_corners*``
+
+5 What is covered now
 =====================
 
-The resistor array of the Rd design point and the P+ ring pass drc, pex and
-lef in ``signoff run signoff/primitives.toml``, and the array passes lvs. The
-ring alone is not judged by lvs, because the sign-off command refuses a cell
-whose schematic holds no device. Its stand-in is a layout test, and the item
-is open in ``signoff/pending``.
+Table 4 lists the primitives that ``signoff run signoff/primitives.toml``
+judges, each alone and tiled 2 x 2 at its least legal pitch.
+
+.. list-table:: Table 4. Primitives under sign-off
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Cells
+     - Contents
+     - Open items
+   * - ``resistor_array``, ``resistor_array_tiled``
+     - Rd design point and a small array of res_xhigh_po units
+     - none; the interleave is ``cells:resistor_interleave``
+   * - ``mirror_n``, ``mirror_p`` and their tiles
+     - 1:2 mirrors of nfet_01v8_lvt and pfet_01v8_lvt, units in ORO order,
+       one dummy at each end, in a P+ or N-well ring
+     - none
+   * - ``diff_pair_n``, ``diff_pair_n_tiled``
+     - nfet_01v8_lvt pair in ABBA order with end dummies
+     - none
+   * - ``native_row``, ``native_row_tiled``
+     - an nfet_03v3_nvt row in its hvi region beside an nfet_01v8_lvt row, at
+       the least spacing the kit allows (R1's follower and sink)
+     - none
+   * - ``guard_ring_p``, ``guard_ring_n``, ``guard_ring_n_tiled``
+     - the rings alone
+     - lvs, a ``tool:`` row each: the sign-off command refuses a cell whose
+       schematic holds no device. Layout tests stand in.
+
+The gate order of the pair and the end dummies of the mirrors and the pair
+are traced through the written GDS in ``tests/test_mos.py``. The emitted
+mirrors give twice the reference current in ngspice
+(``tests/test_mirror_current.py``).
