@@ -135,7 +135,7 @@ class Row:
 
         # source/drain columns: licon, li strip, mcon, met1 strap up to the bus
         top_nets = self.bus_order(self.columns)
-        strap_tops: dict[str, list[int]] = {net: [] for net in top_nets}
+        column_taps: dict[str, list[int]] = {net: [] for net in top_nets}
         for column, net in enumerate(self.columns):
             x = self.column_x(column)
             ys = cut_positions(0, width, tech.LICON_SIZE.nm, tech.LICON_SPACE.nm,
@@ -152,7 +152,7 @@ class Row:
             via_top = bus_y0 + (BUS_WIDTH_NM + tech.VIA1_SIZE.nm) // 2
             drawing.add(tech.MET1, Box(x - half_strap, mcons[0] - mcon_over,
                                        x + half_strap, via_top + tech.MET1_VIA1_ENCLOSURE.nm))
-            strap_tops[net].append(x)
+            column_taps[net].append(x)
 
         # gates: poly from the contact to the endcap, licon, li pad, mcon, met1 stub
         bottom_nets = self.bus_order(self.gates)
@@ -181,7 +181,7 @@ class Row:
                                   (last.x0 + last.x1) // 2 + half_licon + npc, licon_y1 + npc))
 
         self._markers(drawing, diff)
-        self._buses(drawing, strap_tops, gate_taps)
+        self._buses(drawing, column_taps, gate_taps)
         return drawing
 
     def _markers(self, drawing: Drawing, diff: Box) -> None:
