@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from .. import tech
-from ..layout import Box, Drawing, cut_array, cut_positions, snap_up
+from ..layout import Box, Drawing, cut_array, cut_positions, snap_down, snap_up
 from .base import Primitive, check_count, check_grid, check_kit, require
 from .guard_ring import GuardRing
 
@@ -88,6 +88,11 @@ class Row:
         x0 = self.column_x(gate) + tech.LICON_SIZE.nm // 2 + tech.LICON_GATE_SPACE.nm
         return Box(x0, 0, x0 + tech.nm(self.l), tech.nm(self.w))
 
+    def gate_x(self, gate: int) -> int:
+        """Centre of a gate's contact, on the grid when L is an odd count of grid steps."""
+        box = self.gate_box(gate)
+        return snap_down((box.x0 + box.x1) // 2)
+
     def diff_box(self) -> Box:
         return Box(0, 0, self.column_x(len(self.columns) - 1) + self.column_x(0), tech.nm(self.w))
 
@@ -161,7 +166,7 @@ class Row:
         licon_y0 = licon_y1 - tech.LICON_SIZE.nm
         for gate, net in enumerate(self.gates):
             box = self.gate_box(gate)
-            x = (box.x0 + box.x1) // 2
+            x = self.gate_x(gate)
             drawing.add(tech.POLY, Box(box.x0, licon_y0 - tech.POLY_LICON_ENCLOSURE_ONE_SIDE.nm,
                                        box.x1, width + tech.POLY_ENDCAP.nm))
             drawing.add(tech.LICON, Box(x - half_licon, licon_y0, x + half_licon, licon_y1))
@@ -175,10 +180,9 @@ class Row:
             gate_taps[net].append(x)
 
         # npc over every gate contact
-        first, last = self.gate_box(0), self.gate_box(len(self.gates) - 1)
         npc = tech.NPC_POLY_LICON_ENCLOSURE.nm
-        drawing.add(tech.NPC, Box((first.x0 + first.x1) // 2 - half_licon - npc, licon_y0 - npc,
-                                  (last.x0 + last.x1) // 2 + half_licon + npc, licon_y1 + npc))
+        drawing.add(tech.NPC, Box(self.gate_x(0) - half_licon - npc, licon_y0 - npc,
+                                  self.gate_x(len(self.gates) - 1) + half_licon + npc, licon_y1 + npc))
 
         self._markers(drawing, diff)
         self._buses(drawing, column_taps, gate_taps)
