@@ -8,6 +8,7 @@ import pytest
 from tulka import tech
 from tulka.cells import PRIMITIVE_CELLS, SMALL_ARRAY
 from tulka.layout import write_gds
+from tulka.primitives import MosRow
 
 
 def written(tmp_path, cell) -> db.Layout:
@@ -24,9 +25,13 @@ def region(layout: db.Layout, layer: tech.Layer, datatype: int | None = None) ->
     return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
 
 
-@pytest.mark.parametrize("name", sorted(PRIMITIVE_CELLS))
+# an L of an odd count of grid steps put the gate contacts 2.5 nm off the grid once
+GRID_CASES = PRIMITIVE_CELLS | {"odd_length_row": MosRow(w=1.0, l=1.405, fingers=3, name="odd_length_row")}
+
+
+@pytest.mark.parametrize("name", sorted(GRID_CASES))
 def test_every_coordinate_on_grid(tmp_path, name):
-    layout = written(tmp_path, PRIMITIVE_CELLS[name])
+    layout = written(tmp_path, GRID_CASES[name])
     assert layout.dbu == pytest.approx(0.001)
     off = []
     for index in layout.layer_indexes():

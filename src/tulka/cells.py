@@ -2,7 +2,8 @@
 # cells.py  design points of the signed-off cells
 # ==============================================================================
 
-from .primitives import DiffPair, GuardRing, Mirror, MosRow, ResistorArray, RowGroup, Tiled
+from . import roundtrip
+from .primitives import DiffPair, GuardRing, MimArray, Mirror, MosRow, ResistorArray, RowGroup, Tiled
 
 # Rd of the integrator: 10 series x 6 parallel units of 2.85 x 20 um per side
 RD_ARRAY = ResistorArray(unit_w=2.85, unit_l=20.0, series=10, parallel=6, resistors=2, dummies=1,
@@ -19,6 +20,11 @@ PAIR_N = DiffPair(device="nfet_01v8_lvt", l=0.5, unit_w=2.0, units=2, dummies=1,
 NATIVE_ROWS = RowGroup((MosRow(device="nfet_03v3_nvt", w=2.0, l=0.5, fingers=2, dummies=1, name="native"),
                         MosRow(device="nfet_01v8_lvt", w=2.0, l=1.0, fingers=2, dummies=1, name="lvt")),
                        name="native_row")
+# C of the integrator: two 4 pF capacitors of 20 units of 9.85 x 9.85 um, which the
+# model grows by 0.15 um each way to 10 x 10 um at 2 fF/um2
+C_ARRAY = MimArray(unit=9.85, units=20, capacitors=2, columns=2, name="mim_array")
+SMALL_MIM = MimArray(unit=4.0, units=2, capacitors=2, columns=2, name="mim_array_small")
+
 RING_N = GuardRing(inner=(0.0, 0.0, 10.0, 5.0), width=0.34, kind="n", name="guard_ring_n")
 
 PRIMITIVE_CELLS = {
@@ -35,6 +41,11 @@ PRIMITIVE_CELLS = {
     "native_row_tiled": Tiled(NATIVE_ROWS, name="native_row_tiled"),
     "guard_ring_n": RING_N,
     "guard_ring_n_tiled": Tiled(RING_N, name="guard_ring_n_tiled"),
+    "mim_array": C_ARRAY,
+    "mim_array_tiled": Tiled(SMALL_MIM, name="mim_array_tiled"),
 }
 
-CONFIGURATIONS = {"primitives": PRIMITIVE_CELLS}
+# round-trip sheets: 20 drawn parameter sets of each primitive with devices
+SHEETS = {f"sheet_{kind}": roundtrip.sheet(kind) for kind in roundtrip.DRAWS}
+
+CONFIGURATIONS = {"primitives": PRIMITIVE_CELLS, "sheets": SHEETS}

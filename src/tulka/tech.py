@@ -62,8 +62,15 @@ MCON    = Layer("mcon",    67, 44)
 MET1    = Layer("met1",    68, 20, 16, 5)
 VIA1    = Layer("via",     68, 44)
 MET2    = Layer("met2",    69, 20, 16, 5)
+VIA2    = Layer("via2",    69, 44)
+MET3    = Layer("met3",    70, 20, 16, 5)
+VIA3    = Layer("via3",    70, 44)
+MET4    = Layer("met4",    71, 20, 16, 5)
+VIA4    = Layer("via4",    71, 44)
+MET5    = Layer("met5",    72, 20, 16, 5)
+CAPM    = Layer("capm",    89, 44)
 
-METALS = (LI, MET1, MET2)
+METALS = (LI, MET1, MET2, MET3, MET4, MET5)
 
 # ------------------------------------------------------------------------------
 # Drawn rules, named as in the kit's decks and rule manual
@@ -123,6 +130,27 @@ LI_MIN_AREA_UM2                = Rule("li.6",                0.0561)
 MET2_WIDTH                     = Rule("m2.1",                0.14)
 VIA1_MET_ENCLOSURE             = Rule("via.4a",              0.055)
 
+# MiM capacitor on met3 and the metals above it
+CAPM_MIN_WIDTH                 = Rule("capm.1",              1.00)
+CAPM_SPACE                     = Rule("capm.2a",             0.84)
+BOTTOM_PLATE_SPACE             = Rule("capm.2b",             1.20)
+MET3_CAPM_ENCLOSURE            = Rule("capm.3",              0.14)
+CAPM_VIA3_ENCLOSURE            = Rule("capm.4",              0.14)
+CAPM_VIA3_SPACE                = Rule("capm.5",              0.14)
+CAPM_MET3_SPACE                = Rule("capm.11 (Magic)",     1.34)
+MET3_SPACE                     = Rule("m3.2",                0.30)
+VIA3_SIZE                      = Rule("via3.1",              0.20)
+VIA3_SPACE                     = Rule("via3.2",              0.20)
+MET3_VIA3_ENCLOSURE            = Rule("via3.5",              0.09)
+MET4_VIA3_ENCLOSURE            = Rule("m4.3",                0.065)
+MET4_SPACE                     = Rule("m4.2",                0.30)
+VIA4_SIZE                      = Rule("via4.1",              0.80)
+VIA4_SPACE                     = Rule("via4.2",              0.80)
+MET4_VIA4_ENCLOSURE            = Rule("via4.4",              0.19)
+MET5_VIA4_ENCLOSURE            = Rule("m5.3",                0.31)
+MET5_WIDTH                     = Rule("m5.1",                1.60)
+MET5_SPACE                     = Rule("m5.2",                1.60)
+
 # threshold, well and thick-oxide markers
 LVTN_GATE_ENCLOSURE            = Rule("lvtn.4b",             0.18)
 LVTN_SPACE                     = Rule("lvtn.2",              0.38)
@@ -130,6 +158,9 @@ NWELL_LVTN_ENCLOSURE           = Rule("lvtn.10",             0.38)
 NWELL_SPACE                    = Rule("nwell.2a",            1.27)
 NWELL_TAP_ENCLOSURE            = Rule("difftap.10",          0.18)
 NWELL_PDIFF_ENCLOSURE          = Rule("difftap.8",           0.18)
+NDIFF_NWELL_SPACE              = Rule("difftap.9",           0.34)
+PTAP_NWELL_SPACE               = Rule("difftap.11",          0.13)
+HVI_NWELL_SPACE                = Rule("hvi.5",               0.70)
 HVI_DIFF_ENCLOSURE             = Rule("hvdifftap.22",        0.18)
 HVI_LV_DIFF_SPACE              = Rule("hvdifftap.23",        0.18)
 HVI_SPACE                      = Rule("hvi.2a",              0.70)
@@ -145,6 +176,7 @@ LV_MV_DIFF_SPACE               = Rule("difftap.22 + difftap.23", 0.36)
 # ------------------------------------------------------------------------------
 
 RES_XHIGH_PO = "sky130_fd_pr__res_xhigh_po"
+CAP_MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 @dataclass(frozen=True)

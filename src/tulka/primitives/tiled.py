@@ -23,13 +23,57 @@ SPACING = {
     tech.LI: tech.LI_SPACE,
     tech.MET1: tech.MET1_SPACE,
     tech.MET2: tech.MET2_SPACE,
+    tech.MET3: tech.BOTTOM_PLATE_SPACE,
+    tech.CAPM: tech.CAPM_MET3_SPACE,
+    tech.MET4: tech.MET4_SPACE,
+    tech.MET5: tech.MET5_SPACE,
 }
 
 SHARED_NETS = ("vss",)
 
 
+class Composite(Primitive):
+    """Copies of primitives placed in one cell; a copy's nets take its tag, but for the substrate's."""
+
+    def placed(self) -> list[tuple[str, Primitive, Drawing]]:
+        """Tag, primitive and moved drawing of every copy."""
+        raise NotImplementedError
+
+    def summary(self) -> str:
+        raise NotImplementedError
+
+    @staticmethod
+    def local(net: str, tag: str) -> str:
+        return net if net in SHARED_NETS else f"{net}_{tag}"
+
+    def ports(self) -> list[str]:
+        ports, shared = [], set()
+        for tag, unit, _ in self.placed():
+            ports += [self.local(net, tag) for net in unit.ports() if net not in SHARED_NETS]
+            shared |= set(unit.ports()) & set(SHARED_NETS)
+        return ports + [net for net in SHARED_NETS if net in shared]
+
+    def spice(self) -> str:
+        placed = self.placed()
+        units = list({unit.name: unit for _, unit, _ in placed}.values())
+        lines = [unit.spice() for unit in units]
+        lines += [f"* {self.name}: {self.summary()}", f".subckt {self.name} {' '.join(self.ports())}"]
+        for tag, unit, _ in placed:
+            nets = " ".join(self.local(net, tag) for net in unit.ports())
+            lines.append(f"X{tag} {nets} {unit.name}")
+        lines += [f".ends {self.name}", ""]
+        return "\n".join(lines)
+
+    def drawing(self) -> Drawing:
+        drawing = Drawing()
+        for tag, _, moved in self.placed():
+            drawing.shapes.extend(moved.shapes)
+            drawing.pins.extend(Pin(self.local(pin.net, tag), pin.layer, pin.box, pin.use) for pin in moved.pins)
+        return drawing
+
+
 @dataclass(frozen=True)
-class Tiled(Primitive):
+class Tiled(Composite):
     """columns x rows copies of one primitive; every net but the substrate's is kept apart."""
 
     unit: Primitive
@@ -59,37 +103,14 @@ class Tiled(Primitive):
             gap_y = max(gap_y, rule.nm - bottom - top)
         return gap_x, gap_y
 
-    def tile_name(self, net: str, row: int, column: int) -> str:
-        return net if net in SHARED_NETS else f"{net}_{row}{column}"
+    def summary(self) -> str:
+        return f"{self.columns} x {self.rows} {self.unit.name}"
 
-    def ports(self) -> list[str]:
-        ports = []
-        for row in range(self.rows):
-            for column in range(self.columns):
-                ports += [self.tile_name(net, row, column) for net in self.unit.ports() if net not in SHARED_NETS]
-        return ports + [net for net in SHARED_NETS if net in self.unit.ports()]
-
-    def spice(self) -> str:
-        lines = [self.unit.spice(), f"* {self.name}: {self.columns} x {self.rows} {self.unit.name}",
-                 f".subckt {self.name} {' '.join(self.ports())}"]
-        for row in range(self.rows):
-            for column in range(self.columns):
-                nets = " ".join(self.tile_name(net, row, column) for net in self.unit.ports())
-                lines.append(f"X{row}{column} {nets} {self.unit.name}")
-        lines += [f".ends {self.name}", ""]
-        return "\n".join(lines)
-
-    def drawing(self) -> Drawing:
+    def placed(self) -> list[tuple[str, Primitive, Drawing]]:
         unit = self.unit.drawing().to_origin()
         size = unit.bbox()
         gap_x, gap_y = self.gaps()
         step_x = -(-(size.width + gap_x) // tech.GRID_NM) * tech.GRID_NM
         step_y = -(-(size.height + gap_y) // tech.GRID_NM) * tech.GRID_NM
-        drawing = Drawing()
-        for row in range(self.rows):
-            for column in range(self.columns):
-                tile = unit.shifted(column * step_x, row * step_y)
-                drawing.shapes.extend(tile.shapes)
-                drawing.pins.extend(Pin(self.tile_name(pin.net, row, column), pin.layer, pin.box, pin.use)
-                                    for pin in tile.pins)
-        return drawing
+        return [(f"{row}{column}", self.unit, unit.shifted(column * step_x, row * step_y))
+                for row in range(self.rows) for column in range(self.columns)]

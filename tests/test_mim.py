@@ -1,0 +1,143 @@
+# ==============================================================================
+# test_mim.py  MiM array: fields, netlist, centroid and dummy ring
+# ==============================================================================
+
+from collections import Counter
+
+import klayout.db as db
+import pytest
+
+from conftest import model_library, printed, run_ngspice
+from tulka import tech
+from tulka.cells import C_ARRAY, SMALL_MIM
+from tulka.layout import write_gds
+from tulka.primitives import MimArray
+
+# ------------------------------------------------------------------------------
+# Fields
+# ------------------------------------------------------------------------------
+
+def test_unit_just_under_the_least():
+    least = MimArray.least_unit()
+    MimArray(unit=least, units=2)
+    with pytest.raises(ValueError, match="least unit"):
+        MimArray(unit=round(least - 0.005, 3), units=2)
+
+
+def test_counts_that_do_not_fit():
+    with pytest.raises(ValueError, match="do not fill"):
+        MimArray(unit=4.0, units=3, columns=2)
+    with pytest.raises(ValueError, match="is odd"):
+        MimArray(unit=4.0, units=3, columns=3, capacitors=2)
+    with pytest.raises(ValueError, match="not 1 or 2"):
+        MimArray(unit=4.0, units=2, capacitors=3)
+    with pytest.raises(ValueError, match="nokit"):
+        MimArray(kit="nokit")
+
+
+def test_column_order_is_mirrored():
+    assert C_ARRAY.order() == "DABBAD"
+    assert MimArray(unit=4.0, units=8, columns=4).order() == "DABABBABAD"
+    assert MimArray(unit=4.0, units=3, columns=3, capacitors=1).order() == "DAAAD"
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def test_units_top_plate_first():
+    rows = [line.split() for line in C_ARRAY.spice().splitlines() if line.startswith("X")]
+    active = Counter((row[1], row[2]) for row in rows if row[0].startswith("XC"))
+    assert active == {("top0", "bot0"): 20, ("top1", "bot1"): 20}
+    dummies = [row for row in rows if row[0].startswith("XD")]
+    assert len(dummies) == 6 * 12 - 40
+    assert all(row[1] == row[2] for row in dummies)
+    assert all(row[3:] == [tech.CAP_MIM, "w=9.85", "l=9.85"] for row in rows)
+
+
+def test_capacitance_against_the_model(spiceinit):
+    # cap_mim_m3_1 at tt: 2 fF/um2 over the unit grown by dw = 0.15 um
+    side = C_ARRAY.unit + 0.15
+    expected = 2e-15 * side * side * C_ARRAY.units
+    (spiceinit / "array.spice").write_text(C_ARRAY.spice())
+    deck = spiceinit / "deck.sp"
+    deck.write_text(f"""mim array capacitance by ac
+.lib "{model_library()}" tt
+.include array.spice
+vdrive top 0 dc 0 ac 1
+xdut top 0 0 0 mim_array
+.control
+ac lin 1 1meg 1meg
+let cpf = mag(i(vdrive)) / (2 * pi * 1e6) * 1e12
+echo "c_pf = $&cpf"
+.endc
+.end
+""")
+    measured = printed(run_ngspice(deck), "c_pf")
+    assert measured * 1e-12 == pytest.approx(expected, rel=0.01)
+    assert 3.9 < measured < 4.1
+
+
+# ------------------------------------------------------------------------------
+# Layout traced through the GDS
+# ------------------------------------------------------------------------------
+
+def unit_nets(tmp_path, array) -> list[tuple[str, float, float]]:
+    """Net of the met4 over every capm, with the capm centre in um."""
+    path = tmp_path / f"{array.name}.gds"
+    write_gds([array.gds()], str(path))
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def make(layer, datatype=None, text=False):
+        index = layout.layer(layer.gds, layer.datatype if datatype is None else datatype)
+        return l2n.make_text_layer(index, f"{layer.name}{datatype}") if text else \
+            l2n.make_layer(index, layer.name)
+
+    capm, met3, via3, met4, via4, met5 = (make(layer) for layer in
+                                          (tech.CAPM, tech.MET3, tech.VIA3, tech.MET4, tech.VIA4, tech.MET5))
+    labels3, labels5 = make(tech.MET3, 5, True), make(tech.MET5, 5, True)
+    # via3 over capm lands on the top plate, not on the met3 under it
+    tie = via3 - capm
+    l2n.register(tie, "tie")
+    for layer in (met3, tie, met4, via4, met5):
+        l2n.connect(layer)
+    for lower, upper in ((met3, tie), (tie, met4), (met4, via4), (via4, met5)):
+        l2n.connect(lower, upper)
+    l2n.connect(met3, labels3)
+    l2n.connect(met5, labels5)
+    l2n.extract_netlist()
+
+    units = []
+    for polygon in db.Region(top.begin_shapes_rec(layout.layer(tech.CAPM.gds, tech.CAPM.datatype))).each():
+        centre = polygon.bbox().center()
+        point = db.DPoint(centre.x * layout.dbu, centre.y * layout.dbu)
+        net = l2n.probe_net(met4, point)
+        assert net is not None, f"no met4 over the unit at {point}"
+        units.append((net.expanded_name(), point.x, point.y))
+    return units
+
+
+@pytest.mark.parametrize("array", [C_ARRAY, SMALL_MIM], ids=lambda array: array.name)
+def test_capacitors_share_one_centroid(tmp_path, array):
+    units = unit_nets(tmp_path, array)
+    centres = []
+    for net in ("top0", "top1"):
+        points = [(x, y) for name, x, y in units if name == net]
+        assert len(points) == array.units
+        centres.append((sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)))
+    (ax, ay), (bx, by) = centres
+    assert abs(ax - bx) <= 0.005 and abs(ay - by) <= 0.005
+
+
+@pytest.mark.parametrize("array", [C_ARRAY, SMALL_MIM], ids=lambda array: array.name)
+def test_outer_units_are_dummies_on_bottom_plates(tmp_path, array):
+    units = unit_nets(tmp_path, array)
+    xs = sorted({round(x, 3) for _, x, _ in units})
+    ys = sorted({round(y, 3) for _, _, y in units})
+    assert len(xs) == len(array.order()) and len(ys) == array.rows + 2
+    for net, x, y in units:
+        outer = round(x, 3) in (xs[0], xs[-1]) or round(y, 3) in (ys[0], ys[-1])
+        assert net.startswith("bot") if outer else net.startswith("top")
