@@ -7,7 +7,7 @@ VENV    := build/venv
 PY      := PYTHONPATH=src $(VENV)/bin/python
 CONFIGS := primitives frontend
 
-.PHONY: all deps views lef signoff test clean
+.PHONY: all deps views lef signoff test check-layout clean
 
 all: signoff
 
@@ -28,6 +28,7 @@ $(VENV)/stamp: pyproject.toml
 
 views: deps
 	$(PY) -m tulka.build primitives --out build
+	$(PY) -m tulka.build sheets --out build/sheets
 
 # committed LEF copies, held equal to the built ones by signoff's rebuilt check
 lef: views
@@ -44,8 +45,13 @@ signoff: views
 	  signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
 
-test: deps
+test: deps views
 	$(PY) -m pytest -q
+	$(PY) -m tulka.checks build/gds/*.gds build/sheets/gds/*.gds
+
+# own checks of guard rings and resistor end dummies on the built GDS
+check-layout: views
+	$(PY) -m tulka.checks build/gds/*.gds build/sheets/gds/*.gds
 
 clean:
 	rm -rf build

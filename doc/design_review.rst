@@ -244,12 +244,34 @@ judges, each alone and tiled 2 x 2 at its least legal pitch.
      - an nfet_03v3_nvt row in its hvi region beside an nfet_01v8_lvt row, at
        the least spacing the kit allows (R1's follower and sink)
      - none
+   * - ``mim_array``, ``mim_array_tiled``
+     - the integrator's two 4 pF capacitors (20 units of 9.85 um each) in
+       ABBA columns with a dummy ring, and a small array; the pair takes
+       9,125 um2 with its plate buses against the 8,600 um2 of the area budget
+     - none
+   * - ``sheet_mos_row``, ``sheet_mirror``, ``sheet_diff_pair``,
+       ``sheet_resistor_array``, ``sheet_mim_array``
+     - the round trip: 20 drawn parameter sets of each primitive
+     - none; all 100 sets pass drc, lvs, pex and lef
    * - ``guard_ring_p``, ``guard_ring_n``, ``guard_ring_n_tiled``
      - the rings alone
      - lvs, a ``tool:`` row each: the sign-off command refuses a cell whose
        schematic holds no device. Layout tests stand in.
 
 The gate order of the pair and the end dummies of the mirrors and the pair
-are traced through the written GDS in ``tests/test_mos.py``. The emitted
+are traced through the written GDS in ``tests/test_mos.py``, and the shared
+centroid and dummy ring of the MiM array in ``tests/test_mim.py``. The emitted
 mirrors give twice the reference current in ngspice
 (``tests/test_mirror_current.py``).
+
+The round trip found one generator fault on its first run. A gate whose L is
+an odd count of 5 nm grid steps had its contact, li, mcon and met1 centred
+2.5 nm off the grid, which KLayout's x.1b reported on the mirror and pair
+sheets. The contact is now centred on the grid, and the sets were not drawn
+again.
+
+Two of the five planted faults of the brief are entries of
+``signoff/primitives.toml`` and are caught: ``ring_broken`` by the ring check
+of ``make check-layout`` (it prints "not closed"), and ``poly_spacing`` by drc
+(poly.2 on ``diff_pair_n``). The other three need the integrator and stay in
+``signoff/pending``.

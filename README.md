@@ -7,8 +7,9 @@ The library's proof is the first integrator of a fourth-order 1.5-bit continuous
 ## Set-up
 
 ```
-make test    # unit tests
-make         # every view from source, then signoff run on each configuration
+make test            # unit tests, then the layout checks on every built GDS
+make check-layout    # guard-ring and end-dummy checks on every built GDS
+make                 # every view from source, then signoff run on each configuration
 ```
 
 `make` creates a Python environment in `build/venv` with the dependencies of `pyproject.toml` (gdstk, numpy, klayout, pytest). The machine must provide ngspice, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`.
@@ -36,11 +37,38 @@ Table 1 lists the primitives built so far.
 | `RowGroup` | rows | MosRows of one polarity side by side at the least spacing the kit allows, a native row in its own thick-oxide region |
 | `GuardRing` | inner box, width, kind (`p`, `n`) | closed ring of tap, li and met1 with licon and mcon on every side; P+ ring tied to `vss`, or N+ ring in an nwell over the ring and its content, tied to `vdd` |
 | `ResistorArray` | unit W and L, series, parallel, resistors, dummies per end | res_xhigh_po fingers at one pitch, groups joined head to head in met1, met2 straps to pins `a<k>` and `b<k>`, dummies at both ends tied to the ring |
+| `MimArray` | unit size, units per capacitor, capacitors (1 or 2), columns per capacitor | cap_mim_m3_1 units in columns on one met3 bottom plate each, columns in mirrored ABBA order, a dummy column at each side and a dummy unit at both ends of every column with its top plate tied to its bottom plate; top plates leave on met5 (pins `top<k>`), bottom plates on met3 (pins `bot<k>`), one capacitor's above the array and the other's below |
 | `Tiled` | unit, columns, rows | copies at the least pitch that breaks no spacing rule, sharing only `vss` |
+| `Sheet` | primitives | different primitives in one row, each at the least legal distance from the last |
 
 Devices are checked on construction: W per finger of at least 0.42 um (difftap.2), lvt L of at least 0.35 um (a project rule), and nfet_03v3_nvt L from 0.5 to 0.9 um, the range of its model bins. Every NMOS body is the substrate, tied by a P+ ring, and every PMOS body is the nwell of its N-well ring. The emitted subcircuits have one kit device per finger; dummy fingers appear as devices with drain and source shorted.
 
-The cells of `signoff/primitives.toml` are defined in `src/tulka/cells.py`. `resistor_array` is the Rd design point: two resistors of 10 series by 6 parallel units of 2.85 x 20 um, one dummy at each end. `mirror_n` and `mirror_p` are 1:2 mirrors of 2 x 2 / 1 um units, `diff_pair_n` is an ABBA pair of 2 x 2 / 0.5 um units per side, and `native_row` holds an nfet_03v3_nvt row of 2 / 0.5 um fingers beside an nfet_01v8_lvt row. Each is also built tiled 2 x 2 at its least legal pitch.
+The cells of `signoff/primitives.toml` are defined in `src/tulka/cells.py`. `mim_array` is the integrator's C: two capacitors of 20 units of 9.85 x 9.85 um, 4.00 pF each at tt, because the model grows each side by 0.15 um at 2 fF/um2 (`tests/test_mim.py` holds an ngspice AC reading of the emitted array to that figure within 1 %). `resistor_array` is the Rd design point: two resistors of 10 series by 6 parallel units of 2.85 x 20 um, one dummy at each end. `mirror_n` and `mirror_p` are 1:2 mirrors of 2 x 2 / 1 um units, `diff_pair_n` is an ABBA pair of 2 x 2 / 0.5 um units per side, and `native_row` holds an nfet_03v3_nvt row of 2 / 0.5 um fingers beside an nfet_01v8_lvt row. Each is also built tiled 2 x 2 at its least legal pitch.
+
+## Round trip
+
+Each primitive with devices (`MosRow`, `Mirror`, `DiffPair`, `ResistorArray`, `MimArray`) is signed off on a sheet of 20 parameter sets drawn from `numpy.random.default_rng(2026)` by `src/tulka/roundtrip.py`. Every lower end of a draw is the kit's or the project's limit. The upper ends keep a sheet small enough for CI and are given in Table 2.
+
+Table 2 lists the upper ends of the draws.
+
+| Field | Upper end |
+|---|---|
+| MosRow W per finger | 4 um |
+| Mirror and DiffPair unit W | 3 um |
+| lvt L | 2 um (nfet_03v3_nvt: its 0.9 um bin limit) |
+| MosRow fingers, dummies | 6, 2 |
+| Mirror ratio, reference units, dummies | 4, 2, 2 |
+| DiffPair units per side, dummies | 4, 2 |
+| ResistorArray unit L, series, parallel, resistors, dummies | 10 um, 4, 3, 3, 2 |
+| MimArray unit size, columns, rows | 8 um, 4, 3 |
+
+The sheets are built into `build/sheets` by `make views` and their views are not committed. `GuardRing` has no sheet: a ring alone holds no device, which `signoff`'s lvs refuses, and every other sheet draws its rings.
+
+## Layout checks
+
+`make check-layout` runs `python -m tulka.checks` on every built GDS. Every guard ring must be closed (its tap, li and met1 each one polygon with one hole) and tied (a met1 label of `vss` for a P+ ring or `vdd` for an N-well ring, or that name with a tile suffix), every diffusion and res_xhigh_po finger must lie inside a ring, and every row of a resistor array must start and end with a dummy finger tied to the ring. The check prints a line for each ring and array, names the largest gap of an open ring, and exits non-zero on any miss and on a missing or unreadable file.
+
+Two planted faults of `signoff/primitives.toml` are patches in `tests/faults/`: `ring_broken` cuts a 1 um gap into every P+ ring and must fail `make check-layout`, and `poly_spacing` brings a pair's gate within 0.20 um of the next and must fail drc.
 
 Note that ngspice applies no temperature coefficient to the kit's res_xhigh_po body, so simulated resistances are the same at -40, 27 and 125 C. The `rd_mismatch` row is a ratio of two such resistors and does not depend on it, but the printed `rp_kohm` and `rn_kohm` do. Every deck that the tests run sets `enable_noisy_r`, without which ngspice treats that body as noiseless.
 
@@ -52,9 +80,11 @@ Note that ngspice applies no temperature coefficient to the kit's res_xhigh_po b
 | `src/tulka/layout.py` | boxes, contact arrays, pins, GDS writer |
 | `src/tulka/primitives/` | transistor rows, mirror, pair, row group, guard rings, resistor array, tiling |
 | `src/tulka/views/` | LEF writer |
+| `src/tulka/checks/` | guard-ring and end-dummy checks (KLayout Python) |
+| `src/tulka/roundtrip.py` | parameter draws of the round-trip sheets |
 | `src/tulka/cells.py`, `src/tulka/build.py` | signed-off cells and the view builder |
 | `benches/` | ngspice testbenches |
 | `lef/` | committed LEF, written by `make lef` |
 | `signoff/` | configurations, locked limits and the pending list |
-| `tests/` | pytest tests; `tests/cases/` holds their own inputs |
+| `tests/` | pytest tests; `tests/cases/` holds their own inputs and `tests/faults/` the planted faults |
 | `doc/` | design review |
