@@ -7,6 +7,7 @@ import pathlib
 import shutil
 import subprocess
 
+import klayout.db as db
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -50,3 +51,32 @@ def printed(output: str, name: str) -> float:
 def spiceinit(tmp_path):
     (tmp_path / ".spiceinit").write_text(SPICEINIT)
     return tmp_path
+
+
+class Traced:
+    """A cell written to GDS, ready for KLayout's net extraction."""
+
+    def __init__(self, directory: pathlib.Path, cell):
+        from tulka.layout import write_gds
+        path = directory / f"{cell.name}.gds"
+        write_gds([cell.gds()], str(path))
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        self.top = self.layout.top_cell()
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+
+    def layer(self, layer, datatype=None, text=False):
+        index = self.layout.layer(layer.gds, layer.datatype if datatype is None else datatype)
+        if text:
+            return self.l2n.make_text_layer(index, f"{layer.name}_{datatype}")
+        return self.l2n.make_layer(index, layer.name)
+
+    def shapes(self, layer) -> db.Region:
+        return db.Region(self.top.begin_shapes_rec(self.layout.layer(layer.gds, layer.datatype)))
+
+    def net_at(self, region, x: float, y: float) -> str:
+        """Name of the net under a point given in um."""
+        net = self.l2n.probe_net(region, db.DPoint(x, y))
+        assert net is not None, f"nothing at ({x}, {y})"
+        return net.expanded_name()
+

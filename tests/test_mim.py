@@ -4,13 +4,11 @@
 
 from collections import Counter
 
-import klayout.db as db
 import pytest
 
-from conftest import model_library, printed, run_ngspice
+from conftest import Traced, model_library, printed, run_ngspice
 from tulka import tech
 from tulka.cells import C_ARRAY, SMALL_MIM
-from tulka.layout import write_gds
 from tulka.primitives import MimArray
 
 # ------------------------------------------------------------------------------
@@ -84,26 +82,16 @@ echo "c_pf = $&cpf"
 
 def unit_nets(tmp_path, array) -> list[tuple[str, float, float]]:
     """Net of the met4 over every capm, with the capm centre in um."""
-    path = tmp_path / f"{array.name}.gds"
-    write_gds([array.gds()], str(path))
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def make(layer, datatype=None, text=False):
-        index = layout.layer(layer.gds, layer.datatype if datatype is None else datatype)
-        return l2n.make_text_layer(index, f"{layer.name}{datatype}") if text else \
-            l2n.make_layer(index, layer.name)
-
-    capm, met3, via3, met4, via4, met5 = (make(layer) for layer in
+    traced = Traced(tmp_path, array)
+    l2n, layer = traced.l2n, traced.layer
+    capm, met3, via3, met4, via4, met5 = (layer(each) for each in
                                           (tech.CAPM, tech.MET3, tech.VIA3, tech.MET4, tech.VIA4, tech.MET5))
-    labels3, labels5 = make(tech.MET3, 5, True), make(tech.MET5, 5, True)
+    labels3, labels5 = layer(tech.MET3, 5, True), layer(tech.MET5, 5, True)
     # via3 over capm lands on the top plate, not on the met3 under it
     tie = via3 - capm
     l2n.register(tie, "tie")
-    for layer in (met3, tie, met4, via4, met5):
-        l2n.connect(layer)
+    for conductor in (met3, tie, met4, via4, met5):
+        l2n.connect(conductor)
     for lower, upper in ((met3, tie), (tie, met4), (met4, via4), (via4, met5)):
         l2n.connect(lower, upper)
     l2n.connect(met3, labels3)
@@ -111,12 +99,9 @@ def unit_nets(tmp_path, array) -> list[tuple[str, float, float]]:
     l2n.extract_netlist()
 
     units = []
-    for polygon in db.Region(top.begin_shapes_rec(layout.layer(tech.CAPM.gds, tech.CAPM.datatype))).each():
-        centre = polygon.bbox().center()
-        point = db.DPoint(centre.x * layout.dbu, centre.y * layout.dbu)
-        net = l2n.probe_net(met4, point)
-        assert net is not None, f"no met4 over the unit at {point}"
-        units.append((net.expanded_name(), point.x, point.y))
+    for polygon in traced.shapes(tech.CAPM).each():
+        x, y = polygon.bbox().center().x * traced.layout.dbu, polygon.bbox().center().y * traced.layout.dbu
+        units.append((traced.net_at(met4, x, y), x, y))
     return units
 
 

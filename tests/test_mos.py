@@ -5,9 +5,9 @@
 import klayout.db as db
 import pytest
 
+from conftest import Traced
 from tulka import tech
 from tulka.cells import MIRROR_N, NATIVE_ROWS, PAIR_N, PRIMITIVE_CELLS
-from tulka.layout import write_gds
 from tulka.primitives import DiffPair, GuardRing, Mirror, MosRow
 from tulka.primitives.mirror import interleave
 from tulka.primitives.row_group import SPACINGS, diff_spacing, least_offset
@@ -98,27 +98,17 @@ def test_interleave(reference, output, expected):
 
 def trace(tmp_path, cell) -> tuple[list[tuple[str, float, float]], list[tuple[str, float]]]:
     """Net, centre x and centre y of every gate, and net and x of every source/drain column."""
-    path = tmp_path / f"{cell.name}.gds"
-    write_gds([cell.gds()], str(path))
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-
-    def make(layer, datatype=None, text=False):
-        index = layout.layer(layer.gds, layer.datatype if datatype is None else datatype)
-        return l2n.make_text_layer(index, f"{layer.name}{datatype}") if text else \
-            l2n.make_layer(index, layer.name)
-
-    diff, poly = make(tech.DIFF), make(tech.POLY)
-    licon, li, mcon = make(tech.LICON), make(tech.LI), make(tech.MCON)
-    met1, via1, met2, tap = make(tech.MET1), make(tech.VIA1), make(tech.MET2), make(tech.TAP)
-    texts = [make(tech.MET1, tech.MET1.label_datatype, True), make(tech.MET2, tech.MET2.label_datatype, True)]
+    traced = Traced(tmp_path, cell)
+    l2n, layer = traced.l2n, traced.layer
+    diff, poly = layer(tech.DIFF), layer(tech.POLY)
+    licon, li, mcon = layer(tech.LICON), layer(tech.LI), layer(tech.MCON)
+    met1, via1, met2, tap = layer(tech.MET1), layer(tech.VIA1), layer(tech.MET2), layer(tech.TAP)
+    texts = [layer(tech.MET1, tech.MET1.label_datatype, True), layer(tech.MET2, tech.MET2.label_datatype, True)]
     source_drain = diff - poly
     l2n.register(source_drain, "source_drain")
     chain = [source_drain, tap, poly]
-    for layer in chain + [licon, li, mcon, met1, via1, met2]:
-        l2n.connect(layer)
+    for conductor in chain + [licon, li, mcon, met1, via1, met2]:
+        l2n.connect(conductor)
     for lower in chain:
         l2n.connect(lower, licon)
     for lower, upper in ((licon, li), (li, mcon), (mcon, met1), (met1, via1), (via1, met2)):
@@ -127,22 +117,15 @@ def trace(tmp_path, cell) -> tuple[list[tuple[str, float, float]], list[tuple[st
     l2n.connect(met2, texts[1])
     l2n.extract_netlist()
 
-    def net_at(region, point) -> str:
-        net = l2n.probe_net(region, point)
-        assert net is not None, f"nothing at {point}"
-        return net.expanded_name()
-
-    unit = layout.dbu
+    unit = traced.layout.dbu
     gates = []
-    for polygon in (db.Region(top.begin_shapes_rec(layout.layer(tech.POLY.gds, tech.POLY.datatype)))
-                    & db.Region(top.begin_shapes_rec(layout.layer(tech.DIFF.gds, tech.DIFF.datatype)))).each():
-        centre = polygon.bbox().center()
-        gates.append((net_at(poly, db.DPoint(centre.x * unit, centre.y * unit)), centre.x * unit, centre.y * unit))
+    for polygon in (traced.shapes(tech.POLY) & traced.shapes(tech.DIFF)).each():
+        x, y = polygon.bbox().center().x * unit, polygon.bbox().center().y * unit
+        gates.append((traced.net_at(poly, x, y), x, y))
     columns = []
-    for polygon in (db.Region(top.begin_shapes_rec(layout.layer(tech.DIFF.gds, tech.DIFF.datatype)))
-                    - db.Region(top.begin_shapes_rec(layout.layer(tech.POLY.gds, tech.POLY.datatype)))).each():
-        centre = polygon.bbox().center()
-        columns.append((net_at(source_drain, db.DPoint(centre.x * unit, centre.y * unit)), centre.x * unit))
+    for polygon in (traced.shapes(tech.DIFF) - traced.shapes(tech.POLY)).each():
+        x, y = polygon.bbox().center().x * unit, polygon.bbox().center().y * unit
+        columns.append((traced.net_at(source_drain, x, y), x))
     return sorted(gates, key=lambda gate: gate[1]), sorted(columns, key=lambda column: column[1])
 
 
