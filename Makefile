@@ -6,8 +6,9 @@ PYTHON  ?= python3
 VENV    := build/venv
 PY      := PYTHONPATH=src $(VENV)/bin/python
 CONFIGS := primitives frontend
+WORKERS ?= $(shell nproc)
 
-.PHONY: all deps views lef signoff test check-layout clean
+.PHONY: all deps views lef tables plots signoff test check-layout clean
 
 all: signoff
 
@@ -36,6 +37,23 @@ lef: views
 	cp build/lef/*.lef lef/
 
 # ------------------------------------------------------------------------------
+# gm/ID tables: one ngspice thread per run, each run in its own folder
+# ------------------------------------------------------------------------------
+
+TABLES := build/tables/stamp
+
+tables: $(TABLES)
+
+$(TABLES): sizing/sweep.sp src/tulka/sizing/sweep.py | $(VENV)/stamp
+	$(PY) -m tulka.sizing.sweep --out build/tables --workers $(WORKERS)
+	touch $@
+
+# figures of doc/device_tables.rst, committed with their generator
+plots: $(TABLES)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[plot]'
+	$(PY) -m tulka.sizing.plots --tables build/tables --out doc/figures
+
+# ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
@@ -45,7 +63,7 @@ signoff: views
 	  signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
 
-test: deps views
+test: deps views $(TABLES)
 	$(PY) -m pytest -q
 	$(PY) -m tulka.checks build/gds/*.gds build/sheets/gds/*.gds
 

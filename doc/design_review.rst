@@ -275,3 +275,12 @@ Two of the five planted faults of the brief are entries of
 of ``make check-layout`` (it prints "not closed"), and ``poly_spacing`` by drc
 (poly.2 on ``diff_pair_n``). The other three need the integrator and stay in
 ``signoff/pending``.
+
+The gm/ID tables of R1 exist: ``make tables`` sweeps the lvt devices to a
+Vsb of 0.9 V (A4) and the native device to 1.2 V, and their datasheet is
+``doc/device_tables.rst``. At the follower's bias (ss, -40 C, Vsb = 1.17 V,
+Vds = 0.2 V, L = 0.5 um) the native device's Vgs at 0.1 uA/um is -0.002 V,
+not the +0.01 to +0.12 V of R1; it turns positive at 1 uA/um (+0.078 V).
+The follower still passes M3's drain to the cascode gate with almost no drop,
+and the sizing (``checks:sizing``) takes its Vgs from the tables.
+

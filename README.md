@@ -7,6 +7,7 @@ The library's proof is the first integrator of a fourth-order 1.5-bit continuous
 ## Set-up
 
 ```
+make tables          # gm/ID tables of the three devices into build/tables (WORKERS=8 sets the runs at once)
 make test            # unit tests, then the layout checks on every built GDS
 make check-layout    # guard-ring and end-dummy checks on every built GDS
 make                 # every view from source, then signoff run on each configuration
@@ -70,6 +71,10 @@ The sheets are built into `build/sheets` by `make views` and their views are not
 
 Two planted faults of `signoff/primitives.toml` are patches in `tests/faults/`: `ring_broken` cuts a 1 um gap into every P+ ring and must fail `make check-layout`, and `poly_spacing` brings a pair's gate within 0.20 um of the next and must fail drc.
 
+## Device tables
+
+The gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt over L, corner, temperature, Vsb, Vds and Vgs are built by `make tables` from `sizing/sweep.sp`, one ngspice thread per run and each run in its own folder, and are read through `tulka.sizing.tables`. Their datasheet is `doc/device_tables.rst`. The nine tables take 24 MB, too large to commit, so `make test` builds them first (about 2.5 minutes on 8 cores). `make plots` redraws the committed figures of the datasheet; it installs matplotlib, the one package only the figures need.
+
 Note that ngspice applies no temperature coefficient to the kit's res_xhigh_po body, so simulated resistances are the same at -40, 27 and 125 C. The `rd_mismatch` row is a ratio of two such resistors and does not depend on it, but the printed `rp_kohm` and `rn_kohm` do. Every deck that the tests run sets `enable_noisy_r`, without which ngspice treats that body as noiseless.
 
 ## Layout
@@ -82,9 +87,11 @@ Note that ngspice applies no temperature coefficient to the kit's res_xhigh_po b
 | `src/tulka/views/` | LEF writer |
 | `src/tulka/checks/` | guard-ring and end-dummy checks (KLayout Python) |
 | `src/tulka/roundtrip.py` | parameter draws of the round-trip sheets |
+| `src/tulka/sizing/` | table sweep driver, table reader, figures |
+| `sizing/` | the ngspice sweep deck |
 | `src/tulka/cells.py`, `src/tulka/build.py` | signed-off cells and the view builder |
 | `benches/` | ngspice testbenches |
 | `lef/` | committed LEF, written by `make lef` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds their own inputs and `tests/faults/` the planted faults |
-| `doc/` | design review |
+| `doc/` | design review, device tables |
