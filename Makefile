@@ -8,7 +8,7 @@ PY      := PYTHONPATH=src $(VENV)/bin/python
 CONFIGS := primitives frontend
 WORKERS ?= $(shell nproc)
 
-.PHONY: all deps views lef tables plots signoff test check-layout clean
+.PHONY: all deps views lef tables plots gradient signoff test check-layout clean
 
 all: signoff
 
@@ -52,6 +52,11 @@ $(TABLES): sizing/sweep.sp src/tulka/sizing/sweep.py | $(VENV)/stamp
 plots: $(TABLES)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[plot]'
 	$(PY) -m tulka.sizing.plots --tables build/tables --out doc/figures
+
+# Rd mismatch under a 1 %/mm sheet-resistance gradient, interleaved and side by side
+gradient: deps
+	$(PY) benches/rd_gradient.py --direction x
+	$(PY) benches/rd_gradient.py --direction y
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

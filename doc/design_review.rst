@@ -208,7 +208,8 @@ the others were found by reading.
        every row only with 1 or 5 rows.
      - minor
      - Five rows of ABBA groups, or an interleave by finger.
-     - ``cells:resistor_interleave``
+     - the centroid tests of ``tests/test_resistor_array.py``; the Rd array
+       uses five rows of ABBA groups (``doc/resistor_array.rst``)
    * - A7
      - Two ns after return to zero, n1 - n2 follows the Rd line's own 1.4 ns
        time constant, so a settling rule cannot size S5.
@@ -231,8 +232,9 @@ judges, each alone and tiled 2 x 2 at its least legal pitch.
      - Contents
      - Open items
    * - ``resistor_array``, ``resistor_array_tiled``
-     - Rd design point and a small array of res_xhigh_po units
-     - none; the interleave is ``cells:resistor_interleave``
+     - Rd design point in five rows of ABBA groups, and a small array of
+       res_xhigh_po units
+     - none
    * - ``mirror_n``, ``mirror_p`` and their tiles
      - 1:2 mirrors of nfet_01v8_lvt and pfet_01v8_lvt, units in ORO order,
        one dummy at each end, in a P+ or N-well ring

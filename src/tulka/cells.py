@@ -5,8 +5,9 @@
 from . import roundtrip
 from .primitives import DiffPair, GuardRing, MimArray, Mirror, MosRow, ResistorArray, RowGroup, Tiled
 
-# Rd of the integrator: 10 series x 6 parallel units of 2.85 x 20 um per side
-RD_ARRAY = ResistorArray(unit_w=2.85, unit_l=20.0, series=10, parallel=6, resistors=2, dummies=1,
+# Rd of the integrator: 10 series x 6 parallel units of 2.85 x 20 um per side,
+# folded into five rows of ABBA groups
+RD_ARRAY = ResistorArray(unit_w=2.85, unit_l=20.0, series=10, parallel=6, resistors=2, dummies=1, rows=5,
                          name="resistor_array")
 
 SMALL_ARRAY = ResistorArray(unit_w=2.85, unit_l=5.0, series=2, parallel=2, resistors=2, dummies=1,

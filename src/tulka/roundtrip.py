@@ -55,10 +55,12 @@ def diff_pair(rng, name):
 
 
 def resistor_array(rng, name):
-    return ResistorArray(unit_w=float(rng.choice(tech.RES_XHIGH_PO_WIDTHS)),
-                         unit_l=uniform(rng, tech.PRES_MIN_LENGTH.um, MAX_RESISTOR_L),
-                         series=int(rng.integers(1, 5)), parallel=int(rng.integers(1, 4)),
-                         resistors=int(rng.integers(1, 4)), dummies=int(rng.integers(1, 3)), name=name)
+    fields = dict(unit_w=float(rng.choice(tech.RES_XHIGH_PO_WIDTHS)),
+                  unit_l=uniform(rng, tech.PRES_MIN_LENGTH.um, MAX_RESISTOR_L),
+                  series=int(rng.integers(1, 5)), parallel=int(rng.integers(1, 4)),
+                  resistors=int(rng.integers(1, 4)), dummies=int(rng.integers(1, 3)))
+    rows = [count for count in range(1, fields["series"] + 1) if fields["series"] % count == 0]
+    return ResistorArray(**fields, rows=int(rng.choice(rows)), name=name)
 
 
 def mim_array(rng, name):

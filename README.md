@@ -10,6 +10,7 @@ The library's proof is the first integrator of a fourth-order 1.5-bit continuous
 make tables          # gm/ID tables of the three devices into build/tables (WORKERS=8 sets the runs at once)
 make test            # unit tests, then the layout checks on every built GDS
 make check-layout    # guard-ring and end-dummy checks on every built GDS
+make gradient        # Rd mismatch under a 1 %/mm gradient, interleaved and side by side
 make                 # every view from source, then signoff run on each configuration
 ```
 
@@ -37,14 +38,14 @@ Table 1 lists the primitives built so far.
 | `DiffPair` | device, L, unit W, units per side (even), dummies per end | units in ABBA order in one row, dummies at both ends, pins `da`, `db`, `ga`, `gb`, `s` |
 | `RowGroup` | rows | MosRows of one polarity side by side at the least spacing the kit allows, a native row in its own thick-oxide region |
 | `GuardRing` | inner box, width, kind (`p`, `n`) | closed ring of tap, li and met1 with licon and mcon on every side; P+ ring tied to `vss`, or N+ ring in an nwell over the ring and its content, tied to `vdd` |
-| `ResistorArray` | unit W and L, series, parallel, resistors, dummies per end | res_xhigh_po fingers at one pitch, groups joined head to head in met1, met2 straps to pins `a<k>` and `b<k>`, dummies at both ends tied to the ring |
+| `ResistorArray` | unit W and L, series, parallel, resistors, dummies per end, rows | res_xhigh_po fingers at one pitch, folded into rows inside one P+ ring, the groups of every resistor interleaved in each row in a mirror-symmetric order (ABBA for two), series jumpers and terminals on met2 tracks in the channels between rows, pins `a<k>` on the left and `b<k>` on the right, dummies at both ends of every row tied to the ring |
 | `MimArray` | unit size, units per capacitor, capacitors (1 or 2), columns per capacitor | cap_mim_m3_1 units in columns on one met3 bottom plate each, columns in mirrored ABBA order, a dummy column at each side and a dummy unit at both ends of every column with its top plate tied to its bottom plate; top plates leave on met5 (pins `top<k>`), bottom plates on met3 (pins `bot<k>`), one capacitor's above the array and the other's below |
 | `Tiled` | unit, columns, rows | copies at the least pitch that breaks no spacing rule, sharing only `vss` |
 | `Sheet` | primitives | different primitives in one row, each at the least legal distance from the last |
 
 Devices are checked on construction: W per finger of at least 0.42 um (difftap.2), lvt L of at least 0.35 um (a project rule), and nfet_03v3_nvt L from 0.5 to 0.9 um, the range of its model bins. Every NMOS body is the substrate, tied by a P+ ring, and every PMOS body is the nwell of its N-well ring. The emitted subcircuits have one kit device per finger; dummy fingers appear as devices with drain and source shorted.
 
-The cells of `signoff/primitives.toml` are defined in `src/tulka/cells.py`. `mim_array` is the integrator's C: two capacitors of 20 units of 9.85 x 9.85 um, 4.00 pF each at tt, because the model grows each side by 0.15 um at 2 fF/um2 (`tests/test_mim.py` holds an ngspice AC reading of the emitted array to that figure within 1 %). `resistor_array` is the Rd design point: two resistors of 10 series by 6 parallel units of 2.85 x 20 um, one dummy at each end. `mirror_n` and `mirror_p` are 1:2 mirrors of 2 x 2 / 1 um units, `diff_pair_n` is an ABBA pair of 2 x 2 / 0.5 um units per side, and `native_row` holds an nfet_03v3_nvt row of 2 / 0.5 um fingers beside an nfet_01v8_lvt row. Each is also built tiled 2 x 2 at its least legal pitch.
+The cells of `signoff/primitives.toml` are defined in `src/tulka/cells.py`. `mim_array` is the integrator's C: two capacitors of 20 units of 9.85 x 9.85 um, 4.00 pF each at tt, because the model grows each side by 0.15 um at 2 fF/um2 (`tests/test_mim.py` holds an ngspice AC reading of the emitted array to that figure within 1 %). `resistor_array` is the Rd design point: two resistors of 10 series by 6 parallel units of 2.85 x 20 um, in five rows of ABBA groups with one dummy at each end of every row, 82.2 x 129.4 um. Its datasheet is `doc/resistor_array.rst`. `mirror_n` and `mirror_p` are 1:2 mirrors of 2 x 2 / 1 um units, `diff_pair_n` is an ABBA pair of 2 x 2 / 0.5 um units per side, and `native_row` holds an nfet_03v3_nvt row of 2 / 0.5 um fingers beside an nfet_01v8_lvt row. Each is also built tiled 2 x 2 at its least legal pitch.
 
 ## Round trip
 
