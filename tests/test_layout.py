@@ -122,7 +122,8 @@ def test_tile_pitch_is_the_least_legal_one(name):
     assert gap_x == 0 or violations(step_x - tech.GRID_NM, step_y)
     assert gap_y == 0 or violations(step_x, step_y - tech.GRID_NM)
     if name == "resistor_array_tiled":
-        assert gap_x > 0 and violations(step_x - tech.GRID_NM, step_y) == ["psdm"]
+        # the terminals leave left and right on met2, past the ring's implant
+        assert gap_x > 0 and violations(step_x - tech.GRID_NM, step_y) == ["met2"]
 
 
 def test_n_ring_tiles_are_closed_and_apart(tmp_path):

@@ -15,7 +15,7 @@ def devices(text: str) -> list[list[str]]:
 
 def test_rd_array_count_and_sizes():
     rows = devices(RD_ARRAY.spice())
-    assert len(rows) == 2 * 10 * 6 + 2
+    assert len(rows) == 2 * 10 * 6 + 2 * RD_ARRAY.rows
     for row in rows:
         assert row[4] == "sky130_fd_pr__res_xhigh_po"
         assert row[5:] == ["w=2.85", "l=20"]
