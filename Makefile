@@ -8,7 +8,7 @@ PY      := PYTHONPATH=src $(VENV)/bin/python
 CONFIGS := primitives frontend
 WORKERS ?= $(shell nproc)
 
-.PHONY: all deps views lef tables plots gradient signoff test check-layout clean
+.PHONY: all deps views lef tables sizing schematics ota-bench plots gradient signoff test check-layout clean
 
 all: signoff
 
@@ -27,7 +27,7 @@ $(VENV)/stamp: pyproject.toml
 # Views
 # ------------------------------------------------------------------------------
 
-views: deps
+views: deps schematics
 	$(PY) -m tulka.build primitives --out build
 	$(PY) -m tulka.build sheets --out build/sheets
 
@@ -47,6 +47,24 @@ tables: $(TABLES)
 $(TABLES): sizing/sweep.sp src/tulka/sizing/sweep.py | $(VENV)/stamp
 	$(PY) -m tulka.sizing.sweep --out build/tables --workers $(WORKERS)
 	touch $@
+
+# ------------------------------------------------------------------------------
+# Sizing of the OTA from the tables, and its schematics
+# ------------------------------------------------------------------------------
+
+SIZING := build/sizing/ota.json
+
+sizing: $(SIZING)
+
+$(SIZING): sizing/design.toml $(TABLES) $(wildcard src/tulka/sizing/*.py)
+	$(PY) -m tulka.sizing
+
+schematics: $(SIZING)
+	$(PY) -m tulka.blocks --out build/spice
+
+# characterisation of the sized OTA at every corner and crossing, outside CI
+ota-bench: $(SIZING)
+	$(PY) benches/ota_schematic.py --all --crossings --corner tt typical 27 1.4 --workers $(WORKERS)
 
 # figures of doc/device_tables.rst, committed with their generator
 plots: $(TABLES)
@@ -68,7 +86,7 @@ signoff: views
 	  signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
 
-test: deps views $(TABLES)
+test: deps views $(TABLES) $(SIZING)
 	$(PY) -m pytest -q
 	$(PY) -m tulka.checks build/gds/*.gds build/sheets/gds/*.gds
 

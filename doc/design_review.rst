@@ -39,7 +39,8 @@ Table 1 lists the faults of the first review.
        near 0.44 V (ss, -40 C) and 0.26 V (ff, 125 C); M2 at 0.1 uA/um or less;
        the headroom budget worked at each device's own Vsb; a folded-cascode
        booster against a reference as the fallback.
-     - ``checks:sizing`` (margin report at own Vsb), then the ``op`` bench's
+     - the margin report of ``make sizing`` at each device's own Vsb
+       (``doc/ota.rst``), then the ``op`` bench's
        saturation margins at the crossings (``checks:crossings``)
    * - R2
      - No probe broke the booster loops. M3 (about 120 uS into 15 to 40 fF)
@@ -111,8 +112,9 @@ Table 1 lists the faults of the first review.
      - Both cascodes are boosted and the fault narrows the input devices of
        both booster cells. If a correct design still keeps 66 dB the fault
        stays a listed miss; the design is not weakened.
-     - ``faults:booster_min_width`` with the sizing's faulted-gain prediction
-       (``checks:sizing``)
+     - ``faults:booster_min_width`` with the sizing's faulted-gain prediction:
+       70.9 dB at the worst corner, so the fault stays a listed miss
+       (``doc/ota.rst``)
    * - R9
      - 2 x 4 pF with a ring of dummies cannot fit 5,000 um2, because capm.3
        and capm.2b set the pitch at the unit size plus 1.48 um.
@@ -196,7 +198,8 @@ the others were found by reading.
        PMOS-side booster's input tail (0.6 to 0.8 V at 1.5 V).
      - makes a work order impossible
      - The lvt Vsb axis reaches 0.9 V.
-     - ``checks:sizing``
+     - the gm/ID tables (``doc/device_tables.rst``) and the sizing's margin
+       report at 1.5 V
    * - A5
      - No planned reading showed the zero state's current, which flows from
        vxp through both Rd and S5 to vxn.
@@ -284,5 +287,14 @@ Vsb of 0.9 V (A4) and the native device to 1.2 V, and their datasheet is
 Vds = 0.2 V, L = 0.5 um) the native device's Vgs at 0.1 uA/um is -0.002 V,
 not the +0.01 to +0.12 V of R1; it turns positive at 1 uA/um (+0.078 V).
 The follower still passes M3's drain to the cascode gate with almost no drop,
-and the sizing (``checks:sizing``) takes its Vgs from the tables.
+and the sizing takes its Vgs from the tables.
+
+The OTA, its four boosters and the CMFB are sized from the tables by
+``make sizing`` and characterised at schematic level by ``make ota-bench``
+(``doc/ota.rst``). At every corner of the front end and at the crossings of
+the plan's Section 8.6 the schematic meets the gain, bandwidth, phase-margin,
+noise and supply rows; the least gain margin is 69.3 dB at ff with high R
+and C, 125 C and 1.3 V. The booster loops (R2) keep 60 to 72 degrees. The
+input pair had to go to weak inversion to leave its tail any room at ss and
+-40 C with the summing nodes at 0.70 V.
 

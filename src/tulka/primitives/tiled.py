@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from .. import tech
-from ..layout import Box, Drawing, Pin
+from ..layout import Drawing, Pin
 from .base import Primitive, check_count, require
 
 # spacing that each outer layer needs to its copy in the next tile

@@ -1,0 +1,424 @@
+=========================
+TULKA front end: the OTA
+=========================
+
+1 Design
+========
+
+The OTA is a fully differential folded cascode with an NMOS input pair. Both
+cascodes are regulated. Each NMOS cascode M1 is held by a ``booster_n``: M3
+senses the cascode's source X in deep weak inversion, and a native follower
+M2 drives M1's gate from M3's drain, which carries a 150 fF compensation
+capacitor. Each PMOS cascode M5 is held by a ``booster_p``, an NMOS-input
+folded cascode that regulates the folding node Y against ``vrefp``, with
+50 fF on its output. ``vrefp`` lies a
+resistor drop of 0.29 V below vdd (2 uA through 145 kOhm of res_xhigh_po).
+The CMFB compares each output with vocm in its own NMOS pair and drives the
+folding sources' gates (``cmfb_ctl``) from a PMOS diode. A fixed 20 uA sink
+also draws on that diode, which speeds its pole and sets the loop's gain. A
+10 uA ``ibias`` into an NMOS diode biases every NMOS current source, and a
+PMOS diode fed from it biases the boosters' PMOS sources.
+
+No width is typed anywhere. ``sizing/design.toml`` holds the design choices
+and ``make sizing`` (``python -m tulka.sizing``) reads the gm/ID tables of
+``doc/device_tables.rst`` at tt and 27 C. It writes every W, L and finger count
+to ``build/sizing/ota.json``, which the blocks read. Fingers lie between 1 and
+3 um, the model bin of the tables' 2 um fingers. Current sources and their
+diodes of one role share one current density, so every mirror ratio is a
+ratio of widths.
+
+Table 1 gives the choices and the sizes they lead to, for one side.
+
+.. list-table:: Table 1. Design choices and sizes (make sizing)
+   :header-rows: 1
+   :widths: 22 18 12 14 12 22
+
+   * - Role
+     - Device
+     - L (um)
+     - Choice
+     - Current
+     - W (fingers x W)
+   * - input pair
+     - nfet_01v8_lvt
+     - 0.5
+     - gm/ID 23
+     - 35 uA
+     - 156.9 (53 x 2.96)
+   * - folding source
+     - pfet_01v8_lvt
+     - 1
+     - gm/ID 10
+     - 70 uA
+     - 97.5 (33 x 2.955)
+   * - PMOS cascode M5
+     - pfet_01v8_lvt
+     - 0.5
+     - gm/ID 14
+     - 35 uA
+     - 97.4 (33 x 2.95)
+   * - NMOS cascode M1
+     - nfet_01v8_lvt
+     - 0.5
+     - gm/ID 20
+     - 35 uA
+     - 36.5 (13 x 2.81)
+   * - NMOS current sources
+     - nfet_01v8_lvt
+     - 2
+     - gm/ID 18
+     - by role
+     - sink 93.0, tail 186.0
+   * - booster_n M3
+     - nfet_01v8_lvt
+     - 1
+     - 0.02 uA/um
+     - 1 uA
+     - 50.0 (17 x 2.94)
+   * - follower M2
+     - nfet_03v3_nvt
+     - 0.5
+     - 0.1 uA/um
+     - 2 uA
+     - 20.0 (7 x 2.855)
+   * - booster_p input pair
+     - nfet_01v8_lvt
+     - 0.5
+     - gm/ID 18
+     - 3 uA
+     - 1.8 (1 x 1.755)
+   * - CMFB pairs
+     - nfet_01v8_lvt
+     - 0.5
+     - gm/ID 16
+     - 7.5 uA
+     - 2.9 (1 x 2.855)
+
+The supply current is 230 uA at tt, 27 C and 1.4 V, and at most 237 uA over
+the corners of Section 4, against the 500 uA row.
+
+2 Headroom
+==========
+
+``make sizing`` also works out every node at tt, ss and ff, -40, 27 and
+125 C, and 1.3 and 1.5 V, each device at its own source-to-body voltage, and
+writes the saturation margin Vds - Vdsat of each device to
+``build/sizing/margins.csv``. A negative margin anywhere fails the target.
+The least margins are +14.4 mV (``booster_p.casc_out`` at ff, 125 C, 1.5 V),
++19.6 mV (the folding source at ff, 125 C) and +21.6 mV (M3's PMOS load at
+ss, -40 C, 1.3 V). The resistor drop follows the resistor corner (15 % high
+at ss, 15 % low at ff), which sets the folding sources' room at ff and M5's
+at ss.
+
+Table 2 compares the nodes of the plan's Table 3 with the schematic bench at
+1.3 V (``benches/ota_schematic.py``, Section 4).
+
+.. list-table:: Table 2. Node voltages at 1.3 V, plan against the bench
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Node
+     - plan, ss, -40 C
+     - bench, ss, -40 C
+     - plan, ff, 125 C
+     - bench, ff, 125 C
+   * - Y
+     - 1.10
+     - 0.954
+     - 1.10
+     - 1.030
+   * - X
+     - 0.44
+     - 0.447
+     - 0.26
+     - 0.278
+   * - M1 gate
+     - 1.09
+     - 1.129
+     - 0.70
+     - 0.790
+   * - M3 drain
+     - 1.11
+     - 1.128
+     - 0.70
+     - 0.372
+   * - M5 gate
+     - 0.45
+     - 0.217
+     - 0.85
+     - 0.810
+   * - input pair tail
+     - (not given)
+     - 0.133
+     - (not given)
+     - 0.275
+
+Two findings shaped the design. With the summing nodes at vcmi = 0.70 V, the
+input pair's Vgs at ss and -40 C is 0.6 to 0.7 V for any width that fits, so
+the tail has 0.05 to 0.15 V. The input pair therefore runs in weak inversion
+(gm/ID 23 at tt, 157 um per side) and the tail at gm/ID 18, which leaves the
+tail 0.133 V at ss, -40 C against a Vdsat of 0.066 V. The PMOS folding
+sources have gm/gds of 10 to 25 at their 0.25 V, so the CMFB diode, at Vsd =
+Vsg, mirrors into them with an error of tens of percent; the CMFB pairs carry
+15 uA so that their range covers it. The output common mode still lies 35 mV
+under vocm at ss with low R and C at 125 C.
+
+3 Booster choice and the planted booster fault
+==============================================
+
+The code keeps the single-transistor NMOS-side booster while the predicted
+DC gain stays at 72 dB or more at every corner, and calls for the plan's
+folded-cascode booster otherwise. The least predicted DC gain is 74.6 dB (ff,
+125 C, 1.3 V), so the single-transistor booster is used. The folded-cascode
+alternative is not built; ``make sizing`` stops with an error if it is ever
+called for.
+
+With the input devices of both booster cells at the kit's minimum width
+(0.42 um), the predicted DC gain is 70.9 dB at its worst corner (ff, 125 C,
+1.3 V) and higher everywhere else. The planted booster fault would therefore
+not fail the 66 dB row. The design is not weakened for it; the fault stays on
+``signoff/pending`` with this prediction.
+
+4 Characterisation
+==================
+
+``benches/ota_schematic.sp`` holds the sized OTA in the integrator's network
+in the zero state: the Rd and Rin resistor arrays, the MiM array of C and
+0.25 pF on each output. A servo on the differential input alone holds the
+operating point. The loop is broken by double injection (voltage and
+current) at the OTA inputs, at ``cmfb_ctl`` between the CMFB diode and the
+folding sources' gates, and at the inputs of the boosters on xp and yp. The
+noise is referred to the differential input from 1 kHz to 500 kHz with
+``enable_noisy_r``. Each corner uses the kit's process, resistor and
+capacitor files as the sign-off command composes them.
+
+Table 3 gives the run of ``make ota-bench`` on 2026-12-20, each point a
+separate ngspice run. The gain is read at 1 kHz with the whole network on
+the outputs (design review A3).
+
+.. list-table:: Table 3. Schematic characterisation (make ota-bench)
+   :header-rows: 1
+   :widths: 16 8 8 10 10 10 10 10 9 9
+
+   * - Corner
+     - T (C)
+     - vdd
+     - gain 1 kHz (dB)
+     - UGB (MHz)
+     - PM diff (deg)
+     - PM cm (deg)
+     - PM boost. (deg)
+     - noise (uV)
+     - idd (uA)
+   * - tt
+     - 27
+     - 1.4
+     - 84.7
+     - 184
+     - 85.1
+     - 88.9
+     - 62.0
+     - 34.4
+     - 230
+   * - tt
+     - -40
+     - 1.3
+     - 83.8
+     - 231
+     - 84.9
+     - 97.4
+     - 63.4
+     - 29.5
+     - 224
+   * - tt
+     - -40
+     - 1.5
+     - 87.5
+     - 236
+     - 84.4
+     - 96.1
+     - 61.8
+     - 29.4
+     - 226
+   * - tt
+     - 125
+     - 1.3
+     - 75.3
+     - 129
+     - 89.7
+     - 85.7
+     - 64.4
+     - 42.5
+     - 233
+   * - tt
+     - 125
+     - 1.5
+     - 82.8
+     - 132
+     - 86.9
+     - 84.1
+     - 60.9
+     - 42.2
+     - 234
+   * - ss, high RC
+     - -40
+     - 1.3
+     - 81.8
+     - 228
+     - 85.0
+     - 107.2
+     - 65.8
+     - 31.2
+     - 221
+   * - ss, high RC
+     - -40
+     - 1.5
+     - 87.2
+     - 233
+     - 84.3
+     - 106.2
+     - 63.2
+     - 31.1
+     - 223
+   * - ss, high RC
+     - 125
+     - 1.3
+     - 74.8
+     - 134
+     - 89.7
+     - 91.6
+     - 67.5
+     - 43.8
+     - 231
+   * - ss, high RC
+     - 125
+     - 1.5
+     - 83.6
+     - 137
+     - 86.2
+     - 90.0
+     - 62.6
+     - 43.7
+     - 232
+   * - ff, low RC
+     - -40
+     - 1.3
+     - 83.6
+     - 228
+     - 85.2
+     - 89.3
+     - 61.6
+     - 27.9
+     - 227
+   * - ff, low RC
+     - -40
+     - 1.5
+     - 87.0
+     - 234
+     - 84.7
+     - 87.9
+     - 60.4
+     - 27.8
+     - 229
+   * - ff, low RC
+     - 125
+     - 1.3
+     - 71.7
+     - 118
+     - 91.0
+     - 81.6
+     - 62.5
+     - 42.4
+     - 235
+   * - ff, low RC
+     - 125
+     - 1.5
+     - 78.2
+     - 121
+     - 88.5
+     - 79.8
+     - 60.0
+     - 41.9
+     - 237
+   * - ss, low RC
+     - 125
+     - 1.3
+     - 77.6
+     - 119
+     - 91.7
+     - 92.6
+     - 61.2
+     - 42.8
+     - 231
+   * - ff, high RC
+     - 125
+     - 1.3
+     - 69.3
+     - 135
+     - 91.7
+     - 85.4
+     - 71.4
+     - 43.4
+     - 236
+   * - sf
+     - -40
+     - 1.3
+     - 84.0
+     - 242
+     - 85.5
+     - 94.4
+     - 63.7
+     - 29.5
+     - 224
+   * - sf
+     - 125
+     - 1.3
+     - 77.7
+     - 135
+     - 89.5
+     - 85.4
+     - 63.4
+     - 42.2
+     - 233
+   * - fs
+     - -40
+     - 1.3
+     - 81.5
+     - 217
+     - 84.3
+     - 105.3
+     - 63.8
+     - 29.5
+     - 223
+   * - fs
+     - 125
+     - 1.3
+     - 67.8
+     - 123
+     - 91.0
+     - 87.9
+     - 63.8
+     - 42.8
+     - 234
+
+The booster column is the worse of the two booster loops. Every point meets
+the rows of the gain (66 dB), the UGB (60 MHz), the three phase margins
+(55 degrees), the noise (60 uVrms) and the supply current (500 uA). The
+least margins are in the gain at 125 C and 1.3 V: 69.3 dB at ff with high R
+and C, a binding corner, and 67.8 dB at the fs crossing. The booster loops
+keep 60 to 72 degrees. These are schematic figures; the rows are judged on
+the extracted integrator.
+
+5 Predictions against the bench
+===============================
+
+``build/sizing/predictions.csv`` holds the sizing's predictions at every
+corner. They come from the tables and closed-form models: the boosted output
+resistance, the network of Rin and Rd as uniform RC lines, the OTA's own gate
+capacitance on the summing nodes, the folding-node and cascode-source poles,
+and the noise of the input pair, sources and sinks referred to the input
+through the integrator's noise gain. At tt, 27 C and 1.4 V the predictions
+are 83.9 dB at 1 kHz, 165 MHz and 33.8 uVrms against the bench's 84.7 dB,
+184 MHz and 34.4 uVrms. ``tests/test_ota_bench.py`` holds them within 3 dB,
+20 % and 20 %. The predicted phase margins come from pole estimates and are
+not compared; the bench measures them.

@@ -1,0 +1,33 @@
+# ==============================================================================
+# __main__.py  writes the sized blocks' schematics
+# ==============================================================================
+
+import argparse
+import pathlib
+
+from .ota import INSTANCES, PORTS, SIZING, Block
+
+
+def needs(name: str) -> list[str]:
+    """A block and every block below it, lowest first."""
+    order = []
+    for _, block, _ in INSTANCES.get(name, []):
+        order += [below for below in needs(block) if below not in order]
+    return order + [name]
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser(description="schematics of the sized blocks")
+    parser.add_argument("--sizing", type=pathlib.Path, default=SIZING)
+    parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("build/spice"))
+    args = parser.parse_args()
+    sizing = args.sizing.read_text()
+    args.out.mkdir(parents=True, exist_ok=True)
+    for name in PORTS:
+        path = args.out / f"{name}.spice"
+        path.write_text("\n".join(Block(block, sizing).spice() for block in needs(name)))
+        print(f"built {path}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,90 @@
+# ==============================================================================
+# ota.py  boosters, OTA core, CMFB and OTA netlists from the sizing
+# ==============================================================================
+
+import json
+import pathlib
+from dataclasses import dataclass
+
+from .. import tech
+
+SIZING = pathlib.Path("build/sizing/ota.json")
+
+# ports of every block, and the blocks each one instantiates
+PORTS = {
+    "booster_n": "in out vdd vss vbn vbp",
+    "booster_p": "in ref out vdd vss vbn vbp vbc",
+    "ota_core": "inp inn outp outn cmfb_ctl ibias vdd vss",
+    "cmfb": "outp outn vocm cmfb_ctl ibias vdd vss",
+    "ota": "inp inn outp outn vocm ibias vdd vss",
+}
+INSTANCES = {
+    "ota_core": [
+        ("bnn", "booster_n", "xn gnn vdd vss ibias vbp"),
+        ("bnp", "booster_n", "xp gnp vdd vss ibias vbp"),
+        ("bpn", "booster_p", "yn vrefp gpn vdd vss ibias vbp vbc"),
+        ("bpp", "booster_p", "yp vrefp gpp vdd vss ibias vbp vbc"),
+    ],
+    "ota": [
+        ("core", "ota_core", "inp inn outp outn cmfb_ctl ibias vdd vss"),
+        ("cmfb", "cmfb", "outp outn vocm cmfb_ctl ibias vdd vss"),
+    ],
+}
+
+
+def load(path: pathlib.Path | str = SIZING) -> dict:
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no sizing {path}; make sizing writes it")
+    return json.loads(path.read_text())
+
+
+@dataclass(frozen=True)
+class Block:
+    """One block's schematic, from the devices that the sizing gave it."""
+
+    name: str
+    sizing: str
+
+    def ports(self) -> list[str]:
+        return PORTS[self.name].split()
+
+    def cell(self) -> dict:
+        return json.loads(self.sizing)["cells"].get(self.name, {})
+
+    def lines(self) -> list[str]:
+        cell = self.cell()
+        lines = []
+        for device in cell.get("devices", []):
+            for finger in range(device["fingers"]):
+                lines.append(f"XM{device['name']}_{finger} {device['drain']} {device['gate']} {device['source']} "
+                             f"{device['body']} {tech.MOS_DEVICES[device['device']].model} "
+                             f"w={device['w']:g} l={device['l']:g}")
+        for capacitor in cell.get("capacitors", []):
+            lines.append(f"XC{capacitor['name']} {capacitor['top']} {capacitor['bottom']} {tech.CAP_MIM} "
+                         f"w={capacitor['side']:g} l={capacitor['side']:g}")
+        for resistor in cell.get("resistors", []):
+            lines.append(f"XR{resistor['name']} {resistor['plus']} {resistor['minus']} vss {tech.RES_XHIGH_PO} "
+                         f"w={resistor['w']:g} l={resistor['l']:g}")
+        for instance, block, nets in INSTANCES.get(self.name, []):
+            lines.append(f"X{instance} {nets} {block}")
+        return lines
+
+    def spice(self) -> str:
+        return "\n".join([f"* {self.name}: sized by make sizing from sizing/design.toml",
+                          f".subckt {self.name} {' '.join(self.ports())}", *self.lines(),
+                          f".ends {self.name}", ""])
+
+
+@dataclass(frozen=True)
+class Ota:
+    """The OTA with every block it holds, as one netlist."""
+
+    sizing: str
+
+    def spice(self) -> str:
+        order = ("booster_n", "booster_p", "ota_core", "cmfb", "ota")
+        return "\n".join(Block(name, self.sizing).spice() for name in order)
+
+
+BLOCKS = tuple(PORTS)

@@ -11,6 +11,8 @@ make tables          # gm/ID tables of the three devices into build/tables (WORK
 make test            # unit tests, then the layout checks on every built GDS
 make check-layout    # guard-ring and end-dummy checks on every built GDS
 make gradient        # Rd mismatch under a 1 %/mm gradient, interleaved and side by side
+make sizing          # OTA sizes, margins and predictions into build/sizing
+make ota-bench       # the sized OTA at every corner and crossing, outside CI
 make                 # every view from source, then signoff run on each configuration
 ```
 
@@ -76,6 +78,10 @@ Two planted faults of `signoff/primitives.toml` are patches in `tests/faults/`: 
 
 The gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt over L, corner, temperature, Vsb, Vds and Vgs are built by `make tables` from `sizing/sweep.sp`, one ngspice thread per run and each run in its own folder, and are read through `tulka.sizing.tables`. Their datasheet is `doc/device_tables.rst`. The nine tables take 24 MB, too large to commit, so `make test` builds them first (about 2.5 minutes on 8 cores). `make plots` redraws the committed figures of the datasheet; it installs matplotlib, the one package only the figures need.
 
+## OTA
+
+`make sizing` sizes the OTA, its four boosters and the CMFB from the gm/ID tables and the design choices of `sizing/design.toml`, and writes `build/sizing/ota.json` (every W, L and finger count), `margins.csv` (Vds - Vdsat of every device at every corner, at its own Vsb; a negative margin fails the target) and `predictions.csv`. The blocks `booster_n`, `booster_p`, `ota_core`, `cmfb` and `ota` (`src/tulka/blocks/`) write their schematics from the sizing into `build/spice`. `make ota-bench` characterises the sized OTA in the integrator's network at every corner and crossing (`benches/ota_schematic.py`, outside CI). The datasheet is `doc/ota.rst`.
+
 Note that ngspice applies no temperature coefficient to the kit's res_xhigh_po body, so simulated resistances are the same at -40, 27 and 125 C. The `rd_mismatch` row is a ratio of two such resistors and does not depend on it, but the printed `rp_kohm` and `rn_kohm` do. Every deck that the tests run sets `enable_noisy_r`, without which ngspice treats that body as noiseless.
 
 ## Layout
@@ -88,11 +94,12 @@ Note that ngspice applies no temperature coefficient to the kit's res_xhigh_po b
 | `src/tulka/views/` | LEF writer |
 | `src/tulka/checks/` | guard-ring and end-dummy checks (KLayout Python) |
 | `src/tulka/roundtrip.py` | parameter draws of the round-trip sheets |
-| `src/tulka/sizing/` | table sweep driver, table reader, figures |
-| `sizing/` | the ngspice sweep deck |
+| `src/tulka/sizing/` | table sweep driver, table reader, figures, OTA sizing |
+| `src/tulka/blocks/` | sized boosters, OTA core, CMFB and OTA |
+| `sizing/` | the ngspice sweep deck and the OTA's design choices |
 | `src/tulka/cells.py`, `src/tulka/build.py` | signed-off cells and the view builder |
 | `benches/` | ngspice testbenches |
 | `lef/` | committed LEF, written by `make lef` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds their own inputs and `tests/faults/` the planted faults |
-| `doc/` | design review, device tables |
+| `doc/` | design review, device tables, OTA, Rd array |
