@@ -15,7 +15,7 @@ import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
-from tulka.blocks import Block, Ota, load
+from tulka.blocks import Ota, OtaCore, load
 from tulka.cells import C_ARRAY, RD_ARRAY
 from tulka.sizing.design import load as load_design
 from tulka.sizing.sweep import model_library
@@ -51,7 +51,7 @@ def models(process: str, rescap: str) -> str:
 
 def netlist(sizing: str) -> str:
     """Every block, an ota_core that exposes its booster input on xp, and the network's arrays."""
-    core = Block("ota_core", sizing).spice()
+    core = OtaCore(sizing).spice()
     probe = core.replace(".subckt ota_core inp inn outp outn cmfb_ctl ibias vdd vss",
                          ".subckt ota_core_probe inp inn outp outn cmfb_ctl ibias vdd vss xp xpb yp ypb")
     probe = probe.replace("Xbnp xp gnp", "Xbnp xpb gnp").replace("Xbpp yp vrefp", "Xbpp ypb vrefp")

@@ -7,7 +7,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from tulka.blocks import Block, Ota
+from tulka.blocks import Cmfb, Ota, OtaCore
 from tulka.sizing.design import DESIGN, DesignError, load
 from tulka.sizing.ota import Corner, Margin, Sizing, booster_choice, negative, worst
 from tulka.sizing.tables import TableError, Tables
@@ -113,11 +113,11 @@ def sized():
 
 
 def test_labelled_nets_and_ports(sized):
-    core = Block("ota_core", sized).spice()
+    core = OtaCore(sized).spice()
     for net in ("xp", "xn", "yp", "yn", "cmfb_ctl", "inp", "inn"):
         assert re.search(rf"\s{net}\s", core), net
     assert ".subckt ota inp inn outp outn vocm ibias vdd vss" in Ota(sized).spice()
-    cmfb = Block("cmfb", sized).spice()
+    cmfb = Cmfb(sized).spice()
     # only the diode and the source gates sit on cmfb_ctl's gate side
     gates = [line.split()[2] for line in cmfb.splitlines() if line.startswith("XM")]
     assert gates.count("cmfb_ctl") == len([line for line in cmfb.splitlines() if line.startswith("XMdiode_")])

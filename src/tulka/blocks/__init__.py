@@ -2,6 +2,6 @@
 # __init__.py  blocks composed of sized devices
 # ==============================================================================
 
-from .ota import BLOCKS, Block, Ota, load
+from .ota import BLOCKS, Block, BoosterN, BoosterP, Cmfb, Ota, OtaCore, load
 
-__all__ = ["BLOCKS", "Block", "Ota", "load"]
+__all__ = ["BLOCKS", "Block", "BoosterN", "BoosterP", "Cmfb", "Ota", "OtaCore", "load"]

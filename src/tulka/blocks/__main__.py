@@ -5,7 +5,7 @@
 import argparse
 import pathlib
 
-from .ota import INSTANCES, PORTS, SIZING, Block
+from .ota import BLOCKS, INSTANCES, SIZING, Block
 
 
 def needs(name: str) -> list[str]:
@@ -23,9 +23,9 @@ def main() -> None:
     args = parser.parse_args()
     sizing = args.sizing.read_text()
     args.out.mkdir(parents=True, exist_ok=True)
-    for name in PORTS:
+    for name in BLOCKS:
         path = args.out / f"{name}.spice"
-        path.write_text("\n".join(Block(block, sizing).spice() for block in needs(name)))
+        path.write_text("\n".join(Block(sizing, block).spice() for block in needs(name)))
         print(f"built {path}")
 
 

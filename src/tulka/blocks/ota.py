@@ -41,10 +41,15 @@ def load(path: pathlib.Path | str = SIZING) -> dict:
 
 @dataclass(frozen=True)
 class Block:
-    """One block's schematic, from the devices that the sizing gave it."""
+    """One block's schematic, from the devices that the sizing gave it.
 
-    name: str
+    Every transistor is written finger by finger with the kit's device name,
+    as the primitives write theirs, so that the layouts composed of MosRow,
+    Mirror and DiffPair later match these schematics.
+    """
+
     sizing: str
+    name: str
 
     def ports(self) -> list[str]:
         return PORTS[self.name].split()
@@ -77,14 +82,34 @@ class Block:
 
 
 @dataclass(frozen=True)
-class Ota:
+class BoosterN(Block):
+    name: str = "booster_n"
+
+
+@dataclass(frozen=True)
+class BoosterP(Block):
+    name: str = "booster_p"
+
+
+@dataclass(frozen=True)
+class OtaCore(Block):
+    name: str = "ota_core"
+
+
+@dataclass(frozen=True)
+class Cmfb(Block):
+    name: str = "cmfb"
+
+
+@dataclass(frozen=True)
+class Ota(Block):
     """The OTA with every block it holds, as one netlist."""
 
-    sizing: str
+    name: str = "ota"
 
     def spice(self) -> str:
-        order = ("booster_n", "booster_p", "ota_core", "cmfb", "ota")
-        return "\n".join(Block(name, self.sizing).spice() for name in order)
+        order = ("booster_n", "booster_p", "ota_core", "cmfb")
+        return "\n".join([Block(self.sizing, name).spice() for name in order] + [super().spice()])
 
 
-BLOCKS = tuple(PORTS)
+BLOCKS = {"booster_n": BoosterN, "booster_p": BoosterP, "ota_core": OtaCore, "cmfb": Cmfb, "ota": Ota}
