@@ -8,7 +8,7 @@ PY      := PYTHONPATH=src $(VENV)/bin/python
 CONFIGS := primitives frontend
 WORKERS ?= $(shell nproc)
 
-.PHONY: all deps views lef tables sizing schematics ota-bench plots gradient signoff test check-layout clean
+.PHONY: all deps views lef tables sizing schematics ota-bench plots gradient mc500 signoff test check-layout clean
 
 all: signoff
 
@@ -52,14 +52,20 @@ $(TABLES): sizing/sweep.sp src/tulka/sizing/sweep.py | $(VENV)/stamp
 # Sizing of the OTA from the tables, and its schematics
 # ------------------------------------------------------------------------------
 
-SIZING := build/sizing/ota.json
+SIZING  := build/sizing/ota.json
+NETWORK := build/sizing/network.json
 
-sizing: $(SIZING)
+sizing: $(SIZING) $(NETWORK)
 
 $(SIZING): sizing/design.toml $(TABLES) $(wildcard src/tulka/sizing/*.py)
 	$(PY) -m tulka.sizing
 
-schematics: $(SIZING)
+# Rin, the DAC switches and their drivers, by ngspice at every corner point
+$(NETWORK): sizing/design.toml sizing/network_on.sp sizing/network_zero.sp src/tulka/sizing/network.py \
+            signoff/frontend.limits.toml | $(VENV)/stamp
+	$(PY) -m tulka.sizing.network --out build/sizing --workers $(WORKERS)
+
+schematics: $(SIZING) $(NETWORK)
 	$(PY) -m tulka.blocks --out build/spice
 
 # characterisation of the sized OTA at every corner and crossing, outside CI
@@ -70,6 +76,10 @@ ota-bench: $(SIZING)
 plots: $(TABLES)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[plot]'
 	$(PY) -m tulka.sizing.plots --tables build/tables --out doc/figures
+
+# Monte Carlo benches of the integrator's schematic for 500 fixed-seed samples, outside CI
+mc500: schematics
+	signoff sim signoff/frontend.toml dac op --schematic --corner tt --samples 500 --out build/mc500
 
 # Rd mismatch under a 1 %/mm sheet-resistance gradient, interleaved and side by side
 gradient: deps
@@ -86,7 +96,7 @@ signoff: views
 	  signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
 
-test: deps views $(TABLES) $(SIZING)
+test: deps views $(TABLES) $(SIZING) $(NETWORK)
 	$(PY) -m pytest -q
 	$(PY) -m tulka.checks build/gds/*.gds build/sheets/gds/*.gds
 

@@ -18,7 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 from tulka.blocks import Ota, OtaCore, load
 from tulka.cells import C_ARRAY, RD_ARRAY
 from tulka.sizing.design import load as load_design
-from tulka.sizing.sweep import model_library
+from tulka.sizing.sweep import corner_models
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ota_schematic.sp"
@@ -32,21 +32,6 @@ CORNERS = [(process, RESCAP[process], temp, vdd) for process in ("tt", "ss", "ff
 # crossings outside the front end's corners
 CROSSINGS = [("ss", "low", 125, 1.3), ("ff", "high", 125, 1.3), ("sf", "typical", -40, 1.3),
              ("sf", "typical", 125, 1.3), ("fs", "typical", -40, 1.3), ("fs", "typical", 125, 1.3)]
-
-
-def models(process: str, rescap: str) -> str:
-    """The kit's corner files, as the sign-off command composes them."""
-    combined = model_library().parent
-    level = {"typical": "nom"}.get(rescap, rescap)
-    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{level}.spice",
-             f"continuous/parameters_cap_{level}.spice"]
-    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors",
-                                                             "capacitors")]
-    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-              f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
-    switches = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-                ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    return "\n".join(switches + [f'.include "{combined / name}"' for name in files])
 
 
 def netlist(sizing: str) -> str:
@@ -66,7 +51,7 @@ def run(process: str, rescap: str, temp: float, vdd: float, folder: pathlib.Path
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "ota.spice").write_text(netlist(sizing))
-    fields = {"MODELS": models(process, rescap), "TEMP": f"{temp:g}", "VDD": f"{vdd:g}",
+    fields = {"MODELS": corner_models(process, rescap), "TEMP": f"{temp:g}", "VDD": f"{vdd:g}",
               "NETLIST": "ota.spice", "VOCM": f"{design.operating['vocm']:g}",
               "VCMI": f"{design.operating['vcmi']:g}", "IBIAS": f"{design.operating['ibias']:g}",
               "CNEXT": f"{design.load['c_next']:g}"}

@@ -120,7 +120,7 @@ def test_labelled_nets_and_ports(sized):
     cmfb = Cmfb(sized).spice()
     # only the diode and the source gates sit on cmfb_ctl's gate side
     gates = [line.split()[2] for line in cmfb.splitlines() if line.startswith("XM")]
-    assert gates.count("cmfb_ctl") == len([line for line in cmfb.splitlines() if line.startswith("XMdiode_")])
+    assert gates.count("cmfb_ctl") == len([line for line in cmfb.splitlines() if line.startswith("XMdiode")])
 
 
 def test_every_width_inside_the_model_bin(sized):

@@ -5,6 +5,7 @@
 import argparse
 import pathlib
 
+from .network import NETWORK_SIZING, Integrator, Network, load_network
 from .ota import BLOCKS, INSTANCES, SIZING, Block
 
 
@@ -19,6 +20,7 @@ def needs(name: str) -> list[str]:
 def main() -> None:
     parser = argparse.ArgumentParser(description="schematics of the sized blocks")
     parser.add_argument("--sizing", type=pathlib.Path, default=SIZING)
+    parser.add_argument("--network", type=pathlib.Path, default=NETWORK_SIZING)
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("build/spice"))
     args = parser.parse_args()
     sizing = args.sizing.read_text()
@@ -26,6 +28,11 @@ def main() -> None:
     for name in BLOCKS:
         path = args.out / f"{name}.spice"
         path.write_text("\n".join(Block(sizing, block).spice() for block in needs(name)))
+        print(f"built {path}")
+    network = load_network(args.network)
+    for block in (Network(network), Integrator(sizing, network)):
+        path = args.out / f"{block.name}.spice"
+        path.write_text(block.spice())
         print(f"built {path}")
 
 

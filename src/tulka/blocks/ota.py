@@ -43,9 +43,13 @@ def load(path: pathlib.Path | str = SIZING) -> dict:
 class Block:
     """One block's schematic, from the devices that the sizing gave it.
 
-    Every transistor is written finger by finger with the kit's device name,
-    as the primitives write theirs, so that the layouts composed of MosRow,
-    Mirror and DiffPair later match these schematics.
+    Every transistor is one kit device whose finger count is its mult (the
+    kit's mismatch scales with it) and its m (ngspice's multiplier, which also
+    scales the MOS noise correctly). Merged this way the integrator's
+    operating point takes about a third less time than finger by finger, and
+    the extracted fingers of a layout compare as parallel devices. Resistors
+    stay unit by unit, because with enable_noisy_r ngspice's m leaves the
+    noise of the kit's res_xhigh_po at 0.41 of that of its parallel units.
     """
 
     sizing: str
@@ -61,10 +65,9 @@ class Block:
         cell = self.cell()
         lines = []
         for device in cell.get("devices", []):
-            for finger in range(device["fingers"]):
-                lines.append(f"XM{device['name']}_{finger} {device['drain']} {device['gate']} {device['source']} "
-                             f"{device['body']} {tech.MOS_DEVICES[device['device']].model} "
-                             f"w={device['w']:g} l={device['l']:g}")
+            lines.append(f"XM{device['name']} {device['drain']} {device['gate']} {device['source']} "
+                         f"{device['body']} {tech.MOS_DEVICES[device['device']].model} "
+                         f"w={device['w']:g} l={device['l']:g} mult={device['fingers']} m={device['fingers']}")
         for capacitor in cell.get("capacitors", []):
             lines.append(f"XC{capacitor['name']} {capacitor['top']} {capacitor['bottom']} {tech.CAP_MIM} "
                          f"w={capacitor['side']:g} l={capacitor['side']:g}")

@@ -14,10 +14,11 @@ DESIGN = ROOT / "sizing" / "design.toml"
 
 KEYS = {
     "operating": ("vdd", "vdd_range", "vcmi", "vocm", "ibias", "source_drop"),
-    "load": ("c_int", "c_next", "r_in", "r_d", "c_line", "c_summing"),
+    "load": ("c_int", "c_next", "r_in", "r_d", "c_line", "c_summing", "rin_series"),
     "currents": ("input", "source", "booster_n", "follower", "booster_p", "cmfb", "cmfb_diode", "reference", "pbias",
                  "cascode_bias"),
     "compensation": ("booster_n", "booster_p"),
+    "dac": ("vrefp", "vrefn", "fs", "switch_l", "finger_w", "ron_fraction", "settle_fraction", "driver_fanout"),
 }
 ROLES = ("input", "source", "cascode_p", "cascode_n", "sink", "booster_n", "follower", "booster_input",
          "booster_cascode", "cmfb_input", "cascode_bias")
@@ -43,6 +44,7 @@ class Design:
     currents: dict
     compensation: dict
     roles: dict[str, Role]
+    dac: dict
 
 
 def number(section: str, key: str, value) -> float:
@@ -103,4 +105,5 @@ def load(path: pathlib.Path = DESIGN) -> Design:
             raise DesignError(f"roles.{name} has unknown keys {', '.join(sorted(unknown))}")
         roles[name] = Role(name, device, number(f"roles.{name}", "l", entry["l"]),
                            **{given[0]: number(f"roles.{name}", given[0], entry[given[0]])})
-    return Design(sections["operating"], sections["load"], sections["currents"], sections["compensation"], roles)
+    return Design(sections["operating"], sections["load"], sections["currents"], sections["compensation"], roles,
+                  sections["dac"])

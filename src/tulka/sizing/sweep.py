@@ -67,6 +67,22 @@ def model_library() -> pathlib.Path:
     return path
 
 
+def corner_models(process: str, rescap: str = "typical") -> str:
+    """The kit's corner files for a process and a resistor and capacitor corner, as the sign-off
+    command composes them."""
+    combined = model_library().parent
+    level = {"typical": "nom"}.get(rescap, rescap)
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{level}.spice",
+             f"continuous/parameters_cap_{level}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors",
+                                                             "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+    switches = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    return "\n".join(switches + [f'.include "{combined / name}"' for name in files])
+
+
 # ------------------------------------------------------------------------------
 # One run: a device at one corner and temperature
 # ------------------------------------------------------------------------------
