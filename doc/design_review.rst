@@ -75,16 +75,20 @@ Table 1 lists the faults of the first review.
      - Every bench holds the whole extracted integrator. ``loop`` and
        ``dcgain`` break the loop at gates on labelled nets. Servos act on the
        differential input only.
-     - ``checks:surgery``; the ``op`` bench reports the summing-node common
-       mode against vcmi within 10 mV (``cells:integrator``)
+     - the surgery tests of ``tests/test_surgery.py`` (a missing net, no gate,
+       a gate on a piece of the net, a diode-connected load); the ``op``
+       bench prints the summing-node common mode of every held state
    * - R5
      - A 1 % on-resistance rule for S5 at 0.70 V needs about 680 um devices at
        ss, -40 C, whose gate charge costs about 0.27 mA at 40 MHz, and the
        supply row was read from a DC operating point.
      - misses a binding row
-     - S5 is sized to settle n1 - n2 within 2 ns; the 1 % rule holds for S1 to
-       S4. The supply row is the mean current of a clocked transient.
-     - ``frontend:spec:supply_current*``
+     - S5 is sized by the charge still to flow through Rd at the end of the
+       zero half period (A7); the 1 % rule holds for S1 to S4. The supply row
+       is the mean current of a clocked transient.
+     - ``frontend:spec:supply_current*``; ``make sizing`` writes the
+       on-resistance and the charge left at every corner point
+       (``build/sizing/network.csv``, ``doc/integrator.rst``)
    * - R6
      - The return-to-zero DAC delivers its 16 uA for half of each period, so
        full scale is 0.4 V peak, not 0.8 V. At the old -3 dBFS point the loop
@@ -176,8 +180,8 @@ the others were found by reading.
      - misses a binding row
      - The locked front-end limits set ``enable_noisy_r``. Every deck that
        the tests run sets it in its ``.spiceinit``.
-     - ``frontend:spec:noise*`` (a lone unit's density against 4kTR within
-       2 %)
+     - ``frontend:spec:noise*``; the noise bench prints a lone unit's
+       density, held to 4kTR within 2 % by ``tests/test_integrator_benches.py``
    * - A2
      - Charge per state of a clocked transient carries 100 to 155 fC of line
        and switch charge on each 214 fC level, so a resistor mismatch m reads
@@ -186,7 +190,9 @@ the others were found by reading.
      - The transient runs 0, +1, 0, -1, 0 from a zero-state operating point
        and reads each vrefp current in the last 1.5 ns of its half period,
        referred by the summing node at that instant.
-     - ``frontend:spec:dac_mismatch*`` (a deck with one Rd raised by 1 %)
+     - ``frontend:spec:dac_mismatch*``; a deck with one Rd raised by 1 %
+       reads 1.00 +/- 0.05 % in both the held states and the transient
+       (``doc/integrator.rst``, Section 5)
    * - A3
      - At 1 kHz each output sees about 4.5 pF, which caps a good gain near
        89 dB, so a DC prediction cannot be compared with the reading.
@@ -205,7 +211,9 @@ the others were found by reading.
        vxp through both Rd and S5 to vxn.
      - makes a work order meaningless
      - Three servoed operating points give it without a resistor value.
-     - ``study:zero_state`` (a planted 5 mV offset reads about 0.1 uA)
+     - the ``dac`` bench prints ``zero_na``; a planted 5 mV offset reads
+       5 mV over twice Rd within 20 % (``tests/test_integrator_benches.py``).
+       The study's report is ``study:zero_state``.
    * - A6
      - With 10 groups per resistor, an interleave by whole groups is exact in
        every row only with 1 or 5 rows.
@@ -219,7 +227,8 @@ the others were found by reading.
      - minor
      - S5 is sized by the charge still to flow through Rd at the end of the
        zero half period.
-     - ``frontend:spec:dac_mismatch_corners*``
+     - ``make sizing`` (``build/sizing/network.csv``) and
+       ``frontend:spec:dac_mismatch_corners*``
 
 5 What is covered now
 =====================
@@ -298,3 +307,11 @@ and C, 125 C and 1.3 V. The booster loops (R2) keep 60 to 72 degrees. The
 input pair had to go to weak inversion to leave its tail any room at ss and
 -40 C with the summing nodes at 0.70 V.
 
+
+The integrator's network is sized by ngspice at every corner point and the
+integrator is assembled as a schematic (``doc/integrator.rst``). In the run
+of ``signoff run signoff/frontend.toml`` that its Section 4 gives, every
+binding row's schematic item passes at all 45 corner points, and
+``dac_mismatch`` reads 0.317 % at 3 sigma of 40 samples. The stretch row
+``offset`` reads 12.1 mV at 3 sigma against its 5 mV. The binding rows stay
+open until the integrator is laid out and extracted.

@@ -1,0 +1,305 @@
+==========================================
+Integrator with feedback DAC, schematic
+==========================================
+
+1 Design
+========
+
+The integrator is the OTA of ``doc/ota.rst`` with its network: the input
+resistors Rin from the inputs to the summing nodes vxp and vxn, the
+integrating capacitors C from each summing node to the opposite output, and
+the three-level return-to-zero DAC, whose two feedback resistors Rd run from
+n1 and n2 to the summing nodes. S1 and S3 switch n1 and n2 to vrefp, S2 and S4
+to vrefn, and the transmission gate S5 joins n1 and n2. The +1 state is S1 and
+S4, the -1 state S3 and S2, and the zero state S5, also in the second half of
+every clock period. Each control (``up``, ``dn``, ``rz``) passes through the
+block's own inverters, which give the NMOS gates its level and the PMOS gates
+its inverse.
+
+Table 1 lists the cells and their ports.
+
+.. list-table:: Table 1. Cells
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Cell
+     - Contents
+     - Ports
+   * - ``network``
+     - Rin array, Rd array, C array, S1 to S5, three drivers
+     - vinp vinn vxp vxn outp outn vrefp vrefn up dn rz vdd vss
+   * - ``integrator``
+     - ``ota`` and ``network``
+     - vinp vinn voutp voutn vrefp vrefn vocm up dn rz ibias vdd vss
+
+``Network`` and ``Integrator`` (``src/tulka/blocks/network.py``) write the
+schematics into ``build/spice`` from ``build/sizing/network.json``. Every
+transistor of the OTA is one line whose finger count is its ``mult`` and
+``m``; the resistors stay unit by unit, because with ``enable_noisy_r``
+ngspice's ``m`` leaves the noise of a res_xhigh_po at 0.41 of that of its
+parallel units (a check run while this block was built: 2.61 against
+6.30 nV per root Hz for six units).
+
+S1 and S3 sit in an N-well of their own tied to vrefp. With the well at vdd,
+the kit's PMOS model (``rbodymod = 1``) sends a current of about twice the
+level current from vrefp into the well for some ten nanoseconds after each
+turn-on, and the vrefp current of a clocked transient is then not the
+state's. The well at vrefp also removes S1's body effect.
+
+2 Sizing
+========
+
+``make sizing`` runs ``python -m tulka.sizing.network``, which measures in
+ngspice, at each of the 45 corner points of the binding rows, the Rd of the
+array, the on-resistance of one finger of each switch at the reference it
+switches, and a lone res_xhigh_po unit of two lengths. Table 2 lists the
+rules and what they gave.
+
+.. list-table:: Table 2. Network sizes
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Part
+     - Rule
+     - Result
+   * - Rin
+     - ``rin_series`` units of 2.85 um in series, unit length for
+       ``r_in`` = 25 kOhm at tt
+     - 6 units of 2.85 x 5.755 um, one row with a dummy at each end
+   * - S1, S3
+     - on-resistance at most 1 % of Rd at every point
+     - 13 fingers of 4 / 0.35 um; worst 0.96 % at ss_lowrc, 125 C, 1.3 V
+   * - S2, S4
+     - the same rule
+     - 7 fingers of 4 / 0.35 um; worst 0.86 % at ss_lowrc, 125 C, 1.3 V
+   * - S5
+     - charge still to flow through Rd after the zero half period at most
+       0.05 % of the level's, at every point
+     - 3 fingers of 4 / 0.35 um each side; worst 494 ppm at ss, -40 C, 1.3 V
+   * - drivers
+     - inverter chains of fan-out 6, PMOS twice the NMOS width
+     - ``dac_driver`` (up, dn) and ``rz_driver``, 1.5 um input
+
+The charge rule is run with ``sizing/network_zero.sp``: the summing nodes are
+held at vcmi, the +1 state runs for half a period and the zero state follows,
+and the differential charge into the summing nodes during the 20 ns after the
+zero half period is compared with the charge of the +1 half. The common-mode
+part of the switches' charge injection returns through both Rd alike and is
+left to the CMFB. The S5 width is searched at the point of the weakest
+transmission gate and then confirmed at every point. The per-point figures are
+in ``build/sizing/network.csv``. Rd spans 20.3 kOhm (ff, low R) to
+27.5 kOhm (ss, high R); ngspice applies no temperature coefficient to the
+res_xhigh_po body, so these values and the on-resistance percentages are the
+same at every temperature of a corner.
+
+3 Benches
+=========
+
+Every bench holds the whole integrator and the harness of
+``benches/harness.sp``: the supplies, vrefp = 1.10 V, vrefn = 0.30 V,
+vocm = 0.80 V, 10 uA of ibias from vdd, 0.25 pF from each output to ground,
+and inputs at vcmi = 0.70 V. The servo acts on the differential input only:
+a feedforward of the held state's DAC current sets most of it, and a
+low-pass (far below 0.1 Hz) of the clipped output difference with a DC gain
+of 0.1 adds the rest. Through the OTA's own gain this nulls the input to a few
+uV and leaves the outputs a few tens of mV apart. Every transient starts from
+the operating point of the zero state.
+
+Table 3 lists the benches.
+
+.. list-table:: Table 3. Benches
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - ``op``
+     - servoed operating point in the zero, +1 and -1 states
+     - ``vos_mv`` (the input that nulls the output), the summing-node common
+       mode of each state against vcmi, ``idd_op_ua``
+   * - ``supply``
+     - clocked 40 MHz transient: +1, -1 for two periods, then +1, +1, -1, -1,
+       every level returning to zero
+     - ``idd_ua``, mean supply current over the six periods, ibias and the
+       drivers included
+   * - ``dcgain``
+     - command: AC with the gates on vxp and vxn moved to a probe, at 1 kHz
+     - ``gain_db``
+   * - ``loop``
+     - command: Tian probes at vxp and vxn, at cmfb_ctl and at xp, xn, yp, yn
+     - ``ugbw_mhz``, ``pm_diff_deg``, ``pm_cm_deg``, ``pm_booster_deg`` (the
+       least of the four ``pm_booster_*_deg``)
+   * - ``noise``
+     - .noise from 1 kHz to 500 kHz in the zero and +1 states
+     - ``vin_uvrms`` (the worse), and a lone 2.85 x 20 um unit's density
+       ``unit_nv`` beside ``unit_4ktr_nv``
+   * - ``dac``
+     - servoed operating points in +1, -1 and with every switch open; then the
+       clocked transient 0, +1, 0, -1, 0, whose own zero-state operating point
+       is the third
+     - ``mismatch_pct``, ``raw_mismatch_pct``, ``zero_na``, ``inl_pct``,
+       ``level_plus_ua``, ``level_minus_ua``, ``tran_mismatch_pct``
+
+Each vrefp current is referred to the drive vrefp - vcmi by the summing node
+of its state, I' = I (vrefp - vcmi) / (vrefp - vx), and the mismatch is
+100 (I'+1 - I'-1) / ((I'+1 + I'-1) / 2). The transient reads the vrefp current
+and the summing node averaged over the last 1.5 ns of each half period.
+``zero_na`` is I(+1) (vind(0) - vind(open)) / (vind(+1) - vind(open)), vind
+being the servo's differential input.
+
+The ``loop`` and ``dcgain`` benches (``benches/loop_probe.py``) flatten the
+integrator and move the gate terminals on each labelled net to a probe node
+(``src/tulka/checks/surgery.py``). A gate tied to its own drain on the net
+keeps its place, so at cmfb_ctl only the PMOS source gates move and the CMFB
+diode load stays a diode. The surgery stops with an error when the net is
+missing, when it holds no gate, or when a gate sits on a piece of the net left
+by extraction. The differential and common-mode probes inject in the same two
+runs, because the symmetric schematic keeps the two modes apart; each booster
+probe has two runs of its own.
+
+All benches run through ``benches/run_deck.py``, which gives ngspice the
+sign-off command's header and cells and ``enable_noisy_r``. Now and then a
+gmin step on the way to an operating point puts tens of volts across one
+res_xhigh_po unit, where the kit's voltage coefficient makes the resistance
+negative, and ngspice reports an error from the unit's noise source although
+the operating point it then reaches is the same. A run with any error is
+thrown away and run again with the next of seven aids (a coarser gmin
+stepping, the servo gain raised to 0.3 or lowered to 0.03, a tighter
+tolerance, a smaller gmin, or no direct Newton step), and ``op_aid`` prints
+the one used. The harness itself steps gmin by a factor of 3 rather than
+ngspice's 10. A run in which every aid reports an error gives no figure.
+
+``make mc500`` runs the ``dac`` and ``op`` benches for 500 fixed-seed samples
+at tt, outside CI.
+
+4 Results
+=========
+
+Table 4 gives the run of ``signoff run signoff/frontend.toml`` on 2026-12-20
+on the schematic described above (the spec check took 1240 s on
+8 cores). Every binding row is met at all 45 corner points, and
+``dac_mismatch`` over 40 fixed-seed mismatch samples at tt. The rows stay
+open in ``signoff/pending`` until the integrator is laid out and extracted.
+
+.. list-table:: Table 4. Binding rows on the schematic
+   :header-rows: 1
+   :widths: 22 16 18 44
+
+   * - Row
+     - Limit
+     - Worst
+     - Where, and the range of the 45 points
+   * - ``dc_gain``
+     - >= 66 dB
+     - 69.3 dB
+     - ff_highrc, 125 C, 1.3 V; up to 87.5 dB
+   * - ``ugbw``
+     - >= 60 MHz
+     - 123.6 MHz
+     - ff, 125 C, 1.3 V; up to 263.6 MHz
+   * - ``pm_diff``
+     - >= 55 deg
+     - 79.6 deg
+     - ff_highrc, 27 C, 1.5 V; up to 87.5 deg
+   * - ``pm_cm``
+     - >= 55 deg
+     - 82.0 deg
+     - ff, 125 C, 1.5 V; up to 110.6 deg
+   * - ``pm_booster``
+     - >= 55 deg
+     - 58.9 deg
+     - ss_lowrc, 125 C, 1.5 V, at the yp booster; up to 70.7 deg
+   * - ``noise``
+     - <= 60 uVrms
+     - 44.8 uVrms
+     - ss, 125 C, 1.3 V, +1 state; down to 28.6 uVrms
+   * - ``supply_current``
+     - <= 500 uA
+     - 262.4 uA
+     - ff_highrc, 125 C, 1.5 V; down to 230.3 uA
+   * - ``dac_mismatch``
+     - +/- 0.5 %
+     - 0.317 %
+     - 3 sigma of 40 samples at tt; samples from -0.256 to +0.308 %
+   * - ``dac_mismatch_corners``
+     - +/- 0.5 %
+     - 0 %
+     - every point, the two halves of the schematic being alike
+
+The booster margin is the thinnest, 3.9 degrees at the yp booster. The
+stretch row ``offset`` is missed on the schematic, 12.1 mV at 3 sigma of the
+40 samples against 5 mV, and the sizing predicted 4.8 mV (``doc/ota.rst``).
+The cause of the difference has not been traced yet.
+
+The same run gives the figures below, which no row bounds.
+
+* The summing-node common mode stays within 1.9 mV of vcmi in every held
+  state of every sample (``vxcm_*_mv`` of ``op``).
+* The level current spans 14.44 uA (ss) to 20.55 uA (ff, 125 C, 1.3 V),
+  because Rd follows the sheet resistance of the corner. ngspice applies no
+  temperature coefficient to res_xhigh_po, so the spread with temperature
+  comes from the switches alone.
+* ``zero_na`` is below 1e-6 nA at every corner point and has a sigma of
+  37.6 nA over the samples (from -100.9 to +64.9 nA), that is 0.23 % of a
+  level.
+* The transient reading ``tran_mismatch_pct`` spans -0.27 % (ss_lowrc,
+  -40 C, 1.3 V) to +0.003 % at the corner points, where the held states read
+  0 %, and departs from the held reading of each sample by -0.04 % on average
+  with a sigma of 0.08 %.
+* The lone unit's density equals 4kTR at every point, 12.5 to 19.0 nV per
+  root Hz. Its temperature enters through T alone.
+* ``op_aid`` was above 0 in 7 of the 40 ``op`` runs, 8 of the 85 ``dac``
+  runs, 2 of the 45 ``noise`` runs, 4 of 45 ``dcgain`` and 3 of 45 ``loop``
+  runs, and in none of the ``supply`` runs.
+
+5 Checks of the readings
+========================
+
+``tests/test_integrator_benches.py`` runs the ``dac`` bench at tt, 27 C,
+1.4 V on the integrator and on three copies of it, and the figures below are
+from its run on 2026-12-20. Table 5 compares each reading with a hand
+calculation or a planted change.
+
+.. list-table:: Table 5. Checks of the readings
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Check
+     - Expected
+     - Read
+   * - one Rd raised by exactly 1 %, held states
+     - -1.00 +/- 0.05 %
+     - -0.988 %
+   * - the same, clocked transient
+     - -1.00 +/- 0.05 %
+     - -1.037 %
+   * - OTA input offset of 2 mV, referred mismatch
+     - moves by less than 0.02 %
+     - 0.00001 % (raw reading 0.499 %)
+   * - OTA input offset of 5 mV, ``zero_na``
+     - 5 mV / 2 Rd = 104.5 nA, within 20 %
+     - 101.9 nA
+   * - +1 level current
+     - 0.4 V / (Rd (1 + Ron/Rd)) = 16.608 uA
+     - 16.608 uA
+   * - lone 2.85 x 20 um unit, 14.36 kOhm
+     - 4kTR = 15.43 nV per root Hz, within 2 %
+     - 15.43 nV per root Hz
+   * - ``dcgain`` at 1 kHz
+     - sizing prediction 83.85 dB, within 3 dB
+     - 84.69 dB
+
+The transient must be stepped finely. With ngspice's default step limit of
+0.5 ns the 1 % case read -1.19 %; at 0.2 ns it reads -1.04 %, and at 0.02 ns
+-1.03 %, so the bench limits the step to 0.2 ns. The transient reading is
+also less robust than the held one against an offset at the summing node: the
+2 mV and 5 mV copies move it by -0.05 % and -0.12 %. The gate of the row is
+the held reading.
+
+``tests/test_loop_probe.py`` runs the loop probe on a two-pole macromodel
+whose phase margin is known in closed form and reads it within 2 degrees.
+``tests/test_surgery.py`` holds the surgery's refusals (a missing net, a net
+without a gate, a gate on another piece of the net) and the diode-connected
+load that must stay in place. One of its cases fails and is listed: a gate
+behind a parasitic resistor on a piece with a name of its own is not seen.

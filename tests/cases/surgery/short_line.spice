@@ -1,0 +1,5 @@
+* a resistor with one node
+.subckt inv in out vdd vss
+XMn out in vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+R1 out
+.ends inv

@@ -1,0 +1,159 @@
+# ==============================================================================
+# test_integrator_benches.py  bench readings against planted cases
+# ==============================================================================
+
+import csv
+import math
+import pathlib
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from conftest import ROOT
+from tulka.decks import Corner, bench_module, prepare, run
+
+run_deck = bench_module("run_deck")
+loop_probe = bench_module("loop_probe")
+
+NETLIST = ROOT / "build" / "spice" / "integrator.spice"
+BOLTZMANN = 1.380649e-23
+TT = Corner("tt", "typical", 27.0, 1.4)
+
+
+def sized_at_tt() -> dict[str, str]:
+    with (ROOT / "build" / "sizing" / "network.csv").open() as stream:
+        for row in csv.DictReader(stream):
+            if row["corner"] == "tt" and float(row["temp"]) == 27 and float(row["vdd"]) == 1.4:
+                return row
+    raise AssertionError("network.csv has no tt point at 27 C and 1.4 V")
+
+
+def rd_at_tt() -> float:
+    return float(sized_at_tt()["rd_ohm"])
+
+
+def offset(netlist: str, millivolts: float) -> str:
+    """A copy whose OTA sees its positive input millivolts above vxp."""
+    line = "Xota vxp vxn voutp voutn vocm ibias vdd vss ota"
+    assert netlist.count(line) == 1
+    return netlist.replace(line, f"Xota vxp_off vxn voutp voutn vocm ibias vdd vss ota\n"
+                                 f"Vplanted vxp_off vxp {millivolts:g}m")
+
+
+def raised_rd(netlist: str, ohms: float) -> str:
+    """A copy whose p-side Rd has ohms more in series at n1."""
+    line = "Xrd n1 vxp n2 vxn vss resistor_array"
+    assert netlist.count(line) == 1
+    return netlist.replace(line, f"Xrd n1_raised vxp n2 vxn vss resistor_array\nRraised n1 n1_raised {ohms:.6g}")
+
+
+@pytest.fixture(scope="module")
+def readings(tmp_path_factory) -> dict[str, dict[str, float]]:
+    """The benches at tt on the integrator and on planted copies, run side by side."""
+    netlist = NETLIST.read_text()
+    rd = rd_at_tt()
+    dac = (ROOT / "benches" / "dac.sp").read_text()
+    cases = {"dac": (dac, netlist), "dac_2mv": (dac, offset(netlist, 2)), "dac_5mv": (dac, offset(netlist, 5)),
+             "dac_rd": (dac, raised_rd(netlist, 0.01 * rd)),
+             "noise": ((ROOT / "benches" / "noise.sp").read_text(), netlist)}
+
+    # pytest's folders are not made safely from several threads
+    folders = {name: tmp_path_factory.mktemp(name) for name in [*cases, "dcgain"]}
+
+    def one(item):
+        name, (deck, cells) = item
+        return name, run(deck, cells, folders[name], TT)
+
+    def gain(_):
+        header, cells = prepare(netlist, folders["dcgain"], TT)
+        return "dcgain", loop_probe.measure("dcgain", header, cells, folders["dcgain"])
+
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        results = list(pool.map(one, cases.items())) + list(pool.map(gain, [None]))
+    return dict(results)
+
+
+# ------------------------------------------------------------------------------
+# Readings of the dac bench
+# ------------------------------------------------------------------------------
+
+def test_referred_mismatch_ignores_a_summing_node_moved_2_mv(readings):
+    base, moved = readings["dac"], readings["dac_2mv"]
+    assert abs(moved["raw_mismatch_pct"] - base["raw_mismatch_pct"]) > 0.3, "the planted 2 mV did not act"
+    assert abs(moved["mismatch_pct"] - base["mismatch_pct"]) < 0.02
+
+
+def test_zero_state_current_reads_a_planted_offset(readings):
+    # vxp sits 5 mV under vxn, so the zero state's current flows into vxp
+    # through both Rd, in the sense of the +1 state
+    expected = 1e9 * 5e-3 / (2 * rd_at_tt())
+    measured = readings["dac_5mv"]["zero_na"]
+    assert measured > 0
+    assert abs(measured / expected - 1) < 0.2, (measured, expected)
+
+
+def test_level_current_against_the_sized_rd_and_switch(readings):
+    # the +1 level by hand from the sizing's own Rd and S1 readings at tt
+    row = sized_at_tt()
+    expected = 1e6 * 0.4 / (float(row["rd_ohm"]) * (1 + float(row["ron_s1_pct"]) / 100))
+    assert abs(readings["dac"]["level_plus_ua"] / expected - 1) < 0.005, (readings["dac"]["level_plus_ua"], expected)
+
+
+def test_held_states_read_one_rd_raised_by_1_pct(readings):
+    # a weaker +1 level reads negative
+    assert abs(readings["dac_rd"]["mismatch_pct"] + 1.0) < 0.05, readings["dac_rd"]["mismatch_pct"]
+
+
+def test_transient_reads_one_rd_raised_by_1_pct(readings):
+    assert abs(readings["dac_rd"]["tran_mismatch_pct"] + 1.0) < 0.05, readings["dac_rd"]["tran_mismatch_pct"]
+
+
+# ------------------------------------------------------------------------------
+# Noise, gain
+# ------------------------------------------------------------------------------
+
+def test_lone_unit_noise_is_4ktr(readings):
+    noise = readings["noise"]
+    expected = 1e9 * math.sqrt(4 * BOLTZMANN * (27 + 273.15) * noise["unit_ohm"])
+    assert abs(noise["unit_nv"] / expected - 1) < 0.02, (noise["unit_nv"], expected)
+
+
+def test_dcgain_against_the_sizing_prediction_at_1_khz(readings):
+    with (ROOT / "build" / "sizing" / "predictions.csv").open() as stream:
+        row = next(row for row in csv.DictReader(stream)
+                   if row["process"] == "tt" and float(row["temp"]) == 27 and float(row["vdd"]) == 1.4)
+    assert abs(readings["dcgain"]["gain_db"] - float(row["gain_1khz_db"])) < 3
+
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+
+def test_garbled_figure_fails():
+    with pytest.raises(run_deck.BenchError):
+        run_deck.figures("vin_uvrms = nan\n")
+    with pytest.raises(run_deck.BenchError):
+        run_deck.figures("vin_uvrms = 3.1.4\n")
+
+
+def test_missing_figure_fails(tmp_path):
+    deck = "* prints nothing\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho done\n.endc\n"
+    with pytest.raises(run_deck.BenchError, match="printed no vin_uvrms"):
+        run(deck, "* no cells\n", tmp_path, TT, expect=("vin_uvrms",))
+
+
+def test_error_in_every_aid_fails(tmp_path):
+    deck = "* reports an error\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"Error: planted\"\necho \"vin_uvrms = 1\"\n.endc\n"
+    with pytest.raises(run_deck.BenchError, match="every aid"):
+        run(deck, "* no cells\n", tmp_path, TT)
+
+
+def test_missing_include_fails(tmp_path):
+    deck = "* include\n.include $ROOT/benches/nothing_here.sp\n"
+    with pytest.raises(run_deck.BenchError, match="does not exist"):
+        run(deck, "* no cells\n", tmp_path, TT)
+
+
+def test_deck_without_title_fails(tmp_path):
+    with pytest.raises(run_deck.BenchError, match="title"):
+        run("", "* no cells\n", tmp_path, TT)

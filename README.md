@@ -11,8 +11,9 @@ make tables          # gm/ID tables of the three devices into build/tables (WORK
 make test            # unit tests, then the layout checks on every built GDS
 make check-layout    # guard-ring and end-dummy checks on every built GDS
 make gradient        # Rd mismatch under a 1 %/mm gradient, interleaved and side by side
-make sizing          # OTA sizes, margins and predictions into build/sizing
+make sizing          # OTA sizes, margins and predictions, then Rin, DAC switches and drivers, into build/sizing
 make ota-bench       # the sized OTA at every corner and crossing, outside CI
+make mc500           # the integrator's dac and op benches for 500 fixed-seed samples, outside CI
 make                 # every view from source, then signoff run on each configuration
 ```
 
@@ -84,6 +85,10 @@ The gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt over L, corne
 
 Note that ngspice applies no temperature coefficient to the kit's res_xhigh_po body, so simulated resistances are the same at -40, 27 and 125 C. The `rd_mismatch` row is a ratio of two such resistors and does not depend on it, but the printed `rp_kohm` and `rn_kohm` do. Every deck that the tests run sets `enable_noisy_r`, without which ngspice treats that body as noiseless.
 
+## Integrator
+
+`make sizing` also sizes the integrator's network by ngspice at the 45 corner points of the binding rows (`python -m tulka.sizing.network`): Rin for 25 kOhm at tt, S1 to S4 for an on-resistance of at most 1 % of Rd, S5 for a charge left in the Rd lines of at most 0.05 % of a level's, and the inverter chains that drive them. `Network` and `Integrator` write their schematics into `build/spice`. The benches of every binding row of `signoff/frontend.toml` (`op`, `supply`, `dcgain`, `loop`, `noise`, `dac`) hold the whole integrator and run through `benches/run_deck.py` and `benches/loop_probe.py`, which the sign-off command calls as command benches. On the schematic every binding row is met at all 45 corner points and over 40 mismatch samples; the rows stay open in `signoff/pending` until the integrator is laid out. The datasheet is `doc/integrator.rst`.
+
 ## Layout
 
 | Path | Contents |
@@ -92,14 +97,15 @@ Note that ngspice applies no temperature coefficient to the kit's res_xhigh_po b
 | `src/tulka/layout.py` | boxes, contact arrays, pins, GDS writer |
 | `src/tulka/primitives/` | transistor rows, mirror, pair, row group, guard rings, resistor array, tiling |
 | `src/tulka/views/` | LEF writer |
-| `src/tulka/checks/` | guard-ring and end-dummy checks (KLayout Python) |
+| `src/tulka/checks/` | guard-ring and end-dummy checks (KLayout Python), netlist surgery of the loop probe |
 | `src/tulka/roundtrip.py` | parameter draws of the round-trip sheets |
-| `src/tulka/sizing/` | table sweep driver, table reader, figures, OTA sizing |
-| `src/tulka/blocks/` | sized boosters, OTA core, CMFB and OTA |
-| `sizing/` | the ngspice sweep deck and the OTA's design choices |
+| `src/tulka/sizing/` | table sweep driver, table reader, figures, OTA and network sizing |
+| `src/tulka/blocks/` | sized boosters, OTA core, CMFB, OTA, network and integrator |
+| `src/tulka/decks.py` | runs the integrator's benches outside sign-off, for the tests |
+| `sizing/` | the ngspice sweep deck, the network's sizing decks and the design choices |
 | `src/tulka/cells.py`, `src/tulka/build.py` | signed-off cells and the view builder |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches; `harness.sp` is shared by the integrator's decks, `run_deck.py` runs them, `loop_probe.py` breaks the loops |
 | `lef/` | committed LEF, written by `make lef` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds their own inputs and `tests/faults/` the planted faults |
-| `doc/` | design review, device tables, OTA, Rd array |
+| `doc/` | design review, device tables, OTA, Rd array, integrator |
