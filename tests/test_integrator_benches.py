@@ -93,7 +93,7 @@ def test_zero_state_current_reads_a_planted_offset(readings):
 
 
 def test_level_current_against_the_sized_rd_and_switch(readings):
-    # the +1 level by hand from the sizing's own Rd and S1 readings at tt
+    # the +1 level in closed form from the sizing's own Rd and S1 readings at tt
     row = sized_at_tt()
     expected = 1e6 * 0.4 / (float(row["rd_ohm"]) * (1 + float(row["ron_s1_pct"]) / 100))
     assert abs(readings["dac"]["level_plus_ua"] / expected - 1) < 0.005, (readings["dac"]["level_plus_ua"], expected)
