@@ -27,9 +27,16 @@ $(VENV)/stamp: pyproject.toml
 # Views
 # ------------------------------------------------------------------------------
 
-views: deps schematics
+SHEETS  := build/sheets/stamp
+GENERATORS := $(wildcard src/tulka/*.py src/tulka/primitives/*.py src/tulka/views/*.py)
+
+views: deps schematics $(SHEETS)
 	$(PY) -m tulka.build primitives --out build
+
+# the round-trip sheets take half a minute, so they are drawn again only when a generator changes
+$(SHEETS): $(GENERATORS) | $(VENV)/stamp
 	$(PY) -m tulka.build sheets --out build/sheets
+	touch $@
 
 # committed LEF copies, held equal to the built ones by signoff's rebuilt check
 lef: views

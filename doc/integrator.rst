@@ -229,8 +229,11 @@ open in ``signoff/pending`` until the integrator is laid out and extracted.
 
 The booster margin is the thinnest, 3.9 degrees at the yp booster. The
 stretch row ``offset`` is missed on the schematic, 12.1 mV at 3 sigma of the
-40 samples against 5 mV, and the sizing predicted 4.8 mV (``doc/ota.rst``).
-The cause of the difference has not been traced yet.
+40 samples against 5 mV. The ``op`` bench reads the input that nulls the
+output in the zero state, where an offset at the OTA's input appears
+multiplied by (Rin + Rd) / Rd, about 2.0 (Section 5). The sizing's 4.8 mV at
+the OTA's input (``doc/ota.rst``) therefore corresponds to about 9.8 mV. The
+remaining quarter has not been traced yet.
 
 The same run gives the figures below, which no row bounds.
 
@@ -256,10 +259,10 @@ The same run gives the figures below, which no row bounds.
 5 Checks of the readings
 ========================
 
-``tests/test_integrator_benches.py`` runs the ``dac`` bench at tt, 27 C,
-1.4 V on the integrator and on three copies of it, and the figures below are
-from its run on 2026-12-20. Table 5 compares each reading with a hand
-calculation or a planted change.
+``tests/test_integrator_benches.py`` runs every bench at tt, 27 C, 1.4 V on
+the integrator, and the ``dac`` and ``op`` benches also on copies with a
+planted change. Table 5 compares each reading of its run on 2026-12-20 with a
+closed-form figure or with the sizing's prediction.
 
 .. list-table:: Table 5. Checks of the readings
    :header-rows: 1
@@ -289,6 +292,18 @@ calculation or a planted change.
    * - ``dcgain`` at 1 kHz
      - sizing prediction 83.85 dB, within 3 dB
      - 84.69 dB
+   * - ``ugbw``
+     - sizing prediction 165 MHz, within 30 %
+     - 193.8 MHz
+   * - ``vos_mv`` with 2 mV at the OTA's input
+     - -2 mV (Rin + Rd) / Rd = -4.09 mV, within 3 %
+     - -4.04 mV
+   * - ``vos_mv`` of the schematic without mismatch
+     - 0, within 0.01 mV
+     - 0.0000 mV
+   * - ``idd_ua`` of the clocked transient
+     - above the zero state's operating point (229.6 uA), below 1.2 times it
+     - 242.8 uA
 
 The transient must be stepped finely. With ngspice's default step limit of
 0.5 ns the 1 % case read -1.19 %; at 0.2 ns it reads -1.04 %, and at 0.02 ns

@@ -4,6 +4,7 @@
 
 import csv
 import math
+import os
 import pathlib
 from concurrent.futures import ThreadPoolExecutor
 
@@ -11,6 +12,7 @@ import pytest
 
 from conftest import ROOT
 from tulka.decks import Corner, bench_module, prepare, run
+from tulka.sizing.design import load as load_design
 
 run_deck = bench_module("run_deck")
 loop_probe = bench_module("loop_probe")
@@ -53,23 +55,27 @@ def readings(tmp_path_factory) -> dict[str, dict[str, float]]:
     netlist = NETLIST.read_text()
     rd = rd_at_tt()
     dac = (ROOT / "benches" / "dac.sp").read_text()
+    op = (ROOT / "benches" / "op.sp").read_text()
     cases = {"dac": (dac, netlist), "dac_2mv": (dac, offset(netlist, 2)), "dac_5mv": (dac, offset(netlist, 5)),
              "dac_rd": (dac, raised_rd(netlist, 0.01 * rd)),
-             "noise": ((ROOT / "benches" / "noise.sp").read_text(), netlist)}
+             "noise": ((ROOT / "benches" / "noise.sp").read_text(), netlist),
+             "op": (op, netlist), "op_2mv": (op, offset(netlist, 2)),
+             "supply": ((ROOT / "benches" / "supply.sp").read_text(), netlist)}
+    probes = ("dcgain", "loop")
 
     # pytest's folders are not made safely from several threads
-    folders = {name: tmp_path_factory.mktemp(name) for name in [*cases, "dcgain"]}
+    folders = {name: tmp_path_factory.mktemp(name) for name in [*cases, *probes]}
 
     def one(item):
         name, (deck, cells) = item
         return name, run(deck, cells, folders[name], TT)
 
-    def gain(_):
-        header, cells = prepare(netlist, folders["dcgain"], TT)
-        return "dcgain", loop_probe.measure("dcgain", header, cells, folders["dcgain"])
+    def probe(mode):
+        header, cells = prepare(netlist, folders[mode], TT)
+        return mode, loop_probe.measure(mode, header, cells, folders[mode])
 
-    with ThreadPoolExecutor(max_workers=6) as pool:
-        results = list(pool.map(one, cases.items())) + list(pool.map(gain, [None]))
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        results = list(pool.map(probe, probes)) + list(pool.map(one, cases.items()))
     return dict(results)
 
 
@@ -118,11 +124,43 @@ def test_lone_unit_noise_is_4ktr(readings):
     assert abs(noise["unit_nv"] / expected - 1) < 0.02, (noise["unit_nv"], expected)
 
 
-def test_dcgain_against_the_sizing_prediction_at_1_khz(readings):
+def predicted_at_tt() -> dict[str, str]:
     with (ROOT / "build" / "sizing" / "predictions.csv").open() as stream:
-        row = next(row for row in csv.DictReader(stream)
-                   if row["process"] == "tt" and float(row["temp"]) == 27 and float(row["vdd"]) == 1.4)
-    assert abs(readings["dcgain"]["gain_db"] - float(row["gain_1khz_db"])) < 3
+        return next(row for row in csv.DictReader(stream)
+                    if row["process"] == "tt" and float(row["temp"]) == 27 and float(row["vdd"]) == 1.4)
+
+
+def test_dcgain_against_the_sizing_prediction_at_1_khz(readings):
+    assert abs(readings["dcgain"]["gain_db"] - float(predicted_at_tt()["gain_1khz_db"])) < 3
+
+
+def test_ugbw_against_the_sizing_prediction(readings):
+    predicted = float(predicted_at_tt()["ugbw_mhz"])
+    assert abs(readings["loop"]["ugbw_mhz"] / predicted - 1) < 0.3, (readings["loop"]["ugbw_mhz"], predicted)
+
+
+# ------------------------------------------------------------------------------
+# Offset, supply
+# ------------------------------------------------------------------------------
+
+def test_offset_reads_a_planted_offset_through_the_divider(readings):
+    # in the zero state vxp - vxn is the input difference divided by Rin and
+    # the two Rd in series (S5 left out, a few per cent of 2 Rd)
+    rin = load_design().load["r_in"]
+    rd = rd_at_tt()
+    expected = -2 * (rin + rd) / rd
+    moved = readings["op_2mv"]["vos_mv"] - readings["op"]["vos_mv"]
+    assert abs(moved / expected - 1) < 0.03, (moved, expected)
+
+
+def test_offset_of_the_symmetric_schematic_is_zero(readings):
+    assert abs(readings["op"]["vos_mv"]) < 0.01, readings["op"]["vos_mv"]
+
+
+def test_clocked_supply_above_the_zero_state_operating_point(readings):
+    # the drivers and the switches' gate charge add to the quiescent current
+    quiescent = readings["op"]["idd_op_ua"]
+    assert quiescent < readings["supply"]["idd_ua"] < 1.2 * quiescent, (readings["supply"]["idd_ua"], quiescent)
 
 
 # ------------------------------------------------------------------------------
