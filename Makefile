@@ -64,11 +64,12 @@ NETWORK := build/sizing/network.json
 
 sizing: $(SIZING) $(NETWORK)
 
-$(SIZING): sizing/design.toml $(TABLES) $(wildcard src/tulka/sizing/*.py)
+$(SIZING): sizing/design.toml $(TABLES) $(filter-out src/tulka/sizing/network.py,$(wildcard src/tulka/sizing/*.py))
 	$(PY) -m tulka.sizing
 
 # Rin, the DAC switches and their drivers, by ngspice at every corner point
 $(NETWORK): sizing/design.toml sizing/network_on.sp sizing/network_zero.sp src/tulka/sizing/network.py \
+            src/tulka/sizing/design.py src/tulka/sizing/sweep.py src/tulka/cells.py \
             signoff/frontend.limits.toml | $(VENV)/stamp
 	$(PY) -m tulka.sizing.network --out build/sizing --workers $(WORKERS)
 

@@ -14,6 +14,7 @@
 
 * DAC state held by the operating point: su for +1, sd for -1, sz for zero
 .param su=0 sd=0 sz=1
+* the input that carries a level's current through Rin, 2 Rin / Rd = 2.08 at tt
 .param vff={2.08 * (vrefp - vcmi) * (sd - su)}
 
 vdd   vdd   0 {vdd}

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_ngspice
 from tulka.decks import Corner, bench_module, prepare, run
 from tulka.sizing.design import load as load_design
 
@@ -128,6 +128,17 @@ def predicted_at_tt() -> dict[str, str]:
     with (ROOT / "build" / "sizing" / "predictions.csv").open() as stream:
         return next(row for row in csv.DictReader(stream)
                     if row["process"] == "tt" and float(row["temp"]) == 27 and float(row["vdd"]) == 1.4)
+
+
+@pytest.mark.parametrize("zero, plus", [(35.2, 35.4), (35.4, 35.2)])
+def test_noise_bench_takes_the_worse_state_in_either_order(tmp_path, zero, plus):
+    # the bench's own line, run on two given figures
+    line = next(line for line in (ROOT / "benches" / "noise.sp").read_text().splitlines()
+                if line.startswith("let worst"))
+    deck = tmp_path / "worst.sp"
+    deck.write_text("\n".join(["* worse of two states", ".control", f"set zero = {zero}", f"set plus = {plus}",
+                               line, "echo \"worst = $&worst\"", ".endc", ".end", ""]))
+    assert run_deck.figures(run_ngspice(deck))["worst"] == pytest.approx(35.4, abs=1e-9)
 
 
 def test_dcgain_against_the_sizing_prediction_at_1_khz(readings):
