@@ -6,7 +6,7 @@
 * the shared gate, drain and body sources characterises all lengths at once.
 * Voltages of a PMOS carry the sign of its polarity; the tables hold magnitudes.
 
-.lib "@LIBRARY@" @CORNER@
+@MODELS@
 .temp @TEMP@
 
 vg g 0 dc 0 ac 1

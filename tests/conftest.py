@@ -14,14 +14,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def model_library() -> pathlib.Path:
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit's models can't be found"
-    path = pathlib.Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert path.is_file(), f"no model library at {path}"
-    return path
-
-
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset enable_noisy_r\n"
 
 

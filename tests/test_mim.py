@@ -6,10 +6,11 @@ from collections import Counter
 
 import pytest
 
-from conftest import Traced, model_library, printed, run_ngspice
+from conftest import Traced, printed, run_ngspice
 from tulka import tech
 from tulka.cells import C_ARRAY, SMALL_MIM
 from tulka.primitives import MimArray
+from tulka.sizing.sweep import corner_models
 
 # ------------------------------------------------------------------------------
 # Fields
@@ -60,7 +61,7 @@ def test_capacitance_against_the_model(spiceinit):
     (spiceinit / "array.spice").write_text(C_ARRAY.spice())
     deck = spiceinit / "deck.sp"
     deck.write_text(f"""mim array capacitance by ac
-.lib "{model_library()}" tt
+{corner_models("tt")}
 .include array.spice
 vdrive top 0 dc 0 ac 1
 xdut top 0 0 0 mim_array

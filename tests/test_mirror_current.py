@@ -4,8 +4,9 @@
 
 import pytest
 
-from conftest import model_library, printed, run_ngspice
+from conftest import printed, run_ngspice
 from tulka.cells import MIRROR_N, MIRROR_P
+from tulka.sizing.sweep import corner_models
 
 REFERENCE_UA = 10.0
 SUPPLY = 1.4
@@ -20,7 +21,7 @@ def output_current(directory, mirror) -> tuple[float, float]:
         rails = f"vs s 0 {SUPPLY}\nvb vdd 0 {SUPPLY}\niref ref 0 {REFERENCE_UA}u"
     deck = directory / "deck.sp"
     deck.write_text(f"""mirror ratio at one bias
-.lib "{model_library()}" tt
+{corner_models("tt")}
 .include mirror.spice
 .temp 27
 {rails}

@@ -4,8 +4,9 @@
 
 import pytest
 
-from conftest import model_library, printed, run_ngspice
+from conftest import printed, run_ngspice
 from tulka.cells import RD_ARRAY
+from tulka.sizing.sweep import corner_models
 
 # res_xhigh_po at tt, from the kit's model: body 2000 ohm/sq on (l - 0.0592) by
 # (w - 0.056), and two heads of 188.2 / (weff + 1.41) ohm
@@ -24,7 +25,7 @@ def test_rd_closed_form_against_ngspice(spiceinit):
     ports = " ".join({"a0": "a", "b0": "0"}.get(port, "0") for port in RD_ARRAY.ports())
     deck = spiceinit / "deck.sp"
     deck.write_text(f"""rd by operating point
-.lib "{model_library()}" tt
+{corner_models("tt")}
 .include array.spice
 vdrive a 0 {DRIVE}
 xdut {ports} resistor_array

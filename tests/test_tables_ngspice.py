@@ -4,9 +4,9 @@
 
 import pytest
 
-from conftest import ROOT, model_library, printed, run_ngspice
+from conftest import ROOT, printed, run_ngspice
 from tulka import tech
-from tulka.sizing.sweep import W_FINGER
+from tulka.sizing.sweep import W_FINGER, corner_models
 from tulka.sizing.tables import Tables
 
 TABLES = ROOT / "build" / "tables"
@@ -26,7 +26,7 @@ def operating_point(directory, device, l, vgs, vsb, vds) -> tuple[float, float]:
     name = f"m.xm.m{kind.model}"
     deck = directory / "op.sp"
     deck.write_text(f"""direct operating point
-.lib "{model_library()}" tt
+{corner_models("tt")}
 .temp 27
 vg g 0 {sign * vgs}
 vd d 0 {sign * vds}

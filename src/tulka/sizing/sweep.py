@@ -124,8 +124,7 @@ class Run:
                  "      destroy all"]
         vgs = steps(*grid.vgs, VGS_STEP)
         fields = {
-            "LIBRARY": str(model_library()),
-            "CORNER": self.corner,
+            "MODELS": corner_models(self.corner),
             "TEMP": str(self.temp),
             "INSTANCES": "\n".join(instances),
             "VSB": " ".join(f"{-sign * value:g}" for value in grid.vsb),
