@@ -1,36 +1,35 @@
-* dac.sp  DAC level currents from held states and from a clocked transient
+* dac.sp  DAC level currents from servoed operating points in each held state
 
 .include $ROOT/benches/harness.sp
 
-* clock: period tp, level for the first half, zero for the second, controls
-* apart by tg and edges of te
-.param tp=25n th=12.5n tg=0.2n te=0.1n window=1.5n
-
-* each control starts at its held state; the transient runs 0, +1, 0, -1, 0
-vup up 0 pwl(0 {su*vdd} {tp+te+tg} {su*vdd} {tp+2*te+tg} {vdd} {tp+th} {vdd} {tp+th+te} 0)
-vdn dn 0 pwl(0 {sd*vdd} {3*tp+te+tg} {sd*vdd} {3*tp+2*te+tg} {vdd} {3*tp+th} {vdd} {3*tp+th+te} 0)
-vrz rz 0 pwl(0 {sz*vdd} {tp} {sz*vdd} {tp+te} 0 {tp+th+te+tg} 0 {tp+th+2*te+tg} {vdd}
-+ {3*tp} {vdd} {3*tp+te} 0 {3*tp+th+te+tg} 0 {3*tp+th+2*te+tg} {vdd})
+vup up 0 {su*vdd}
+vdn dn 0 {sd*vdd}
+vrz rz 0 {sz*vdd}
 xdut vinp vinn voutp voutn vrefp vrefn vocm up dn rz ibias vdd vss integrator
 
 .control
 set noaskquit
 
-* held states: vrefp current, the drive left across the state's summing node
-* and the servo's input, kept in variables across the runs
+* zero state: the servo's input
+op
+let value = v(vinp) - v(vinn)
+set vind_zero = "$&value"
+let value = v(vrefp) - v(cm)
+set drive = "$&value"
+
+* +1: vrefp current, the drive left across its summing node, servo input
 alterparam su=1
 alterparam sz=0
 reset
 op
 let value = -i(vrp)
 set i_plus = "$&value"
-let value = v(vrefp) - v(cm)
-set drive = "$&value"
 let value = v(vrefp) - v(xdut.vxp)
 set gap_plus = "$&value"
 let value = v(vinp) - v(vinn)
 set vind_plus = "$&value"
 
+* -1
 alterparam su=0
 alterparam sd=1
 reset
@@ -40,21 +39,12 @@ set i_minus = "$&value"
 let value = v(vrefp) - v(xdut.vxn)
 set gap_minus = "$&value"
 
+* every switch open
 alterparam sd=0
 reset
 op
 let value = v(vinp) - v(vinn)
 set vind_open = "$&value"
-
-* clocked transient from the zero state's operating point, whose servo input
-* also gives the zero state's current; steps of at most 0.2 ns, because with
-* 0.5 ns a deck with one Rd raised by 1 % read -1.19 % (-1.04 % at 0.2 ns,
-* -1.03 % at 0.02 ns; tt, 27 C, 1.4 V)
-alterparam sz=1
-reset
-tran 0.5n 125n 0 0.2n
-let value = v(vinp)[0] - v(vinn)[0]
-set vind_zero = "$&value"
 
 * each current referred to the drive vrefp - vcmi by its own summing node
 let ref_plus = $i_plus * $drive / $gap_plus
@@ -72,19 +62,5 @@ echo "zero_na = $&zero_na"
 echo "inl_pct = $&inl"
 echo "level_plus_ua = $&level_plus"
 echo "level_minus_ua = $&level_minus"
-
-* vrefp current in the last 1.5 ns of the +1 half (ends at 37.5 ns) and of the
-* -1 half (87.5 ns)
-let ip = -i(vrp)
-let gap_p = v(vrefp) - v(xdut.vxp)
-let gap_n = v(vrefp) - v(xdut.vxn)
-meas tran i_plus_t avg ip from=36n to=37.5n
-meas tran gap_plus_t avg gap_p from=36n to=37.5n
-meas tran i_minus_t avg ip from=86n to=87.5n
-meas tran gap_minus_t avg gap_n from=86n to=87.5n
-let ref_plus_t = i_plus_t * $drive / gap_plus_t
-let ref_minus_t = i_minus_t * $drive / gap_minus_t
-let mismatch_t = 200 * (ref_plus_t - ref_minus_t) / (ref_plus_t + ref_minus_t)
-echo "tran_mismatch_pct = $&mismatch_t"
 .endc
 .end

@@ -15,6 +15,15 @@ error is thrown away and the deck is run again with the next aid of AIDS: a
 coarser gmin stepping, the servo's DC gain raised or lowered, a tighter
 tolerance, a smaller gmin, or no direct Newton step. The figures come from the first
 run without an error, and op_aid says which aid it was.
+
+ngspice solves the operating point again before every analysis, from the
+start and with the whole gmin stepping after each reset. A warm run therefore
+takes two runs of ngspice: the first stops at the deck's first operating
+point and writes every node voltage, and the second is the deck itself with
+the voltages of the OTA's nodes as nodesets beside the deck's own. The servo
+holds the OTA at nearly one operating point in every DAC state, while the
+network's nodes move with the state; with the network's nodes preset as well,
+an operating point in another state fell back to gmin stepping.
 """
 
 import math
@@ -45,6 +54,10 @@ SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=1
              "set enable_noisy_r\n")
 
 
+# decks whose later analyses start from their first operating point
+WARM = {"op", "dac", "noise"}
+
+
 class BenchError(Exception):
     pass
 
@@ -59,13 +72,53 @@ def inline(text: str) -> str:
     return re.sub(r"(?m)^\.include\s+(\$ROOT/\S+)\s*$", one, text)
 
 
-def compose(deck: str, header: pathlib.Path, netlist: pathlib.Path, aid: str = "") -> str:
+CONTROL = re.compile(r"(?ims)^\.control\s*$.*?^\.endc\s*$")
+NODE = re.compile(r"^\.ic\s+(v\([^()\s]+\))\s*=\s*(\S+)$", re.I)
+STARTS = "warm.ic"
+# the OTA's nodes, in the schematic (xdut.xota.n) and in a flat netlist (xdut.xota_n)
+STILL = re.compile(r"^v\(xdut\.xota[._]", re.I)
+
+
+def compose(deck: str, header: pathlib.Path, netlist: pathlib.Path, aid: str = "",
+            starts: tuple[str, ...] = ()) -> str:
     lines = inline(deck).splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError("the deck has no title line")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     # an aid's .param comes last, where it overrides the harness's
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, aid, ".end", ""])
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *starts, aid, ".end", ""])
+
+
+def seed(deck: str) -> str:
+    """The deck cut to its first operating point, whose node voltages it writes."""
+    if not CONTROL.search(deck):
+        raise BenchError("the deck has no .control block to start warm")
+    return CONTROL.sub(f".control\nset noaskquit\nop\nwrnodev {STARTS}\n.endc", deck, count=1)
+
+
+def nodesets(path: pathlib.Path) -> tuple[str, ...]:
+    """The OTA's node voltages that wrnodev wrote, as nodesets; a line that is not a node voltage fails."""
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path}")
+    lines = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = NODE.match(line)
+        if not match:
+            raise BenchError(f"{path}:{number} is no node voltage: {line}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"{path}:{number} is no node voltage: {line}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path}:{number} is no node voltage: {line}")
+        if STILL.match(match.group(1)):
+            lines.append(f".nodeset {match.group(1)}={match.group(2)}")
+    if not lines:
+        raise BenchError(f"{path} holds no node of the OTA")
+    return tuple(lines)
 
 
 def errors(output: str) -> list[str]:
@@ -104,11 +157,19 @@ def ngspice(text: str, folder: pathlib.Path, name: str) -> str:
 
 
 def simulate(deck: str, header: pathlib.Path, netlist: pathlib.Path, folder: pathlib.Path,
-             expect: tuple[str, ...] = (), name: str = "run") -> dict[str, float]:
+             expect: tuple[str, ...] = (), name: str = "run", warm: bool = False) -> dict[str, float]:
     """Runs a deck with each aid in turn until a run reports no error; returns its figures."""
     seen = []
     for number, aid in enumerate(AIDS):
-        output = ngspice(compose(deck, header, netlist, aid), folder, f"{name}_{number}")
+        starts = ()
+        if warm:
+            (folder / STARTS).unlink(missing_ok=True)
+            found = errors(ngspice(compose(seed(deck), header, netlist, aid), folder, f"{name}_{number}_seed"))
+            if found:
+                seen.append(f"aid {number}, first operating point: {found[0]}")
+                continue
+            starts = nodesets(folder / STARTS)
+        output = ngspice(compose(deck, header, netlist, aid, starts), folder, f"{name}_{number}")
         found = errors(output)
         if found:
             seen.append(f"aid {number}: {found[0]}")
@@ -144,7 +205,7 @@ def main(argv: list[str]) -> int:
         deck = ROOT / "benches" / f"{argv[0]}.sp"
         if not deck.is_file():
             raise BenchError(f"no deck {deck}")
-        values = simulate(deck.read_text(), header, netlist, folder)
+        values = simulate(deck.read_text(), header, netlist, folder, warm=argv[0] in WARM)
     except BenchError as error:
         print(f"run_deck.py: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import ROOT, run_ngspice
+from conftest import CASES, ROOT, run_ngspice
 from tulka.decks import Corner, bench_module, prepare, run
 from tulka.sizing.design import load as load_design
 
@@ -49,33 +49,67 @@ def raised_rd(netlist: str, ohms: float) -> str:
     return netlist.replace(line, f"Xrd n1_raised vxp n2 vxn vss resistor_array\nRraised n1 n1_raised {ohms:.6g}")
 
 
+def bench(name: str) -> tuple[str, bool]:
+    """A bench's deck, and whether it starts warm as under sign-off."""
+    return (ROOT / "benches" / f"{name}.sp").read_text(), name in run_deck.WARM
+
+
+def cold(name: str) -> tuple[str, bool]:
+    return (ROOT / "benches" / f"{name}.sp").read_text(), False
+
+
+def long_form(name: str) -> tuple[str, bool]:
+    """A bench as it was before its short form, kept for the comparison at tt."""
+    return (CASES / "long_form" / f"{name}.sp").read_text(), False
+
+
 @pytest.fixture(scope="module")
-def readings(tmp_path_factory) -> dict[str, dict[str, float]]:
+def folders(tmp_path_factory) -> dict[str, pathlib.Path]:
+    # pytest's folders are not made safely from several threads
+    names = ("dac", "dac_2mv", "dac_5mv", "dac_rd", "dac_tran_rd", "dac_both", "long_dac_both", "noise",
+             "long_noise", "op", "op_2mv", "long_op_2mv", "supply", "long_supply", "dcgain", "loop", "long_loop")
+    return {name: tmp_path_factory.mktemp(name) for name in names}
+
+
+@pytest.fixture(scope="module")
+def readings(folders) -> dict[str, dict[str, float]]:
     """The benches at tt on the integrator and on planted copies, run side by side."""
     netlist = NETLIST.read_text()
     rd = rd_at_tt()
-    dac = (ROOT / "benches" / "dac.sp").read_text()
-    op = (ROOT / "benches" / "op.sp").read_text()
+    dac, op = bench("dac"), bench("op")
+    raised = raised_rd(netlist, 0.01 * rd)
+    # one Rd raised by 1 % and 5 mV at the OTA's input, so that the mismatch,
+    # the levels and the zero state's current all read well away from zero
+    both = offset(raised, 5)
     cases = {"dac": (dac, netlist), "dac_2mv": (dac, offset(netlist, 2)), "dac_5mv": (dac, offset(netlist, 5)),
-             "dac_rd": (dac, raised_rd(netlist, 0.01 * rd)),
-             "noise": ((ROOT / "benches" / "noise.sp").read_text(), netlist),
-             "op": (op, netlist), "op_2mv": (op, offset(netlist, 2)),
-             "supply": ((ROOT / "benches" / "supply.sp").read_text(), netlist)}
-    probes = ("dcgain", "loop")
-
-    # pytest's folders are not made safely from several threads
-    folders = {name: tmp_path_factory.mktemp(name) for name in [*cases, *probes]}
+             "dac_rd": (dac, raised), "dac_tran_rd": (bench("dac_tran"), raised),
+             "dac_both": (dac, both), "long_dac_both": (long_form("dac"), both),
+             "noise": (bench("noise"), netlist), "long_noise": (cold("noise"), netlist),
+             "op": (op, netlist), "op_2mv": (op, offset(netlist, 2)), "long_op_2mv": (cold("op"), offset(netlist, 2)),
+             "supply": (bench("supply"), netlist), "long_supply": (long_form("supply"), netlist)}
+    probes = ("dcgain", "loop", "long_loop")
+    assert set(folders) == {*cases, *probes}
 
     def one(item):
-        name, (deck, cells) = item
-        return name, run(deck, cells, folders[name], TT)
+        name, ((deck, warm), cells) = item
+        return name, run(deck, cells, folders[name], TT, warm=warm)
 
-    def probe(mode):
-        header, cells = prepare(netlist, folders[mode], TT)
-        return mode, loop_probe.measure(mode, header, cells, folders[mode])
+    def probe(name):
+        mode = name.removeprefix("long_")
+        header, cells = prepare(netlist, folders[name], TT)
+        if mode == name:
+            return name, loop_probe.measure(mode, header, cells, folders[name])
+        # the long form: every analysis from its own cold operating point
+        flat, text = loop_probe.bench(mode, netlist)
+        (folders[name] / "probe_cells.spice").write_text(flat)
+        values = run_deck.simulate(text, header, folders[name] / "probe_cells.spice", folders[name],
+                                   loop_probe.EXPECT[mode], name=mode)
+        return name, loop_probe.finish(mode, values)
 
+    # the longest runs first, so that they overlap the rest
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        results = list(pool.map(probe, probes)) + list(pool.map(one, cases.items()))
+        probed, ran = pool.map(probe, probes), pool.map(one, cases.items())
+        results = [*probed, *ran]
     return dict(results)
 
 
@@ -111,7 +145,57 @@ def test_held_states_read_one_rd_raised_by_1_pct(readings):
 
 
 def test_transient_reads_one_rd_raised_by_1_pct(readings):
-    assert abs(readings["dac_rd"]["tran_mismatch_pct"] + 1.0) < 0.05, readings["dac_rd"]["tran_mismatch_pct"]
+    assert abs(readings["dac_tran_rd"]["mismatch_pct"] + 1.0) < 0.05, readings["dac_tran_rd"]["mismatch_pct"]
+
+
+# ------------------------------------------------------------------------------
+# Short forms against the long forms they replace, at tt
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["op", "dac", "noise", "loop"])
+def test_warm_analyses_need_no_gmin_stepping(readings, folders, name):
+    # only the first run of a warm bench solves its operating point from the start
+    assert readings[name]["op_aid"] == 0
+    main = folders[name] / f"{'loop' if name == 'loop' else 'run'}_0.log"
+    seed = main.with_name(main.stem + "_seed.log")
+    assert "gmin stepping" in seed.read_text()
+    assert "gmin stepping" not in main.read_text()
+
+
+@pytest.mark.parametrize("figure", ["mismatch_pct", "level_plus_ua", "level_minus_ua", "zero_na"])
+def test_held_states_alone_read_as_with_the_transient(readings, figure):
+    # the zero state's servo input came from the transient's first point
+    short, long = readings["dac_both"][figure], readings["long_dac_both"][figure]
+    assert abs(long) > 0.5, f"the planted case reads {figure} = {long}, too near zero to compare"
+    assert abs(short / long - 1) < 0.01, (short, long)
+
+
+def test_warm_offset_reads_as_the_cold_one(readings):
+    short, long = readings["op_2mv"]["vos_mv"], readings["long_op_2mv"]["vos_mv"]
+    assert abs(short / long - 1) < 0.01, (short, long)
+
+
+@pytest.mark.parametrize("figure", ["vin_zero_uvrms", "vin_plus_uvrms", "unit_nv"])
+def test_warm_noise_reads_as_the_cold_one(readings, figure):
+    short, long = readings["noise"][figure], readings["long_noise"][figure]
+    assert abs(short / long - 1) < 0.01, (short, long)
+
+
+def test_busy_pattern_alone_draws_the_supply_current_of_the_long_pattern(readings):
+    short, long = readings["supply"]["idd_ua"], readings["long_supply"]["idd_ua"]
+    assert abs(short / long - 1) < 0.01, (short, long)
+
+
+def test_warm_loop_reads_the_ugbw_of_the_cold_one(readings):
+    short, long = readings["loop"]["ugbw_mhz"], readings["long_loop"]["ugbw_mhz"]
+    assert abs(short / long - 1) < 0.01, (short, long)
+
+
+@pytest.mark.parametrize("margin", ["pm_diff_deg", "pm_cm_deg", "pm_booster_xp_deg", "pm_booster_xn_deg",
+                                    "pm_booster_yp_deg", "pm_booster_yn_deg"])
+def test_warm_loop_reads_the_margins_of_the_cold_one(readings, margin):
+    short, long = readings["loop"][margin], readings["long_loop"][margin]
+    assert abs(short - long) < 1, (short, long)
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,65 @@
+# ==============================================================================
+# test_warm_start.py  starting values taken from a bench's first operating point
+# ==============================================================================
+
+import pytest
+
+from conftest import CASES
+from tulka.decks import bench_module
+
+run_deck = bench_module("run_deck")
+WARM = CASES / "warm"
+
+
+def test_only_the_otas_nodes_are_preset():
+    assert run_deck.nodesets(WARM / "mixed.ic") == (
+        ".nodeset v(xdut.xota.xcore.yn)=1.08686",
+        ".nodeset v(xdut.xota.cmfb_ctl)=0.802693",
+        ".nodeset v(xdut.xota_xcore_tail)=0.197101")
+
+
+@pytest.mark.parametrize("name", ["garbled.ic", "not_finite.ic"])
+def test_garbled_voltage_fails(name):
+    with pytest.raises(run_deck.BenchError, match="no node voltage"):
+        run_deck.nodesets(WARM / name)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(run_deck.BenchError, match="wrote no"):
+        run_deck.nodesets(tmp_path / "warm.ic")
+
+
+def test_no_ota_node_fails():
+    with pytest.raises(run_deck.BenchError, match="no node of the OTA"):
+        run_deck.nodesets(WARM / "no_ota.ic")
+
+
+def test_seed_stops_at_the_first_operating_point():
+    deck = "* title\nv1 a 0 1\n.control\nop\nalterparam su=1\nreset\nop\n.endc\n.end\n"
+    seeded = run_deck.seed(deck)
+    assert seeded.count("op\n") == 1 and "alterparam" not in seeded
+    assert f"wrnodev {run_deck.STARTS}" in seeded
+
+
+def test_deck_without_control_fails():
+    with pytest.raises(run_deck.BenchError, match="no .control block"):
+        run_deck.seed("* title\nv1 a 0 1\n.end\n")
+
+
+def simulate_warm(deck: str, folder):
+    (folder / "header.spice").write_text("* no models\n")
+    (folder / "cells.spice").write_text("* no cells\n")
+    return run_deck.simulate(deck, folder / "header.spice", folder / "cells.spice", folder, warm=True)
+
+
+def test_warm_run_whose_first_operating_point_fails_fails(tmp_path):
+    # two sources across one node: the operating point cannot be solved in any aid
+    deck = "* no solution\nv1 a 0 1\nv2 a 0 2\n.control\nop\necho \"x = 1\"\n.endc\n"
+    with pytest.raises(run_deck.BenchError, match=r"ngspice exit 1; see .*run_0_seed.log"):
+        simulate_warm(deck, tmp_path)
+
+
+def test_warm_run_without_an_ota_fails(tmp_path):
+    deck = "* no OTA\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"x = 1\"\n.endc\n"
+    with pytest.raises(run_deck.BenchError, match="no node of the OTA"):
+        simulate_warm(deck, tmp_path)
