@@ -211,9 +211,9 @@ def measure(mode: str, header: pathlib.Path, netlist: pathlib.Path, folder: path
     flat, text = bench(mode, netlist.read_text())
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "probe_cells.spice").write_text(flat)
-    # the loop's ten analyses start from its first operating point
+    # the loop's ten analyses, all in the zero state, start from its first operating point
     values = run_deck.simulate(text, header, folder / "probe_cells.spice", folder, EXPECT[mode], name=mode,
-                               warm=mode == "loop")
+                               warm=run_deck.EVERY if mode == "loop" else None)
     return finish(mode, values)
 
 

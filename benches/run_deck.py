@@ -13,17 +13,25 @@ enable_noisy_r, ngspice then reports an error from the unit's noise source,
 although the operating point it reaches is the same. A run that reports any
 error is thrown away and the deck is run again with the next aid of AIDS: a
 coarser gmin stepping, the servo's DC gain raised or lowered, a tighter
-tolerance, a smaller gmin, or no direct Newton step. The figures come from the first
-run without an error, and op_aid says which aid it was.
+tolerance or a smaller gmin. The figures come from the first run without an
+error, and op_aid says which aid it was.
+
+A run without starting values skips ngspice's first, direct Newton attempt
+and begins with gmin stepping. From the harness's starting values that
+attempt never converged (tt, 27 C, 1.4 V: not within 1,000 iterations), and
+at tt and -40 C it put the error above into every run that kept it.
 
 ngspice solves the operating point again before every analysis, from the
 start and with the whole gmin stepping after each reset. A warm run therefore
 takes two runs of ngspice: the first stops at the deck's first operating
 point and writes every node voltage, and the second is the deck itself with
-the voltages of the OTA's nodes as nodesets beside the deck's own. The servo
-holds the OTA at nearly one operating point in every DAC state, while the
-network's nodes move with the state; with the network's nodes preset as well,
-an operating point in another state fell back to gmin stepping.
+those voltages as nodesets, which replace the deck's own on the same nodes.
+A deck that stays in one DAC state presets every node. A deck that changes
+state presets the OTA's nodes alone, because the servo holds the OTA at nearly
+one operating point in every state while the network's nodes move with it;
+with the network's nodes preset as well, the +1 state fell back to gmin
+stepping (tt, 27 C, 1.4 V), and with the OTA's alone the loop deck did at tt
+and -40 C, where its probe nets are outside the OTA's names.
 """
 
 import math
@@ -41,7 +49,6 @@ AIDS = (
     ".param gservo=0.3",
     ".option reltol=1e-4",
     ".param gservo=0.03",
-    ".option noopiter",
     ".option gmin=1e-13",
     ".option gminfactor=30",
 )
@@ -52,10 +59,6 @@ ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborte
                    r"unable to open|too (few|many) parameters", re.I)
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
              "set enable_noisy_r\n")
-
-
-# decks whose later analyses start from their first operating point
-WARM = {"op", "dac", "noise"}
 
 
 class BenchError(Exception):
@@ -73,20 +76,43 @@ def inline(text: str) -> str:
 
 
 CONTROL = re.compile(r"(?ims)^\.control\s*$.*?^\.endc\s*$")
+NODESET = re.compile(r"(?im)^\.nodeset\b(.*)\n((?:\+.*\n)*)")
+ENTRY = re.compile(r"(v\([^()\s]+\))\s*=\s*(\{[^{}]*\}|[^\s{}]+)", re.I)
 NODE = re.compile(r"^\.ic\s+(v\([^()\s]+\))\s*=\s*(\S+)$", re.I)
 STARTS = "warm.ic"
-# the OTA's nodes, in the schematic (xdut.xota.n) and in a flat netlist (xdut.xota_n)
+COLD = ".option noopiter"
+
+# nodes preset from the first operating point: every node for a deck that
+# stays in one DAC state, the OTA's alone for one that changes state (xota.n
+# in the schematic, xota_n in a flat netlist)
+EVERY = re.compile(r"^v\(", re.I)
 STILL = re.compile(r"^v\(xdut\.xota[._]", re.I)
+WARM = {"op": STILL, "dac": STILL, "noise": STILL}
+
+
+def own_nodesets(text: str, starts: dict[str, str]) -> str:
+    """The deck's own nodesets, without those on nodes that the warm start presets."""
+    def one(match):
+        card = match.group(1) + " " + " ".join(line[1:] for line in match.group(2).splitlines())
+        if ENTRY.sub("", card).strip():
+            raise BenchError(f"a .nodeset card of the deck is not read: {card.strip()}")
+        kept = [f".nodeset {node}={value}" for node, value in ENTRY.findall(card) if node.lower() not in starts]
+        return "".join(line + "\n" for line in kept)
+    return NODESET.sub(one, text)
 
 
 def compose(deck: str, header: pathlib.Path, netlist: pathlib.Path, aid: str = "",
-            starts: tuple[str, ...] = ()) -> str:
-    lines = inline(deck).splitlines()
+            starts: dict[str, str] | None = None) -> str:
+    text = inline(deck)
+    if starts:
+        text = own_nodesets(text, starts)
+    lines = text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise BenchError("the deck has no title line")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    presets = [f".nodeset {node}={value}" for node, value in starts.items()] if starts else [COLD]
     # an aid's .param comes last, where it overrides the harness's
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *starts, aid, ".end", ""])
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *presets, aid, ".end", ""])
 
 
 def seed(deck: str) -> str:
@@ -96,29 +122,26 @@ def seed(deck: str) -> str:
     return CONTROL.sub(f".control\nset noaskquit\nop\nwrnodev {STARTS}\n.endc", deck, count=1)
 
 
-def nodesets(path: pathlib.Path) -> tuple[str, ...]:
-    """The OTA's node voltages that wrnodev wrote, as nodesets; a line that is not a node voltage fails."""
+def nodesets(path: pathlib.Path, nodes: re.Pattern) -> dict[str, str]:
+    """The voltages that wrnodev wrote of the nodes chosen; a line that is not a node voltage fails."""
     if not path.is_file():
         raise BenchError(f"ngspice wrote no {path}")
-    lines = []
+    starts = {}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         line = line.strip()
         if not line or line.startswith("*"):
             continue
         match = NODE.match(line)
-        if not match:
-            raise BenchError(f"{path}:{number} is no node voltage: {line}")
         try:
-            value = float(match.group(2))
+            if not match or not math.isfinite(float(match.group(2))):
+                raise ValueError
         except ValueError:
             raise BenchError(f"{path}:{number} is no node voltage: {line}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{path}:{number} is no node voltage: {line}")
-        if STILL.match(match.group(1)):
-            lines.append(f".nodeset {match.group(1)}={match.group(2)}")
-    if not lines:
-        raise BenchError(f"{path} holds no node of the OTA")
-    return tuple(lines)
+        if nodes.match(match.group(1)):
+            starts[match.group(1).lower()] = match.group(2)
+    if not starts:
+        raise BenchError(f"{path} holds none of the nodes to preset")
+    return starts
 
 
 def errors(output: str) -> list[str]:
@@ -157,18 +180,19 @@ def ngspice(text: str, folder: pathlib.Path, name: str) -> str:
 
 
 def simulate(deck: str, header: pathlib.Path, netlist: pathlib.Path, folder: pathlib.Path,
-             expect: tuple[str, ...] = (), name: str = "run", warm: bool = False) -> dict[str, float]:
-    """Runs a deck with each aid in turn until a run reports no error; returns its figures."""
+             expect: tuple[str, ...] = (), name: str = "run", warm: re.Pattern | None = None) -> dict[str, float]:
+    """Runs a deck with each aid in turn until a run reports no error; returns its figures. With warm,
+    the nodes it matches are preset from the deck's first operating point."""
     seen = []
     for number, aid in enumerate(AIDS):
-        starts = ()
+        starts = None
         if warm:
             (folder / STARTS).unlink(missing_ok=True)
             found = errors(ngspice(compose(seed(deck), header, netlist, aid), folder, f"{name}_{number}_seed"))
             if found:
                 seen.append(f"aid {number}, first operating point: {found[0]}")
                 continue
-            starts = nodesets(folder / STARTS)
+            starts = nodesets(folder / STARTS, warm)
         output = ngspice(compose(deck, header, netlist, aid, starts), folder, f"{name}_{number}")
         found = errors(output)
         if found:
@@ -205,7 +229,7 @@ def main(argv: list[str]) -> int:
         deck = ROOT / "benches" / f"{argv[0]}.sp"
         if not deck.is_file():
             raise BenchError(f"no deck {deck}")
-        values = simulate(deck.read_text(), header, netlist, folder, warm=argv[0] in WARM)
+        values = simulate(deck.read_text(), header, netlist, folder, warm=WARM.get(argv[0]))
     except BenchError as error:
         print(f"run_deck.py: {error}", file=sys.stderr)
         return 1

@@ -119,9 +119,9 @@ Table 3 lists the benches.
      - ``vos_mv`` (the input that nulls the output), the summing-node common
        mode of each state against vcmi, ``idd_op_ua``
    * - ``supply``
-     - clocked 40 MHz transient: +1, -1 for two periods, then +1, +1, -1, -1,
-       every level returning to zero
-     - ``idd_ua``, mean supply current over the six periods, ibias and the
+     - clocked 40 MHz transient from the zero state, the busy pattern +1, +1,
+       -1, -1, every level returning to zero
+     - ``idd_ua``, mean supply current over the four periods, ibias and the
        drivers included
    * - ``dcgain``
      - command: AC with the gates on vxp and vxn moved to a probe, at 1 kHz
@@ -135,16 +135,20 @@ Table 3 lists the benches.
      - ``vin_uvrms`` (the worse), and a lone 2.85 x 20 um unit's density
        ``unit_nv`` beside ``unit_4ktr_nv``
    * - ``dac``
-     - servoed operating points in +1, -1 and with every switch open; then the
-       clocked transient 0, +1, 0, -1, 0, whose own zero-state operating point
-       is the third
+     - servoed operating points in the zero, +1 and -1 states and with every
+       switch open
      - ``mismatch_pct``, ``raw_mismatch_pct``, ``zero_na``, ``inl_pct``,
-       ``level_plus_ua``, ``level_minus_ua``, ``tran_mismatch_pct``
+       ``level_plus_ua``, ``level_minus_ua``
+   * - ``dac_tran``
+     - clocked transient 0, +1, 0, -1, 0 from the zero state's operating
+       point, in steps of at most 0.2 ns
+     - ``mismatch_pct`` (stretch row ``dac_tran_mismatch``)
 
 Each vrefp current is referred to the drive vrefp - vcmi by the summing node
 of its state, I' = I (vrefp - vcmi) / (vrefp - vx), and the mismatch is
-100 (I'+1 - I'-1) / ((I'+1 + I'-1) / 2). The transient reads the vrefp current
-and the summing node averaged over the last 1.5 ns of each half period.
+100 (I'+1 - I'-1) / ((I'+1 + I'-1) / 2). ``dac_tran`` reads the vrefp
+current and the summing node averaged over the last 1.5 ns of each half
+period.
 ``zero_na`` is I(+1) (vind(0) - vind(open)) / (vind(+1) - vind(open)), vind
 being the servo's differential input.
 
@@ -164,11 +168,29 @@ gmin step on the way to an operating point puts tens of volts across one
 res_xhigh_po unit, where the kit's voltage coefficient makes the resistance
 negative, and ngspice reports an error from the unit's noise source although
 the operating point it then reaches is the same. A run with any error is
-thrown away and run again with the next of seven aids (a coarser gmin
-stepping, the servo gain raised to 0.3 or lowered to 0.03, a tighter
-tolerance, a smaller gmin, or no direct Newton step), and ``op_aid`` prints
-the one used. The harness itself steps gmin by a factor of 3 rather than
-ngspice's 10. A run in which every aid reports an error gives no figure.
+thrown away and run again with the next of six aids (gmin stepping by a
+factor of 10 or 30, the servo gain raised to 0.3 or lowered to 0.03, a
+tighter tolerance, a smaller gmin), and ``op_aid`` prints the one used. The
+harness itself steps gmin by a factor of 3 rather than ngspice's 10. A run in
+which every aid reports an error gives no figure.
+
+An operating point solved from the harness's starting values begins with
+gmin stepping and skips ngspice's direct Newton attempt, which never
+converged from them (at tt, 27 C, 1.4 V not within 1,000 iterations) and
+which at tt and -40 C put the error above into every run that kept it.
+
+ngspice solves the operating point again before every analysis, from the
+start and with the whole gmin stepping, some 400 to 600 Newton iterations on
+this netlist. ``op``, ``dac``, ``noise`` and ``loop`` therefore start warm.
+A first ngspice run stops at the bench's first operating point and writes
+every node voltage, and the bench itself then runs with those voltages as
+nodesets, so that each later operating point takes about ten iterations.
+``loop``, whose analyses all hold the zero state, presets every node. The
+others change the DAC state between analyses and preset the OTA's nodes
+alone, beside the harness's starting values of the outputs, the summing
+nodes, n1 and n2 for the state held. The network's nodes move with the state,
+and preset from the zero state they sent the +1 state back to gmin stepping.
+``dcgain``, ``supply`` and ``dac_tran`` have one analysis each and run cold.
 
 ``make mc500`` runs the ``dac`` and ``op`` benches for 500 fixed-seed samples
 at tt, outside CI.

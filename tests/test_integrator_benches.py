@@ -49,18 +49,18 @@ def raised_rd(netlist: str, ohms: float) -> str:
     return netlist.replace(line, f"Xrd n1_raised vxp n2 vxn vss resistor_array\nRraised n1 n1_raised {ohms:.6g}")
 
 
-def bench(name: str) -> tuple[str, bool]:
-    """A bench's deck, and whether it starts warm as under sign-off."""
-    return (ROOT / "benches" / f"{name}.sp").read_text(), name in run_deck.WARM
+def bench(name: str):
+    """A bench's deck, and the nodes it presets from its first operating point under sign-off."""
+    return (ROOT / "benches" / f"{name}.sp").read_text(), run_deck.WARM.get(name)
 
 
-def cold(name: str) -> tuple[str, bool]:
-    return (ROOT / "benches" / f"{name}.sp").read_text(), False
+def cold(name: str):
+    return (ROOT / "benches" / f"{name}.sp").read_text(), None
 
 
-def long_form(name: str) -> tuple[str, bool]:
+def long_form(name: str):
     """A bench as it was before its short form, kept for the comparison at tt."""
-    return (CASES / "long_form" / f"{name}.sp").read_text(), False
+    return (CASES / "long_form" / f"{name}.sp").read_text(), None
 
 
 @pytest.fixture(scope="module")

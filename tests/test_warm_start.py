@@ -11,27 +11,30 @@ run_deck = bench_module("run_deck")
 WARM = CASES / "warm"
 
 
-def test_only_the_otas_nodes_are_preset():
-    assert run_deck.nodesets(WARM / "mixed.ic") == (
-        ".nodeset v(xdut.xota.xcore.yn)=1.08686",
-        ".nodeset v(xdut.xota.cmfb_ctl)=0.802693",
-        ".nodeset v(xdut.xota_xcore_tail)=0.197101")
+def test_only_the_otas_nodes_are_preset_for_a_deck_that_changes_state():
+    assert run_deck.nodesets(WARM / "mixed.ic", run_deck.STILL) == {
+        "v(xdut.xota.xcore.yn)": "1.08686", "v(xdut.xota.cmfb_ctl)": "0.802693",
+        "v(xdut.xota_xcore_tail)": "0.197101"}
+
+
+def test_every_node_is_preset_for_a_deck_in_one_state():
+    assert len(run_deck.nodesets(WARM / "mixed.ic", run_deck.EVERY)) == 8
 
 
 @pytest.mark.parametrize("name", ["garbled.ic", "not_finite.ic"])
 def test_garbled_voltage_fails(name):
     with pytest.raises(run_deck.BenchError, match="no node voltage"):
-        run_deck.nodesets(WARM / name)
+        run_deck.nodesets(WARM / name, run_deck.EVERY)
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(run_deck.BenchError, match="wrote no"):
-        run_deck.nodesets(tmp_path / "warm.ic")
+        run_deck.nodesets(tmp_path / "warm.ic", run_deck.EVERY)
 
 
 def test_no_ota_node_fails():
-    with pytest.raises(run_deck.BenchError, match="no node of the OTA"):
-        run_deck.nodesets(WARM / "no_ota.ic")
+    with pytest.raises(run_deck.BenchError, match="none of the nodes"):
+        run_deck.nodesets(WARM / "no_ota.ic", run_deck.STILL)
 
 
 def test_seed_stops_at_the_first_operating_point():
@@ -49,7 +52,7 @@ def test_deck_without_control_fails():
 def simulate_warm(deck: str, folder):
     (folder / "header.spice").write_text("* no models\n")
     (folder / "cells.spice").write_text("* no cells\n")
-    return run_deck.simulate(deck, folder / "header.spice", folder / "cells.spice", folder, warm=True)
+    return run_deck.simulate(deck, folder / "header.spice", folder / "cells.spice", folder, warm=run_deck.STILL)
 
 
 def test_warm_run_whose_first_operating_point_fails_fails(tmp_path):
@@ -61,5 +64,29 @@ def test_warm_run_whose_first_operating_point_fails_fails(tmp_path):
 
 def test_warm_run_without_an_ota_fails(tmp_path):
     deck = "* no OTA\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"x = 1\"\n.endc\n"
-    with pytest.raises(run_deck.BenchError, match="no node of the OTA"):
+    with pytest.raises(run_deck.BenchError, match="none of the nodes"):
         simulate_warm(deck, tmp_path)
+
+
+def test_only_runs_without_starting_values_skip_the_direct_newton_attempt(tmp_path):
+    deck = "* title\nv1 a 0 1\n.control\nop\n.endc\n"
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    cold = run_deck.compose(deck, header, cells)
+    warm = run_deck.compose(deck, header, cells, starts={"v(xdut.xota.n)": "0.5"})
+    assert run_deck.COLD in cold.splitlines()
+    assert run_deck.COLD not in warm.splitlines()
+
+
+def test_warm_start_replaces_the_decks_own_value_of_a_node_and_keeps_the_rest(tmp_path):
+    deck = ("* title\nv1 a 0 1\n.nodeset v(servo)=0 v(voutp)={vocm}\n+ v(xdut.xnetwork.n1)={vcmi+0.4*su}\n"
+            ".control\nop\n.endc\n")
+    text = run_deck.compose(deck, tmp_path / "h", tmp_path / "c", starts={"v(voutp)": "0.78", "v(a)": "1"})
+    nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(servo)=0", ".nodeset v(xdut.xnetwork.n1)={vcmi+0.4*su}",
+                        ".nodeset v(voutp)=0.78", ".nodeset v(a)=1"]
+
+
+def test_unread_nodeset_card_fails(tmp_path):
+    deck = "* title\nv1 a 0 1\n.nodeset v(servo)=0 all=1\n.control\nop\n.endc\n"
+    with pytest.raises(run_deck.BenchError, match="not read"):
+        run_deck.compose(deck, tmp_path / "h", tmp_path / "c", starts={"v(a)": "1"})

@@ -65,7 +65,7 @@ def prepare(netlist: str, folder: pathlib.Path, corner: Corner) -> tuple[pathlib
 
 
 def run(deck: str, netlist: str, folder: pathlib.Path, corner: Corner = Corner(),
-        expect: tuple[str, ...] = (), warm: bool = False) -> dict[str, float]:
+        expect: tuple[str, ...] = (), warm=None) -> dict[str, float]:
     """One deck at one corner, with the same convergence aids as under sign-off."""
     header_path, netlist_path = prepare(netlist, folder, corner)
     return bench_module("run_deck").simulate(deck, header_path, netlist_path, folder, expect, warm=warm)

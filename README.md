@@ -87,7 +87,7 @@ Note that ngspice applies no temperature coefficient to the kit's res_xhigh_po b
 
 ## Integrator
 
-`make sizing` also sizes the integrator's network by ngspice at the 45 corner points of the binding rows (`python -m tulka.sizing.network`): Rin for 25 kOhm at tt, S1 to S4 for an on-resistance of at most 1 % of Rd, S5 for a charge left in the Rd lines of at most 0.05 % of a level's, and the inverter chains that drive them. `Network` and `Integrator` write their schematics into `build/spice`. The benches of every binding row of `signoff/frontend.toml` (`op`, `supply`, `dcgain`, `loop`, `noise`, `dac`) hold the whole integrator and run through `benches/run_deck.py` and `benches/loop_probe.py`, which the sign-off command calls as command benches. On the schematic every binding row is met at all 45 corner points and over 40 mismatch samples; the rows stay open in `signoff/pending` until the integrator is laid out. The datasheet is `doc/integrator.rst`.
+`make sizing` also sizes the integrator's network by ngspice at the 45 corner points of the binding rows (`python -m tulka.sizing.network`): Rin for 25 kOhm at tt, S1 to S4 for an on-resistance of at most 1 % of Rd, S5 for a charge left in the Rd lines of at most 0.05 % of a level's, and the inverter chains that drive them. `Network` and `Integrator` write their schematics into `build/spice`. The benches of every binding row of `signoff/frontend.toml` (`op`, `supply`, `dcgain`, `loop`, `noise`, `dac`) and the stretch bench `dac_tran` hold the whole integrator and run through `benches/run_deck.py` and `benches/loop_probe.py`, which the sign-off command calls as command benches. `op`, `dac`, `noise` and `loop` start warm: a first ngspice run solves the bench's first operating point from the start, and every analysis of the second run starts from its OTA node voltages, so that a later operating point takes a few Newton iterations instead of several hundred of gmin stepping. On the schematic every binding row is met at all 45 corner points and over 40 mismatch samples; the rows stay open in `signoff/pending` until the integrator is laid out. The datasheet is `doc/integrator.rst`.
 
 ## Layout
 
