@@ -66,6 +66,7 @@ def mismatch(array: ResistorArray, direction: str) -> float:
     with tempfile.TemporaryDirectory() as folder:
         path = pathlib.Path(folder) / "gradient.sp"
         path.write_text(deck(array, direction))
+        (pathlib.Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
                                 env=dict(os.environ, OMP_NUM_THREADS="1"))
     for line in result.stdout.splitlines():

@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset enable_noisy_r\n"
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset enable_noisy_r\nset num_threads=1\n"
 
 
 def run_ngspice(deck: pathlib.Path) -> str:

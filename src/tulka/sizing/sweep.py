@@ -28,6 +28,7 @@ TEMPS = (-40, 27, 125)
 VDS = (0.2, 0.5, 0.9)
 VGS_STEP = 0.025
 FREQUENCIES = (1e3, 1e5)
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset enable_noisy_r\nset num_threads=1\n"
 
 
 @dataclass(frozen=True)
@@ -146,7 +147,7 @@ class Run:
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset enable_noisy_r\n")
+        (folder / ".spiceinit").write_text(SPICEINIT)
         (folder / "sweep.sp").write_text(self.deck())
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=environment,
