@@ -58,6 +58,8 @@ class Segment:
         self.curve, self.index = curve, index
         vgs = curve[:, COLUMNS.index("vgs")]
         self.start, self.span = vgs[index], vgs[index + 1] - vgs[index]
+        # the ends and end slopes of each column, kept for the bisections
+        self.ends: dict[str, tuple[float, float, list[float], bool]] = {}
 
     def values(self, column: str) -> np.ndarray:
         values = self.curve[:, COLUMNS.index(column)]
@@ -67,10 +69,12 @@ class Segment:
         return values
 
     def at(self, column: str, t: float) -> float:
-        values, j = self.values(column), self.index
-        y0, y1 = values[j], values[j + 1]
-        slopes = [self.slope(values, k) for k in (j, j + 1)]
-        if not all(np.isfinite([y0, y1] + slopes)):
+        if column not in self.ends:
+            values, j = self.values(column), self.index
+            y0, y1, slopes = values[j], values[j + 1], [self.slope(values, k) for k in (j, j + 1)]
+            self.ends[column] = (y0, y1, slopes, bool(all(np.isfinite([y0, y1] + slopes))))
+        y0, y1, slopes, finite = self.ends[column]
+        if not finite:
             result = y0 + t * (y1 - y0)
         else:
             h = self.span
