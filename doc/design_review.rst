@@ -8,8 +8,8 @@ TULKA front end: design review
 The plan of the first integrator was reviewed before any design work for
 ordinary operation, limits and mode changes, and budgets. Nine faults came out
 of that review, one more case came from a second reading of the plan (second
-review, case 1), and seven findings came from the review of the plan's first
-amendment. Each is kept here with the case that shows it, the
+review, case 1), seven findings came from the review of the plan's first
+amendment and five from that of its second. Each is kept here with the case that shows it, the
 fix taken in the design, and the test or run that covers it. Where that test
 does not exist yet, the row names the row of ``signoff/pending`` that holds it.
 No limit of the specification was eased for any of them.
@@ -230,13 +230,70 @@ the others were found by reading.
      - ``make sizing`` (``build/sizing/network.csv``) and
        ``frontend:spec:dac_mismatch_corners*``
 
-5 What is covered now
+5 Review of the second amendment
+================================
+
+The second amendment adds block composition, routing, floorplan and
+extraction, the warm-started benches, the separate ``dac_tran`` bench, the
+booster fault after the sizing and the CI budget in core-minutes. Table 4
+lists the findings of its review, which came from ngspice runs on the built
+schematics.
+
+.. list-table:: Table 4. Findings of the second amendment
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The booster fault planted in the sizing stops ``make sizing`` with a
+       negative margin of M3's load, so its build fails.
+     - makes a work order impossible
+     - The patch changes the booster generators after the sizing.
+     - ``faults:booster_min_width``
+   * - B2
+     - ngspice solves the operating point again before every analysis, with
+       the whole gmin stepping, 636 iterations a time on the integrator.
+     - makes a work order impossible
+     - Every later analysis starts from the first operating point's solution
+       as nodesets.
+     - ``op``, ``dac``, ``noise`` and ``loop`` start warm
+       (``doc/integrator.rst``, Section 3). Presetting every node holds only
+       within one DAC state: a later operating point in another state went
+       back to gmin stepping, so those benches preset the OTA's nodes alone.
+       Each warm bench is held to its cold form at tt by
+       ``tests/test_integrator_benches.py``.
+   * - B3
+     - The extracted integrator and its faults would take CI past 60 minutes
+       on 2 cores.
+     - misses the CI rule on a small machine
+     - 90 core-minutes on the schematic, 150 with the extracted integrator.
+     - the core-minutes of a clean-clone CI run at every landing
+   * - B4
+     - A matched inner net of an extracted cell is named by its schematic
+       path, which the surgery and the harness's nodesets do not find.
+     - misses a binding row
+     - Every net that a bench reads, probes or presets is a port up to the
+       integrator.
+     - ``cells:ota_core``, ``cells:network`` and the surgery test on an
+       extracted netlist, not built yet
+   * - B5
+     - The OTA bench edits the text of the hierarchical ``ota_core`` and
+       cannot run on the flat extracted ``ota``.
+     - makes a work order impossible
+     - The OTA bench is rebuilt on the netlist surgery.
+     - ``cells:ota``, not built yet
+
+6 What is covered now
 =====================
 
-Table 4 lists the primitives that ``signoff run signoff/primitives.toml``
+Table 5 lists the primitives that ``signoff run signoff/primitives.toml``
 judges, each alone and tiled 2 x 2 at its least legal pitch.
 
-.. list-table:: Table 4. Primitives under sign-off
+.. list-table:: Table 5. Primitives under sign-off
    :header-rows: 1
    :widths: 25 45 30
 

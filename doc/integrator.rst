@@ -198,8 +198,8 @@ at tt, outside CI.
 4 Results
 =========
 
-Table 4 gives the run of ``signoff run signoff/frontend.toml`` on 2026-12-20
-on the schematic described above (the spec check took 1240 s on
+Table 4 gives the run of ``signoff run signoff/frontend.toml`` on 2026-12-21
+on the schematic described above (the spec check took 316 s on
 8 cores). Every binding row is met at all 45 corner points, and
 ``dac_mismatch`` over 40 fixed-seed mismatch samples at tt. The rows stay
 open in ``signoff/pending`` until the integrator is laid out and extracted.
@@ -239,7 +239,7 @@ open in ``signoff/pending`` until the integrator is laid out and extracted.
    * - ``supply_current``
      - <= 500 uA
      - 262.4 uA
-     - ff_highrc, 125 C, 1.5 V; down to 230.3 uA
+     - ff_highrc, 125 C, 1.5 V; down to 229.9 uA
    * - ``dac_mismatch``
      - +/- 0.5 %
      - 0.317 %
@@ -257,6 +257,10 @@ multiplied by (Rin + Rd) / Rd, about 2.0 (Section 5). The sizing's 4.8 mV at
 the OTA's input (``doc/ota.rst``) therefore corresponds to about 9.8 mV. The
 remaining quarter has not been traced yet.
 
+The worst figures of the binding rows are those of the run of 2026-12-20,
+whose benches were the long forms of Section 5, to the digits of Table 4.
+The least supply current of the 45 points moved from 230.3 to 229.9 uA.
+
 The same run gives the figures below, which no row bounds.
 
 * The summing-node common mode stays within 1.9 mV of vcmi in every held
@@ -268,23 +272,33 @@ The same run gives the figures below, which no row bounds.
 * ``zero_na`` is below 1e-6 nA at every corner point and has a sigma of
   37.6 nA over the samples (from -100.9 to +64.9 nA), that is 0.23 % of a
   level.
-* The transient reading ``tran_mismatch_pct`` spans -0.27 % (ss_lowrc,
-  -40 C, 1.3 V) to +0.003 % at the corner points, where the held states read
-  0 %, and departs from the held reading of each sample by -0.04 % on average
-  with a sigma of 0.08 %.
+* The stretch row ``dac_tran_mismatch`` reads -0.023 % (ff) to -0.177 %
+  (ff_highrc) at the five corners, where the held states read 0 %. In the
+  run of 2026-12-20, which read the same transient at all 45 points and in
+  every sample, it spanned -0.27 % (ss_lowrc, -40 C, 1.3 V) to +0.003 % and
+  departed from the held reading of each sample by -0.04 % on average with a
+  sigma of 0.08 %.
 * The lone unit's density equals 4kTR at every point, 12.5 to 19.0 nV per
   root Hz. Its temperature enters through T alone.
-* ``op_aid`` was above 0 in 7 of the 40 ``op`` runs, 8 of the 85 ``dac``
-  runs, 2 of the 45 ``noise`` runs, 4 of 45 ``dcgain`` and 3 of 45 ``loop``
-  runs, and in none of the ``supply`` runs.
+* ``op_aid`` was 1 in 3 of the 40 ``op`` runs and 4 of the 85 ``dac`` runs
+  (the same three samples, 3, 24 and 32, and ss, 125 C, 1.4 V), in 2 of the
+  45 ``loop`` runs (ff and ff_highrc at -40 C), in 1 of the 45 ``noise`` and
+  1 of the 45 ``supply`` runs, and 0 in every other run. Each error was met
+  while gmin stepping towards the first operating point. In the run of
+  2026-12-20, where every state's operating point was solved from the start,
+  24 runs needed an aid (7 ``op``, 8 ``dac``, 2 ``noise``, 4 ``dcgain`` and
+  3 ``loop``). In a run of 2026-12-21 that started warm but kept the direct
+  Newton attempt, the three ``dcgain`` and the three ``loop`` runs at tt and
+  -40 C met the error in that attempt, and each needed the aid that skipped
+  it.
 
 5 Checks of the readings
 ========================
 
 ``tests/test_integrator_benches.py`` runs every bench at tt, 27 C, 1.4 V on
-the integrator, and the ``dac`` and ``op`` benches also on copies with a
-planted change. Table 5 compares each reading of its run on 2026-12-20 with a
-closed-form figure or with the sizing's prediction.
+the integrator, and the ``dac``, ``dac_tran`` and ``op`` benches also on
+copies with a planted change. Table 5 compares each reading of its run on
+2026-12-21 with a closed-form figure or with the sizing's prediction.
 
 .. list-table:: Table 5. Checks of the readings
    :header-rows: 1
@@ -296,7 +310,7 @@ closed-form figure or with the sizing's prediction.
    * - one Rd raised by exactly 1 %, held states
      - -1.00 +/- 0.05 %
      - -0.988 %
-   * - the same, clocked transient
+   * - the same, clocked transient of ``dac_tran``
      - -1.00 +/- 0.05 %
      - -1.037 %
    * - OTA input offset of 2 mV, referred mismatch
@@ -325,14 +339,64 @@ closed-form figure or with the sizing's prediction.
      - 0.0000 mV
    * - ``idd_ua`` of the clocked transient
      - above the zero state's operating point (229.6 uA), below 1.2 times it
-     - 242.8 uA
+     - 242.7 uA
 
 The transient must be stepped finely. With ngspice's default step limit of
 0.5 ns the 1 % case read -1.19 %; at 0.2 ns it reads -1.04 %, and at 0.02 ns
--1.03 %, so the bench limits the step to 0.2 ns. The transient reading is
-also less robust than the held one against an offset at the summing node: the
-2 mV and 5 mV copies move it by -0.05 % and -0.12 %. The gate of the row is
-the held reading.
+-1.03 %, so ``dac_tran`` limits the step to 0.2 ns. The transient reading is
+also less robust than the held one against an offset at the summing node: in
+the run of 2026-12-20 the 2 mV and 5 mV copies moved it by -0.05 % and
+-0.12 %. The gate of the binding rows is the held reading.
+
+The same test run holds each short bench to the long form that it replaced,
+at tt and on the same netlist. The long forms of ``dac`` and ``supply`` are
+the decks of ``tests/cases/long_form``, and those of ``op``, ``noise`` and
+``loop`` are the benches themselves solving every operating point from the
+start. Table 6 gives the readings. The ``dac`` pair runs on a copy with one Rd
+raised by 1 % and 5 mV at the OTA's input, so that none of its figures is
+near zero. In both warm runs of ``dac``, ``op``, ``noise`` and ``loop`` the
+log of the second run holds no gmin stepping.
+
+.. list-table:: Table 6. Short forms against the long forms, tt, 27 C, 1.4 V
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Tolerance
+     - Short
+     - Long
+   * - ``dac`` ``mismatch_pct``
+     - 1 %
+     - -0.9889 %
+     - -0.9871 %
+   * - ``dac`` ``level_plus_ua``, ``level_minus_ua``
+     - 1 %
+     - 16.4445, 16.6079 uA
+     - 16.4448, 16.6079 uA
+   * - ``dac`` ``zero_na``
+     - 1 %
+     - 101.185 nA
+     - 101.187 nA
+   * - ``supply`` ``idd_ua``
+     - 1 %
+     - 242.709 uA
+     - 242.794 uA
+   * - ``op`` ``vos_mv``, 2 mV at the OTA's input
+     - 1 %
+     - -4.0381 mV
+     - -4.0381 mV
+   * - ``noise`` ``vin_zero_uvrms``, ``vin_plus_uvrms``
+     - 1 %
+     - 35.133, 35.362 uVrms
+     - 35.133, 35.362 uVrms
+   * - ``loop`` ``ugbw_mhz``
+     - 1 %
+     - 193.807 MHz
+     - 193.807 MHz
+   * - ``loop`` phase margins (diff, cm, xp, xn, yp, yn)
+     - 1 deg
+     - 81.17, 90.96, 69.70, 69.59, 61.30, 63.10 deg
+     - the same to 0.01 deg
 
 ``tests/test_loop_probe.py`` runs the loop probe on a two-pole macromodel
 whose phase margin is known in closed form and reads it within 2 degrees.
@@ -340,3 +404,64 @@ whose phase margin is known in closed form and reads it within 2 degrees.
 without a gate, a gate on another piece of the net) and the diode-connected
 load that must stay in place. One of its cases fails and is listed: a gate
 behind a parasitic resistor on a piece with a name of its own is not seen.
+
+6 Run time
+==========
+
+Table 7 gives the cost of each bench in the spec check of
+``signoff run signoff/frontend.toml``, as the user and system time of every
+run of its command, summed. The earlier figures were summed over the run
+folders of the clean-clone CI run of commit b996434 when that run was made,
+and are not measured again here. The later ones are from the run of
+Section 4, whose spec check took 316 s on 8 cores. Repeated on this machine,
+the same run has differed by up to a quarter in a bench's total.
+
+.. list-table:: Table 7. Core-minutes of the benches
+   :header-rows: 1
+   :widths: 16 10 22 22 30
+
+   * - Bench
+     - Runs
+     - b996434
+     - 2026-12-21
+     - Median run, then and now
+   * - ``dac``
+     - 85
+     - 60
+     - 9.3
+     - 39.6 s, 6.7 s
+   * - ``loop``
+     - 45
+     - 34
+     - 6.1
+     - 37.1 s, 7.6 s
+   * - ``supply``
+     - 45
+     - 19
+     - 11.0
+     - 25.2 s, 14.3 s
+   * - ``op``
+     - 40
+     - 12
+     - 5.3
+     - 15.2 s, 7.8 s
+   * - ``noise``
+     - 45
+     - 11
+     - 4.6
+     - 15.8 s, 5.9 s
+   * - ``dcgain``
+     - 45
+     - 5
+     - 2.5
+     - 5.1 s, 3.1 s
+   * - ``dac_tran``
+     - 5
+     - (in ``dac``)
+     - 2.1
+     - 25.3 s now
+   * - all
+     - 355
+     - 141
+     - 41.0
+     -

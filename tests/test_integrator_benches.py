@@ -164,7 +164,7 @@ def test_warm_analyses_need_no_gmin_stepping(readings, folders, name):
 
 @pytest.mark.parametrize("figure", ["mismatch_pct", "level_plus_ua", "level_minus_ua", "zero_na"])
 def test_held_states_alone_read_as_with_the_transient(readings, figure):
-    # the zero state's servo input came from the transient's first point
+    # the long form took the zero state's servo input from the transient's first point
     short, long = readings["dac_both"][figure], readings["long_dac_both"][figure]
     assert abs(long) > 0.5, f"the planted case reads {figure} = {long}, too near zero to compare"
     assert abs(short / long - 1) < 0.01, (short, long)
