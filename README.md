@@ -77,7 +77,7 @@ Two planted faults of `signoff/primitives.toml` are patches in `tests/faults/`: 
 
 ## Device tables
 
-The gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt over L, corner, temperature, Vsb, Vds and Vgs are built by `make tables` from `sizing/sweep.sp`, one ngspice thread per run and each run in its own folder, and are read through `tulka.sizing.tables`. Their datasheet is `doc/device_tables.rst`. The nine tables take 24 MB, too large to commit, so `make test` builds them first (11 s on 8 cores on 2026-12-21, one ngspice thread per run). `make plots` redraws the committed figures of the datasheet; it installs matplotlib, the one package only the figures need.
+The gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt over L, corner, temperature, Vsb, Vds and Vgs are built by `make tables` from `sizing/sweep.sp`, one ngspice thread per run and each run in its own folder, and are read through `tulka.sizing.tables`. Their datasheet is `doc/device_tables.rst`. The nine tables take 24 MB, too large to commit, so `make test` builds them first (11 s on 8 cores on 2026-12-21). `make plots` redraws the committed figures of the datasheet; it installs matplotlib, the one package only the figures need.
 
 ## OTA
 
