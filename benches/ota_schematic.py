@@ -18,11 +18,10 @@ from concurrent.futures import ThreadPoolExecutor
 from tulka.blocks import Ota, OtaCore, load
 from tulka.cells import C_ARRAY, RD_ARRAY
 from tulka.sizing.design import load as load_design
-from tulka.sizing.sweep import corner_models
+from tulka.sizing.sweep import SPICEINIT, corner_models
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ota_schematic.sp"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset enable_noisy_r\nset num_threads=1\n"
 FIGURES = ("idd_ua", "y_v", "x_v", "gate_m1_v", "drain_m3_v", "gate_m5_v", "tail_v", "cmfb_ctl_v", "outp_v",
            "outn_v", "vin_uvrms", "gain_1khz_db", "ugbw_mhz", "pm_diff_deg", "pm_cm_deg", "pm_booster_n_deg", "pm_booster_p_deg")
 # process corners with the resistor and capacitor corners that the front end pairs with them

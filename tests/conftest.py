@@ -10,11 +10,10 @@ import subprocess
 import klayout.db as db
 import pytest
 
+from tulka.sizing.sweep import SPICEINIT
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-
-
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset enable_noisy_r\nset num_threads=1\n"
 
 
 def run_ngspice(deck: pathlib.Path) -> str:

@@ -2,11 +2,13 @@
 # test_tables_ngspice.py  built gm/ID tables against direct operating points
 # ==============================================================================
 
+import re
+
 import pytest
 
 from conftest import ROOT, printed, run_ngspice
 from tulka import tech
-from tulka.sizing.sweep import W_FINGER, corner_models
+from tulka.sizing.sweep import W_FINGER, corner_models, model_library
 from tulka.sizing.tables import Tables
 
 TABLES = ROOT / "build" / "tables"
@@ -17,6 +19,28 @@ BIASES = [
     ("pfet_01v8_lvt", 1.0, 0.5125, 0.3, 0.5),
     ("nfet_03v3_nvt", 0.5, 0.1125, 1.1, 0.5),
 ]
+
+
+def kit_section(process: str) -> list[str]:
+    """The lines of the kit's own .lib section of a process, its includes made absolute."""
+    library = model_library()
+    match = re.search(rf"(?ms)^\.lib {process}\s*$(.*?)^\.endl {process}\s*$", library.read_text())
+    assert match, f"{library} has no section {process}"
+    lines = []
+    for line in match.group(1).splitlines():
+        include = re.match(r"\.include\s+(\S+)", line)
+        if include:
+            line = f'.include "{library.parent / include.group(1)}"'
+        if line.startswith((".param", ".include")):
+            lines.append(line)
+    return lines
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
+def test_corner_files_are_those_of_the_kits_section(process):
+    # the sweep and the operating points below both include corner_models,
+    # so it is held to the kit's own definition of the corner
+    assert corner_models(process).splitlines() == kit_section(process)
 
 
 def operating_point(directory, device, l, vgs, vsb, vds) -> tuple[float, float]:

@@ -4,6 +4,7 @@
 
 import importlib.util
 import pathlib
+import re
 import sys
 import threading
 from dataclasses import dataclass
@@ -65,7 +66,7 @@ def prepare(netlist: str, folder: pathlib.Path, corner: Corner) -> tuple[pathlib
 
 
 def run(deck: str, netlist: str, folder: pathlib.Path, corner: Corner = Corner(),
-        expect: tuple[str, ...] = (), warm=None) -> dict[str, float]:
+        expect: tuple[str, ...] = (), warm: re.Pattern | None = None) -> dict[str, float]:
     """One deck at one corner, with the same convergence aids as under sign-off."""
     header_path, netlist_path = prepare(netlist, folder, corner)
     return bench_module("run_deck").simulate(deck, header_path, netlist_path, folder, expect, warm=warm)

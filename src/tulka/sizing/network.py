@@ -19,13 +19,12 @@ from .. import tech
 from ..cells import RD_ARRAY
 from ..primitives import ResistorArray
 from .design import DESIGN, Design, DesignError, load
-from .sweep import corner_models
+from .sweep import SPICEINIT, corner_models
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "frontend.limits.toml"
 ON_DECK = ROOT / "sizing" / "network_on.sp"
 ZERO_DECK = ROOT / "sizing" / "network_zero.sp"
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset enable_noisy_r\nset num_threads=1\n"
 
 # lone units that give the res_xhigh_po sheet and head resistance
 SHORT_L = 5.0
