@@ -32,6 +32,7 @@ GENERATORS := $(wildcard src/tulka/*.py src/tulka/primitives/*.py src/tulka/view
 
 views: deps schematics $(SHEETS)
 	$(PY) -m tulka.build primitives --out build
+	$(PY) -m tulka.build frontend --out build
 
 # the round-trip sheets take half a minute, so they are drawn again only when a generator changes
 $(SHEETS): $(GENERATORS) | $(VENV)/stamp

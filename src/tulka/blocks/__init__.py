@@ -2,8 +2,11 @@
 # __init__.py  blocks composed of sized devices
 # ==============================================================================
 
+from .booster import BoosterN, BoosterP
+from .cmfb import Cmfb
+from .compose import Composed, Instance
 from .network import Driver, Integrator, Network, load_network
-from .ota import BLOCKS, Block, BoosterN, BoosterP, Cmfb, Ota, OtaCore, load
+from .ota import BLOCKS, DRAWN, Block, Ota, OtaCore, load
 
-__all__ = ["BLOCKS", "Block", "BoosterN", "BoosterP", "Cmfb", "Driver", "Integrator", "Network", "Ota", "OtaCore",
-           "load", "load_network"]
+__all__ = ["BLOCKS", "DRAWN", "Block", "BoosterN", "BoosterP", "Cmfb", "Composed", "Driver", "Instance", "Integrator",
+           "Network", "Ota", "OtaCore", "load", "load_network"]

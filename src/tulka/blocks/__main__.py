@@ -6,7 +6,7 @@ import argparse
 import pathlib
 
 from .network import NETWORK_SIZING, Integrator, Network, load_network
-from .ota import BLOCKS, INSTANCES, SIZING, Block
+from .ota import BLOCKS, DRAWN, INSTANCES, SIZING, Block
 
 
 def needs(name: str) -> list[str]:
@@ -15,6 +15,17 @@ def needs(name: str) -> list[str]:
     for _, block, _ in INSTANCES.get(name, []):
         order += [below for below in needs(block) if below not in order]
     return order + [name]
+
+
+def merged(name: str, sizing: str) -> str:
+    return DRAWN[name](sizing).merged() if name in DRAWN else Block(sizing, name).spice()
+
+
+def schematic(name: str, sizing: str) -> str:
+    """A drawn block's netlist of its primitives, or a schematic's netlist with every block below it merged."""
+    if name in DRAWN:
+        return DRAWN[name](sizing).spice()
+    return "\n".join(merged(block, sizing) for block in needs(name))
 
 
 def main() -> None:
@@ -27,7 +38,7 @@ def main() -> None:
     args.out.mkdir(parents=True, exist_ok=True)
     for name in BLOCKS:
         path = args.out / f"{name}.spice"
-        path.write_text("\n".join(Block(sizing, block).spice() for block in needs(name)))
+        path.write_text(schematic(name, sizing))
         print(f"built {path}")
     network = load_network(args.network)
     for block in (Network(network), Integrator(sizing, network)):

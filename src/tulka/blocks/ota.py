@@ -7,6 +7,8 @@ import pathlib
 from dataclasses import dataclass
 
 from .. import tech
+from .booster import BoosterN, BoosterP
+from .cmfb import Cmfb
 
 SIZING = pathlib.Path("build/sizing/ota.json")
 
@@ -85,34 +87,21 @@ class Block:
 
 
 @dataclass(frozen=True)
-class BoosterN(Block):
-    name: str = "booster_n"
-
-
-@dataclass(frozen=True)
-class BoosterP(Block):
-    name: str = "booster_p"
-
-
-@dataclass(frozen=True)
 class OtaCore(Block):
     name: str = "ota_core"
 
 
 @dataclass(frozen=True)
-class Cmfb(Block):
-    name: str = "cmfb"
-
-
-@dataclass(frozen=True)
 class Ota(Block):
-    """The OTA with every block it holds, as one netlist."""
+    """The OTA with every block it holds, as one netlist; the drawn blocks come merged."""
 
     name: str = "ota"
 
     def spice(self) -> str:
-        order = ("booster_n", "booster_p", "ota_core", "cmfb")
-        return "\n".join([Block(self.sizing, name).spice() for name in order] + [super().spice()])
+        return "\n".join([BoosterN(self.sizing).merged(), BoosterP(self.sizing).merged(),
+                          Block(self.sizing, "ota_core").spice(), Cmfb(self.sizing).merged(), super().spice()])
 
 
-BLOCKS = {"booster_n": BoosterN, "booster_p": BoosterP, "ota_core": OtaCore, "cmfb": Cmfb, "ota": Ota}
+# the blocks drawn from primitives; ota_core and ota are schematics of merged devices
+DRAWN = {"booster_n": BoosterN, "booster_p": BoosterP, "cmfb": Cmfb}
+BLOCKS = DRAWN | {"ota_core": OtaCore, "ota": Ota}

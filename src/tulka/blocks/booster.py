@@ -1,0 +1,121 @@
+# ==============================================================================
+# booster.py  NMOS-side and PMOS-side boosters drawn from the sizing
+# ==============================================================================
+
+import json
+from dataclasses import dataclass
+
+from ..primitives import MimArray, Mirror, MosRow, RowGroup
+from ..primitives.base import require
+from .compose import Composed, Slot
+
+DUMMIES = 1
+
+
+class Sized(Composed):
+    """A composed block whose devices come from one cell of ota.json."""
+
+    sizing: str
+    name: str
+
+    def cell(self) -> dict:
+        cells = json.loads(self.sizing)["cells"]
+        require(self.name in cells, f"the sizing has no cell {self.name}")
+        return cells[self.name]
+
+    def device(self, name: str) -> dict:
+        for device in self.cell()["devices"]:
+            if device["name"] == name:
+                return device
+        raise ValueError(f"the sizing of {self.name} has no device {name}")
+
+    def row(self, name: str) -> MosRow:
+        device = self.device(name)
+        return MosRow(device=device["device"], w=device["w"], l=device["l"], fingers=device["fingers"],
+                      dummies=DUMMIES, name=f"{self.name}_{name}")
+
+    def single(self, name: str, orientation: str = "R0") -> Slot:
+        """One sized device as a row of its own."""
+        device = self.device(name)
+        row = self.row(name)
+        return Slot(name, row, {"d": device["drain"], "g": device["gate"], "s": device["source"],
+                                row.body: device["body"]}, orientation, (name,))
+
+    def group(self, name: str, devices: list[str]) -> tuple[RowGroup, dict]:
+        """Rows of several devices in one ring, with the nets of each row."""
+        rows = tuple(self.row(device) for device in devices)
+        group = RowGroup(rows, name=f"{self.name}_{name}")
+        nets = {group.body: group.body}
+        for index, device in enumerate(devices):
+            sized = self.device(device)
+            nets |= {f"d{index}": sized["drain"], f"g{index}": sized["gate"], f"s{index}": sized["source"]}
+        return group, nets
+
+    def capacitor(self, name: str) -> tuple[MimArray, dict]:
+        found = [entry for entry in self.cell().get("capacitors", []) if entry["name"] == name]
+        require(len(found) == 1, f"the sizing of {self.name} has no capacitor {name}")
+        entry = found[0]
+        array = MimArray(unit=entry["side"], units=1, capacitors=1, columns=1, name=f"{self.name}_{name}")
+        return array, {"top0": entry["top"], "bot0": entry["bottom"]}
+
+    def mirror(self, name: str, reference: str, output: str) -> tuple[Mirror, dict]:
+        """A 1:1 mirror of two sized devices, the reference diode-connected."""
+        ref, out = self.device(reference), self.device(output)
+        for key in ("device", "w", "l", "fingers", "source"):
+            require(ref[key] == out[key], f"{reference} and {output} of {self.name} differ in {key}, "
+                                          "so they cannot share one mirror")
+        require(ref["gate"] == ref["drain"] == out["gate"], f"{reference} of {self.name} is no diode of {output}")
+        require(ref["fingers"] % 2 == 0, f"{reference} of {self.name} has {ref['fingers']} fingers; "
+                                         "a mirror's units are two fingers each")
+        mirror = Mirror(device=ref["device"], l=ref["l"], unit_w=ref["w"], ratio=1,
+                        reference_units=ref["fingers"] // 2, dummies=DUMMIES, name=f"{self.name}_{name}")
+        return mirror, {"ref": ref["drain"], "out": out["drain"], "s": ref["source"], mirror.body: mirror.body}
+
+
+@dataclass(frozen=True)
+class BoosterN(Sized):
+    """M3 in a P+ ring, the follower M2 and its sink in another, M3's PMOS load above, and C at M3's drain."""
+
+    sizing: str
+    name: str = "booster_n"
+
+    def ports(self) -> list[str]:
+        return "in out vdd vss vbn vbp".split()
+
+    def summary(self) -> str:
+        return "NMOS-side booster, sized by make sizing"
+
+    def tiers(self) -> list[list[Slot]]:
+        follower, nets = self.group("follower", ["sink", "m2"])
+        return [[self.single("m3")], [Slot("follower", follower, nets, "R0", ("sink", "m2"))],
+                [self.single("load", "MX")]]
+
+    def side(self) -> list[Slot]:
+        array, nets = self.capacitor("comp")
+        return [Slot("comp", array, nets, "R0", ("comp",))]
+
+
+@dataclass(frozen=True)
+class BoosterP(Sized):
+    """The input pair, tail and mirror in P+ rings, the PMOS sources and cascodes above, and C at the output."""
+
+    sizing: str
+    name: str = "booster_p"
+
+    def ports(self) -> list[str]:
+        return "in ref out vdd vss vbn vbp vbc".split()
+
+    def summary(self) -> str:
+        return "PMOS-side folded-cascode booster, sized by make sizing"
+
+    def tiers(self) -> list[list[Slot]]:
+        nmos, nmos_nets = self.group("nmos", ["in_ref", "in_sense", "tail"])
+        mirror, mirror_nets = self.mirror("mirror", "mirror_in", "mirror_out")
+        pmos, pmos_nets = self.group("pmos", ["src_ref", "src_sense", "casc_ref", "casc_out"])
+        return [[Slot("nmos", nmos, nmos_nets, "R0", ("in_ref", "in_sense", "tail")),
+                 Slot("mirror", mirror, mirror_nets, "R0", ("mirror_in", "mirror_out"))],
+                [Slot("pmos", pmos, pmos_nets, "MX", ("src_ref", "src_sense", "casc_ref", "casc_out"))]]
+
+    def side(self) -> list[Slot]:
+        array, nets = self.capacitor("compp")
+        return [Slot("comp", array, nets, "R0", ("compp",))]

@@ -1,0 +1,45 @@
+# ==============================================================================
+# cmfb.py  common-mode feedback drawn from the sizing
+# ==============================================================================
+
+from dataclasses import dataclass
+
+from ..primitives import DiffPair
+from ..primitives.base import require
+from .booster import DUMMIES, Sized
+from .compose import Slot
+
+
+@dataclass(frozen=True)
+class Cmfb(Sized):
+    """The pairs' tails below, both sensing pairs as ABBA pairs beside the extra sink, the PMOS diodes above."""
+
+    sizing: str
+    name: str = "cmfb"
+
+    def ports(self) -> list[str]:
+        return "outp outn vocm cmfb_ctl ibias vdd vss".split()
+
+    def summary(self) -> str:
+        return "continuous-time CMFB, sized by make sizing"
+
+    def pair(self, name: str, sense: str, reference: str) -> tuple[DiffPair, dict]:
+        a, b = self.device(sense), self.device(reference)
+        for key in ("device", "w", "l", "fingers", "source"):
+            require(a[key] == b[key], f"{sense} and {reference} of {self.name} differ in {key}, "
+                                      "so they cannot share one pair")
+        require(a["fingers"] % 4 == 0, f"{sense} of {self.name} has {a['fingers']} fingers; an ABBA pair of "
+                                       "two-finger units needs a multiple of 4")
+        pair = DiffPair(device=a["device"], l=a["l"], unit_w=a["w"], units=a["fingers"] // 2, dummies=DUMMIES,
+                        name=f"{self.name}_{name}")
+        return pair, {"da": a["drain"], "db": b["drain"], "ga": a["gate"], "gb": b["gate"], "s": a["source"],
+                      pair.body: pair.body}
+
+    def tiers(self) -> list[list[Slot]]:
+        plus, plus_nets = self.pair("pair_p", "senp", "refp")
+        minus, minus_nets = self.pair("pair_n", "senn", "refn")
+        loads, load_nets = self.group("loads", ["load", "diode"])
+        return [[self.single("tailp"), self.single("tailn")],
+                [Slot("pair_p", plus, plus_nets, "MX", ("senp", "refp")),
+                 Slot("pair_n", minus, minus_nets, "MX", ("senn", "refn")), self.single("extra", "MX")],
+                [Slot("loads", loads, load_nets, "MX", ("load", "diode"))]]

@@ -1,0 +1,599 @@
+# ==============================================================================
+# compose.py  blocks of placed primitives and their routes
+# ==============================================================================
+
+import functools
+import json
+from dataclasses import dataclass, field
+
+from .. import tech
+from ..layout import Box, Drawing, Pin, snap_up
+from ..primitives import DiffPair, MimArray, Mirror, MosRow, RowGroup
+from ..primitives.base import Primitive, require
+from ..primitives.row_group import least_offset
+from ..primitives.sheet import SPACINGS
+from ..routing import Router
+
+ORIENTATIONS = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}
+
+# ------------------------------------------------------------------------------
+# Track grid in nm
+# ------------------------------------------------------------------------------
+
+TRACK_WIDTH = 400             # met3, a via2 with via2.5 on both sides and more
+TRACK_PITCH = TRACK_WIDTH + tech.MET3_SPACE.nm
+RISER_WIDTH = tech.VIA2_SIZE.nm + 2 * tech.MET2_VIA2_ENCLOSURE.nm
+JOG_PITCH = 700               # met3 jogs out of one side of an instance
+ENTRY = 250                   # instance edge to the via row of its jogs
+PORT_LENGTH = 1000            # met3 of a port at the block's left edge
+EDGE_MARGIN = 300             # last track to the block's edge
+JOG_PAD = tech.VIA2_SIZE.nm // 2 + tech.MET3_VIA2_ENCLOSURE.nm
+FIRST_TRACK = ENTRY + JOG_PAD + tech.MET3_SPACE.nm
+LEFT_GAP = JOG_PITCH          # last trunk to the first instance
+SIDE_GAP = tech.BOTTOM_PLATE_SPACE.nm + JOG_PITCH
+
+
+def oriented(drawing: Drawing, orientation: str) -> Drawing:
+    """A drawing flipped as an instance orientation asks, moved to the origin."""
+    require(orientation in ORIENTATIONS,
+            f"orientation {orientation} is not one of {', '.join(ORIENTATIONS)}")
+    sx, sy = ORIENTATIONS[orientation]
+
+    def flip(box: Box) -> Box:
+        xs = sorted((sx * box.x0, sx * box.x1))
+        ys = sorted((sy * box.y0, sy * box.y1))
+        return Box(xs[0], ys[0], xs[1], ys[1])
+
+    flipped = Drawing()
+    for layer, box in drawing.shapes:
+        flipped.add(layer, flip(box))
+    flipped.pins = [Pin(pin.net, pin.layer, flip(pin.box), pin.use) for pin in drawing.pins]
+    return flipped.to_origin()
+
+
+def boxes(drawing: Drawing, layer: tech.Layer) -> list[Box]:
+    if hasattr(drawing, "boxes"):
+        return drawing.boxes(layer)
+    return [box for shape_layer, box in drawing.shapes if shape_layer == layer]
+
+
+def least_rise(lower: Drawing, upper: Drawing, spacings) -> int:
+    """Least gap from lower's top edge to upper's bottom edge that keeps every spacing between them."""
+    top, bottom = lower.bbox().y1, upper.bbox().y0
+    need = 0
+    for first, second, rule in spacings:
+        for a, b in ((first, second), (second, first)):
+            for box in boxes(lower, a):
+                for other in boxes(upper, b):
+                    if box.x1 + rule.nm <= other.x0 or other.x1 + rule.nm <= box.x0:
+                        continue
+                    need = max(need, rule.nm + (box.y1 - top) - (other.y0 - bottom))
+    return snap_up(need)
+
+
+# ------------------------------------------------------------------------------
+# Instances
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Instance:
+    """A primitive placed in a block: its nets, lower-left corner and orientation."""
+
+    name: str
+    unit: Primitive
+    nets: tuple[tuple[str, str], ...]
+    orientation: str = "R0"
+    origin: tuple[int, int] = (0, 0)
+
+    def __post_init__(self):
+        ports = self.unit.ports()
+        given = [port for port, _ in self.nets]
+        require(sorted(given) == sorted(ports) and len(set(given)) == len(given),
+                f"instance {self.name} connects {', '.join(given)}, but {self.unit.name} has the ports "
+                f"{', '.join(ports)}")
+        require(self.orientation in ORIENTATIONS,
+                f"orientation {self.orientation} of {self.name} is not one of {', '.join(ORIENTATIONS)}")
+
+    def net(self, port: str) -> str:
+        for name, net in self.nets:
+            if name == port:
+                return net
+        raise ValueError(f"instance {self.name} ({self.unit.name}) has no port {port}")
+
+    def moved(self, origin: tuple[int, int]) -> "Instance":
+        return Instance(self.name, self.unit, self.nets, self.orientation, origin)
+
+    @functools.cached_property
+    def shape(self) -> Drawing:
+        """The unit's drawing in its orientation, lower-left corner at the origin."""
+        return oriented(self.unit.drawing(), self.orientation)
+
+    @functools.cached_property
+    def drawing(self) -> Drawing:
+        return self.shape.shifted(*self.origin)
+
+    @property
+    def bbox(self) -> Box:
+        return self.drawing.bbox()
+
+    def pin(self, port: str) -> Pin:
+        """The unit's pin of a port, placed, on the block's net."""
+        found = [pin for pin in self.drawing.pins if pin.net == port]
+        if not found:
+            raise ValueError(f"instance {self.name} ({self.unit.name}) has no pin {port}")
+        return Pin(self.net(port), found[0].layer, found[0].box, found[0].use)
+
+    @property
+    def body(self) -> str | None:
+        """The unit's port of its ring, if it has one."""
+        for port in self.unit.ports():
+            if port in ("vss", "vdd") and boxes(self.shape, tech.TAP):
+                return port
+        return None
+
+    def ring(self) -> Box | None:
+        taps = boxes(self.drawing, tech.TAP)
+        if not taps:
+            return None
+        box = taps[0]
+        for other in taps[1:]:
+            box = box.union(other)
+        return box
+
+
+# ------------------------------------------------------------------------------
+# Devices of each primitive, for the merged netlist
+# ------------------------------------------------------------------------------
+
+def transistors(unit: Primitive) -> list[tuple[str, str, str, str, str, float, float, int]]:
+    """(suffix, drain port, gate port, source port, device, W, L, fingers) of every transistor."""
+    if isinstance(unit, MosRow):
+        return [("", "d", "g", "s", unit.device, unit.w, unit.l, unit.fingers)]
+    if isinstance(unit, RowGroup):
+        return [(f"_{index}", f"d{index}", f"g{index}", f"s{index}", row.device, row.w, row.l, row.fingers)
+                for index, row in enumerate(unit.rows)]
+    if isinstance(unit, DiffPair):
+        return [("_a", "da", "ga", "s", unit.device, unit.unit_w, unit.l, 2 * unit.units),
+                ("_b", "db", "gb", "s", unit.device, unit.unit_w, unit.l, 2 * unit.units)]
+    if isinstance(unit, Mirror):
+        return [("_ref", "ref", "ref", "s", unit.device, unit.unit_w, unit.l, 2 * unit.reference_units),
+                ("_out", "out", "ref", "s", unit.device, unit.unit_w, unit.l,
+                 2 * unit.ratio * unit.reference_units)]
+    return []
+
+
+def capacitors(unit: Primitive) -> list[tuple[str, str, str, float, int]]:
+    """(suffix, top port, bottom port, unit side, units) of every active capacitor."""
+    if isinstance(unit, MimArray):
+        return [(f"_{index}", f"top{index}", f"bot{index}", unit.unit, unit.units)
+                for index in range(unit.capacitors)]
+    return []
+
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Slot:
+    """One instance of a floorplan before it is placed."""
+
+    name: str
+    unit: Primitive
+    nets: dict
+    orientation: str = "R0"
+    devices: tuple[str, ...] = ()      # names of its devices in the merged netlist
+
+    def device(self, index: int, suffix: str) -> str:
+        return self.devices[index] if index < len(self.devices) else f"{self.name}{suffix}"
+
+    def instance(self) -> Instance:
+        return Instance(self.name, self.unit, tuple(self.nets.items()), self.orientation)
+
+
+
+@dataclass(frozen=True)
+class Connection:
+    """One pin (or ring) of an instance and the side of the instance it leaves by."""
+
+    instance: int
+    net: str
+    side: str                 # "top" or "bottom"
+    kind: str                 # "jog" (met2 bus), "met3" or "met5" (a plate's bus), "ring" (ring met1)
+    box: Box                  # the pin, or the ring's outer tap box, in the instance's own place
+    width: int = 0            # a ring's width
+
+
+@dataclass
+class Layout:
+    instances: list[Instance]
+    drawing: Drawing
+    rings: list[tuple[str, str, Box]] = field(default_factory=list)
+
+
+class Composed(Primitive):
+    """A block of instances in tiers, each tier a row, with routing channels between them.
+
+    Every pin leaves its instance by the nearer of the instance's top and
+    bottom edges, into the channel there. A channel holds one met3 track for
+    each of its nets, and every pin reaches its track by a met3 jog out of the
+    instance and a met2 riser. Nets in more than one channel are joined by met2
+    trunks at the block's left side, beside the met3 ports at its left edge.
+    Side instances stand right of the tiers and reach only the bottom and the
+    top channel.
+    """
+
+    name: str
+
+    def ports(self) -> list[str]:
+        raise NotImplementedError
+
+    def tiers(self) -> list[list[Slot]]:
+        raise NotImplementedError
+
+    def side(self) -> list[Slot]:
+        return []
+
+    def summary(self) -> str:
+        return ""
+
+    # ------------------------------------------------------------------------------
+    # Netlists
+    # ------------------------------------------------------------------------------
+
+    def slots(self) -> list[Slot]:
+        return [slot for tier in self.tiers() for slot in tier] + self.side()
+
+    def spice(self) -> str:
+        slots = self.slots()
+        units = list({slot.unit.name: slot.unit for slot in slots}.values())
+        lines = [unit.spice() for unit in units]
+        lines += [f"* {self.name}: {self.summary()}", f".subckt {self.name} {' '.join(self.ports())}"]
+        for slot in slots:
+            nets = " ".join(slot.nets[port] for port in slot.unit.ports())
+            lines.append(f"X{slot.name} {nets} {slot.unit.name}")
+        lines += [f".ends {self.name}", ""]
+        return "\n".join(lines)
+
+    def merged_lines(self) -> list[str]:
+        """One line for each transistor, its fingers as mult and m, and one for each capacitor."""
+        lines = []
+        for slot in self.slots():
+            for index, (suffix, drain, gate, source, device, w, l, fingers) in enumerate(transistors(slot.unit)):
+                kind = tech.MOS_DEVICES[device]
+                lines.append(f"XM{slot.device(index, suffix)} {slot.nets[drain]} {slot.nets[gate]} {slot.nets[source]} "
+                             f"{slot.nets[kind.body]} {kind.model} w={w:g} l={l:g} mult={fingers} m={fingers}")
+            for index, (suffix, top, bottom, side, count) in enumerate(capacitors(slot.unit)):
+                multiple = f" m={count}" if count > 1 else ""
+                lines.append(f"XC{slot.device(index, suffix)} {slot.nets[top]} {slot.nets[bottom]} {tech.CAP_MIM} "
+                             f"w={side:g} l={side:g}{multiple}")
+        return lines
+
+    def merged(self) -> str:
+        """The block as one subcircuit of merged devices, without dummies, for the benches."""
+        return "\n".join([f"* {self.name}: {self.summary()}, merged", f".subckt {self.name} {' '.join(self.ports())}",
+                          *self.merged_lines(), f".ends {self.name}", ""])
+
+    # ------------------------------------------------------------------------------
+    # Layout
+    # ------------------------------------------------------------------------------
+
+    def layout(self) -> Layout:
+        cached = self.__dict__.get("_layout")
+        if cached is None:
+            cached = Planner(self).plan()
+            object.__setattr__(self, "_layout", cached)
+        return cached
+
+    def drawing(self) -> Drawing:
+        return self.layout().drawing
+
+    def rings(self) -> list[dict]:
+        """Kind, net and outer tap box in um of every ring, in the block's GDS coordinates."""
+        layout = self.layout()
+        origin = layout.drawing.bbox()
+        rings = []
+        for kind, net, box in layout.rings:
+            moved = box.shift(-origin.x0, -origin.y0)
+            rings.append({"kind": kind, "net": net,
+                          "outer": [tech.um(value) for value in (moved.x0, moved.y0, moved.x1, moved.y1)]})
+        return rings
+
+    def rings_json(self, generator: str) -> str:
+        return json.dumps({"generator": generator, "cell": self.name, "rings": self.rings()}, indent=1) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Planner
+# ------------------------------------------------------------------------------
+
+ROUTED = (tech.MET1, tech.MET2, tech.MET3, tech.MET4, tech.MET5, tech.VIA1, tech.VIA2, tech.VIA3, tech.VIA4)
+KINDS = {tech.MET2: "jog", tech.MET3: "met3", tech.MET5: "met5"}
+
+# how far an exit must stay inside its pin's ends, by kind
+REACH = {"jog": tech.VIA2_SIZE.nm // 2 + tech.MET2_VIA2_ENCLOSURE.nm,
+         "met3": tech.VIA2_SIZE.nm // 2 + tech.MET3_VIA2_ENCLOSURE.nm,
+         "met5": tech.VIA4_SIZE.nm // 2 + tech.MET5_VIA4_ENCLOSURE.nm,
+         "ring": JOG_PITCH}
+
+
+class Planner:
+    """Places a Composed block's instances in tiers and routes every net between them."""
+
+    def __init__(self, block: Composed):
+        self.block = block
+        self.tiers = [[slot.instance() for slot in tier] for tier in block.tiers()]
+        self.sides = [slot.instance() for slot in block.side()]
+        self.top = len(self.tiers)
+        require(self.top >= 1 and all(self.tiers), f"{block.name} needs one tier or more, none of them empty")
+
+    # ------------------------------------------------------------------------------
+    # Connections
+    # ------------------------------------------------------------------------------
+
+    @staticmethod
+    def connections(number: int, instance: Instance) -> list[Connection]:
+        """Every pin of an instance, and its ring, with the side each leaves by."""
+        shape = instance.shape
+        box = shape.bbox()
+        body = instance.body
+        found = []
+        for pin in shape.pins:
+            if body is not None and pin.net == body and pin.layer == tech.MET1:
+                continue
+            kind = KINDS.get(pin.layer)
+            require(kind is not None, f"pin {pin.net} of {instance.name} is on {pin.layer.name}, "
+                                      f"which no exit leaves from")
+            centre = (pin.box.y0 + pin.box.y1) // 2
+            side = "top" if box.y1 - centre < centre - box.y0 else "bottom"
+            found.append(Connection(number, instance.net(pin.net), side, kind, pin.box))
+        if body is not None:
+            net = instance.net(body)
+            top_only = any(c.net == net and c.side == "top" for c in found) and \
+                not any(c.net == net and c.side == "bottom" for c in found)
+            taps = boxes(shape, tech.TAP)
+            ring = taps[0]
+            for other in taps[1:]:
+                ring = ring.union(other)
+            sides = [tap for tap in taps if tap.y0 == ring.y0 and tap.x0 == ring.x0 and tap.x1 == ring.x1]
+            require(len(sides) == 1, f"the ring of {instance.name} has no bottom side of its whole width")
+            found.append(Connection(number, net, "top" if top_only else "bottom", "ring", ring, sides[0].height))
+        return found
+
+    def channel(self, tier: int | None, side: str) -> int:
+        """The channel below (side bottom) or above a tier; side instances reach the outer channels."""
+        if tier is None:
+            return 0 if side == "bottom" else self.top
+        return tier if side == "bottom" else tier + 1
+
+    # ------------------------------------------------------------------------------
+    # Plan
+    # ------------------------------------------------------------------------------
+
+    def plan(self) -> Layout:
+        block = self.block
+
+        # each tier a row at the least legal distance, x relative to the tiers' left edge
+        rows = []
+        for tier in self.tiers:
+            row, previous = [], None
+            for instance in tier:
+                x = 0 if previous is None else least_offset(previous, instance.shape, SPACINGS)
+                row.append(instance.moved((x, 0)))
+                previous = row[-1].drawing
+            rows.append(row)
+        sides, previous = [], None
+        for instance in self.sides:
+            if previous is None:
+                x = max(least_offset(row[-1].drawing, instance.shape, SPACINGS) for row in rows)
+                x = snap_up(max(x, max(row[-1].bbox.x1 for row in rows) + SIDE_GAP))
+            else:
+                x = least_offset(previous, instance.shape, SPACINGS)
+            sides.append(instance.moved((x, 0)))
+            previous = sides[-1].drawing
+
+        # connections and the nets of every channel
+        placed = [(tier, instance) for tier, row in enumerate(rows) for instance in row] + \
+            [(None, instance) for instance in sides]
+        connections = []
+        for number, (tier, instance) in enumerate(placed):
+            for connection in self.connections(number, instance):
+                connections.append((self.channel(tier, connection.side), connection))
+        nets = [list(dict.fromkeys(c.net for channel, c in connections if channel == index))
+                for index in range(self.top + 1)]
+
+        ports = block.ports()
+        reached = {net for channel_nets in nets for net in channel_nets}
+        missing = [port for port in ports if port not in reached]
+        require(not missing, f"ports {', '.join(missing)} of {block.name} reach no instance")
+        counts: dict[str, int] = {}
+        for _, connection in connections:
+            counts[connection.net] = counts.get(connection.net, 0) + 1
+        stray = sorted(net for net, count in counts.items() if count < 2 and net not in ports)
+        require(not stray, f"nets {', '.join(stray)} of {block.name} reach one pin only")
+
+        # left margin: the ports' met3, then a met2 trunk for each net of more than one channel
+        through = [net for net in dict.fromkeys(net for channel_nets in nets for net in channel_nets)
+                   if sum(net in channel_nets for channel_nets in nets) > 1]
+        trunk_x = {net: PORT_LENGTH + tech.MET2_SPACE.nm + RISER_WIDTH // 2 + index * JOG_PITCH
+                   for index, net in enumerate(through)}
+        left = snap_up(PORT_LENGTH + len(through) * JOG_PITCH + LEFT_GAP)
+
+        # heights: a channel holds its tracks between the via rows of its jogs, and tiers keep their rules
+        y = 0
+        track_base, tier_base = [], []
+        for index in range(self.top + 1):
+            lower = rows[index - 1] if index > 0 else []
+            upper = rows[index] if index < self.top else []
+            below = FIRST_TRACK if lower or (index == self.top and sides) else EDGE_MARGIN
+            above = FIRST_TRACK if upper else EDGE_MARGIN
+            if index == 0 and sides:
+                above = max(above, tech.BOTTOM_PLATE_SPACE.nm)
+            height = below + max(len(nets[index]), 1) * TRACK_PITCH - tech.MET3_SPACE.nm + above
+            if lower and upper:
+                height = max(height, least_rise(merge(lower), merge(upper), SPACINGS))
+            track_base.append(y + below)
+            y += height
+            if index < self.top:
+                tier_base.append(y)
+                tier_top = y + max(instance.bbox.height for instance in rows[index])
+                if index == self.top - 1 and sides:
+                    side_top = tier_base[0] + max(instance.bbox.height for instance in sides)
+                    if side_top > tier_top:
+                        tier_top = side_top
+                y = tier_top
+
+        instances = []
+        for tier, row in enumerate(rows):
+            instances += [instance.moved((instance.origin[0] + left, tier_base[tier])) for instance in row]
+        instances += [instance.moved((instance.origin[0] + left, tier_base[0])) for instance in sides]
+        return Wiring(self.block, instances, connections, nets, track_base, trunk_x, ports).route()
+
+
+def merge(instances: list[Instance]) -> Drawing:
+    """One tier's instances side by side, bottoms at zero."""
+    merged = Drawing()
+    for instance in instances:
+        merged.extend(instance.shape.shifted(instance.origin[0], 0))
+    return merged
+
+
+# ------------------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------------------
+
+class Wiring:
+    """Exits, tracks, trunks and ports of placed instances, drawn through the checking router."""
+
+    def __init__(self, block: Composed, instances: list[Instance], connections, nets, track_base, trunk_x, ports):
+        self.block, self.instances, self.connections = block, instances, connections
+        self.nets, self.track_base, self.trunk_x, self.ports = nets, track_base, trunk_x, ports
+        self.router = Router()
+
+    def track_y(self, channel: int, net: str) -> int:
+        return self.track_base[channel] + self.nets[channel].index(net) * TRACK_PITCH + TRACK_WIDTH // 2
+
+    def register(self) -> None:
+        for instance in self.instances:
+            drawing = instance.drawing
+            pins = {(pin.layer, pin.box): instance.net(pin.net) for pin in drawing.pins}
+            plate = tech.BOTTOM_PLATE_SPACE if isinstance(instance.unit, MimArray) else None
+            for layer, box in drawing.shapes:
+                if layer not in ROUTED:
+                    continue
+                keepout = plate if layer == tech.MET3 else None
+                self.router.keep(layer, box, pins.get((layer, box)), f"a shape of instance {instance.name}",
+                                 keepout)
+
+    def exits(self) -> dict[tuple[int, str], list[int]]:
+        """Draws every exit up to its track; returns the riser xs of each channel and net."""
+        risers: dict[tuple[int, str], list[int]] = {}
+        groups: dict[tuple[int, str], list[tuple[int, Connection]]] = {}
+        for channel, connection in self.connections:
+            groups.setdefault((connection.instance, connection.side), []).append((channel, connection))
+        for (number, side), members in groups.items():
+            instance = self.instances[number]
+            dx, dy = instance.origin
+            box = instance.bbox
+            taken: list[int] = []
+
+            def span(item):
+                pin = item[1].box
+                return (pin.x1 - pin.x0, pin.x0)
+
+            for channel, connection in sorted(members, key=span):
+                pin = connection.box.shift(dx, dy)
+                x = self.place(pin, REACH[connection.kind], taken)
+                require(x is not None, f"no room for the exit of net {connection.net} from instance "
+                                       f"{instance.name} on its {side} side")
+                taken.append(x)
+                net = connection.net
+                track = self.track_y(channel, net)
+                start = self.leave(net, connection, x, pin, box)
+                self.riser(net, x, start, track)
+                self.router.via(net, tech.MET2, x, track, pads=(False, False))
+                risers.setdefault((channel, net), []).append(x)
+        return risers
+
+    @staticmethod
+    def place(pin: Box, reach: int, taken: list[int]) -> int | None:
+        """The leftmost x on a pin, inside its ends by reach (its middle if it is too short), a jog pitch
+        from every exit already placed on the same side."""
+        low, high = pin.x0 + reach, pin.x1 - reach
+        if high < low:
+            low = high = (pin.x0 + pin.x1) // 2
+        low, high = snap_up(low), high - high % tech.GRID_NM
+        candidates = sorted({low} | {snap_up(x + JOG_PITCH) for x in taken})
+        for x in candidates:
+            if low <= x <= high and all(abs(x - other) >= JOG_PITCH for other in taken):
+                return x
+        return None
+
+    def leave(self, net: str, connection: Connection, x: int, pin: Box, box: Box) -> int:
+        """The vias from a pin to met2 at x; returns the y where its riser starts."""
+        kind, side = connection.kind, connection.side
+        centre = (pin.y0 + pin.y1) // 2
+        if kind == "jog":
+            edge = box.y1 + ENTRY if side == "top" else box.y0 - ENTRY
+            self.router.via(net, tech.MET2, x, centre)
+            self.router.trunk(net, tech.MET3, Box(x - JOG_PAD, min(centre, edge) - JOG_PAD,
+                                                  x + JOG_PAD, max(centre, edge) + JOG_PAD))
+            self.router.via(net, tech.MET2, x, edge, pads=(True, False))
+            return edge
+        if kind == "met3":
+            self.router.via(net, tech.MET2, x, centre, pads=(True, False))
+            return centre
+        if kind == "met5":
+            self.router.stack(net, tech.MET2, tech.MET5, x, centre, ends=(True, False))
+            return centre
+        half = connection.width // 2
+        y = pin.y0 + half if side == "bottom" else pin.y1 - half
+        self.router.via(net, tech.MET1, x, y, pads=(False, True))
+        return y
+
+    def riser(self, net: str, x: int, start: int, end: int) -> None:
+        half = RISER_WIDTH // 2
+        self.router.trunk(net, tech.MET2, Box(x - half, min(start, end) - half, x + half, max(start, end) + half))
+
+    def route(self) -> Layout:
+        self.register()
+        risers = self.exits()
+        half = RISER_WIDTH // 2
+        port_channel = {}
+        for port in self.ports:
+            port_channel[port] = next(index for index, nets in enumerate(self.nets) if port in nets)
+
+        # tracks, with their ports at the left edge
+        drawing = Drawing()
+        for channel, nets in enumerate(self.nets):
+            for net in nets:
+                xs = list(risers.get((channel, net), []))
+                if net in self.trunk_x:
+                    xs.append(self.trunk_x[net])
+                x0 = 0 if port_channel.get(net) == channel else min(xs) - half
+                y = self.track_y(channel, net)
+                self.router.trunk(net, tech.MET3, Box(x0, y - TRACK_WIDTH // 2, max(xs) + half, y + TRACK_WIDTH // 2))
+                if port_channel.get(net) == channel:
+                    use = {"vdd": "POWER", "vss": "GROUND"}.get(net, "SIGNAL")
+                    drawing.pin(net, tech.MET3, Box(0, y - TRACK_WIDTH // 2, PORT_LENGTH, y + TRACK_WIDTH // 2), use)
+
+        # trunks between channels
+        for net, x in self.trunk_x.items():
+            ys = [self.track_y(channel, net) for channel, nets in enumerate(self.nets) if net in nets]
+            self.router.trunk(net, tech.MET2, Box(x - half, min(ys) - half, x + half, max(ys) + half))
+            for y in ys:
+                self.router.via(net, tech.MET2, x, y, pads=(False, False))
+
+        # instances without their own labels, then the routes
+        for instance in self.instances:
+            drawing.extend(instance.drawing)
+        drawing.extend(self.router.routes)
+        rings = []
+        for instance in self.instances:
+            body = instance.body
+            if body is None:
+                continue
+            kind = "n" if boxes(instance.drawing, tech.NWELL) else "p"
+            rings.append((kind, instance.net(body), instance.ring()))
+        return Layout(self.instances, drawing, rings)
+

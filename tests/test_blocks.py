@@ -1,0 +1,168 @@
+# ==============================================================================
+# test_blocks.py  composed blocks: placement, ports, netlists and rings
+# ==============================================================================
+
+import json
+import re
+from dataclasses import dataclass
+
+import pytest
+
+from conftest import ROOT
+from tulka import tech
+from tulka.blocks import DRAWN
+from tulka.blocks.compose import Composed, Instance, Slot, oriented
+from tulka.layout import write_gds
+from tulka.primitives import MosRow
+
+SIZING = (ROOT / "build" / "sizing" / "ota.json").read_text()
+
+
+@pytest.fixture(scope="module", params=sorted(DRAWN))
+def block(request):
+    return DRAWN[request.param](SIZING)
+
+
+# ------------------------------------------------------------------------------
+# Drawn blocks
+# ------------------------------------------------------------------------------
+
+def test_every_port_is_a_labelled_met3_shape_at_the_left_edge(block):
+    drawing = block.drawing()
+    left = drawing.bbox().x0
+    assert sorted(pin.net for pin in drawing.pins) == sorted(block.ports())
+    for pin in drawing.pins:
+        assert pin.layer == tech.MET3 and pin.box.x0 == left, pin
+
+
+def test_lef_pins_are_the_ports(block):
+    pins = re.findall(r"^  PIN (\S+)$", block.lef(), re.M)
+    assert sorted(pins) == sorted(block.ports())
+
+
+def test_instances_do_not_overlap(block):
+    boxes = [instance.bbox for instance in block.layout().instances]
+    for index, first in enumerate(boxes):
+        for second in boxes[index + 1:]:
+            assert first.x1 <= second.x0 or second.x1 <= first.x0 or first.y1 <= second.y0 or \
+                second.y1 <= first.y0, (first, second)
+
+
+def test_drawing_is_built_once(block):
+    assert block.drawing() is block.drawing()
+
+
+def test_netlist_instantiates_every_slot_with_its_nets(block):
+    text = block.spice()
+    assert f".subckt {block.name} {' '.join(block.ports())}" in text
+    for slot in block.slots():
+        line = f"X{slot.name} {' '.join(slot.nets[port] for port in slot.unit.ports())} {slot.unit.name}"
+        assert line in text.splitlines()
+        assert f".subckt {slot.unit.name} " in text
+
+
+def test_merged_netlist_holds_every_sized_device_once(block):
+    cell = json.loads(SIZING)["cells"][block.name]
+    lines = [line.split() for line in block.merged().splitlines() if line.startswith(("XM", "XC"))]
+    names = [line[0][2:] for line in lines]
+    assert sorted(names) == sorted([device["name"] for device in cell["devices"]] +
+                                   [capacitor["name"] for capacitor in cell.get("capacitors", [])])
+    for device in cell["devices"]:
+        line = next(line for line in lines if line[0] == f"XM{device['name']}")
+        assert line[1:5] == [device["drain"], device["gate"], device["source"], device["body"]]
+        assert f"w={device['w']:g}" in line and f"l={device['l']:g}" in line
+        assert f"mult={device['fingers']}" in line and f"m={device['fingers']}" in line
+
+
+def test_rings_are_listed_with_their_nets(block):
+    rings = block.rings()
+    ringed = [instance for instance in block.layout().instances if instance.body is not None]
+    assert len(rings) == len(ringed)
+    for ring in rings:
+        assert ring["net"] == {"p": "vss", "n": "vdd"}[ring["kind"]]
+    assert json.loads(block.rings_json("test"))["rings"] == rings
+
+
+def test_every_coordinate_on_grid(tmp_path, block):
+    import klayout.db as db
+    path = tmp_path / f"{block.name}.gds"
+    write_gds([block.gds()], str(path))
+    layout = db.Layout()
+    layout.read(str(path))
+    off = []
+    for index in layout.layer_indexes():
+        for shape in layout.top_cell().shapes(index).each():
+            points = [shape.text.trans.disp] if shape.is_text() else list(shape.polygon.each_point_hull())
+            off += [point for point in points if point.x % tech.GRID_NM or point.y % tech.GRID_NM]
+    assert not off
+
+
+def test_native_follower_sits_in_its_own_thick_oxide_region():
+    drawing = DRAWN["booster_n"](SIZING).drawing()
+    hvi = drawing.boxes(tech.HVI) if hasattr(drawing, "boxes") else \
+        [box for layer, box in drawing.shapes if layer == tech.HVI]
+    native = [box for layer, box in drawing.shapes if layer == tech.NATIVE]
+    assert len(hvi) == 1 and len(native) == 1
+    assert hvi[0].x0 <= native[0].x0 and native[0].x1 <= hvi[0].x1
+
+
+# ------------------------------------------------------------------------------
+# Composition on small cases
+# ------------------------------------------------------------------------------
+
+ROW = MosRow(w=1.0, l=0.5, fingers=2, dummies=1, name="small_row")
+NETS = {"d": "out", "g": "in", "s": "vss", "vss": "vss"}
+
+
+@dataclass(frozen=True)
+class Pair(Composed):
+    """Two rows in one tier, driven by the nets given."""
+
+    first: tuple
+    second: tuple
+    port_list: str = "in out vss"
+    name: str = "pair_block"
+
+    def ports(self):
+        return self.port_list.split()
+
+    def tiers(self):
+        return [[Slot("a", ROW, dict(self.first)), Slot("b", ROW, dict(self.second))]]
+
+
+def test_two_rows_share_their_nets():
+    block = Pair(tuple(NETS.items()), tuple(NETS.items()))
+    assert [instance.origin[1] for instance in block.layout().instances] == \
+        [block.layout().instances[0].origin[1]] * 2
+    assert [line for line in block.spice().splitlines() if line.startswith(("Xa", "Xb"))] == \
+        ["Xa out in vss vss small_row", "Xb out in vss vss small_row"]
+
+
+def test_port_that_reaches_no_instance_refused():
+    block = Pair(tuple(NETS.items()), tuple(NETS.items()), port_list="in out vss bias")
+    with pytest.raises(ValueError, match="ports bias of pair_block reach no instance"):
+        block.drawing()
+
+
+def test_net_with_one_pin_refused():
+    lonely = dict(NETS) | {"d": "lonely"}
+    block = Pair(tuple(NETS.items()), tuple(lonely.items()))
+    with pytest.raises(ValueError, match="nets lonely of pair_block reach one pin only"):
+        block.drawing()
+
+
+def test_slot_that_leaves_a_port_open_refused():
+    with pytest.raises(ValueError, match="has the ports d, g, s, vss"):
+        Instance("a", ROW, (("d", "out"), ("g", "in"), ("s", "vss")))
+
+
+def test_unknown_orientation_refused():
+    with pytest.raises(ValueError, match="orientation R90"):
+        Instance("a", ROW, tuple(NETS.items()), "R90")
+
+
+def test_mirrored_instance_turns_its_pins_upside_down():
+    plain, flipped = oriented(ROW.drawing(), "R0"), oriented(ROW.drawing(), "MX")
+    height = plain.bbox().height
+    for before, after in zip(plain.pins, flipped.pins):
+        assert after.box.y0 == height - before.box.y1 and after.box.x0 == before.box.x0
