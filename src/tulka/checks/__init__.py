@@ -11,10 +11,13 @@ import klayout.db as db
 
 from .. import tech
 from .dummies import find_arrays
-from .rings import corner, find_rings, outside
+from .rings import BadListing, Nets, assign, corner, find_rings, outside, read_listing, tie
 
 # first record of every GDS stream: length 6, HEADER, two-byte integer
 GDS_HEADER = b"\x00\x06\x00\x02"
+
+# the build writes a block's ring nets beside its GDS
+LISTING_SUFFIX = ".rings.json"
 
 
 class Unreadable(Exception):
@@ -98,24 +101,34 @@ def flat(layout: db.Layout, cell: db.Cell, layer: tech.Layer) -> db.Region:
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def flat_labels(layout: db.Layout, cell: db.Cell, layer: tech.Layer) -> list[db.Text]:
-    index = layout.find_layer(layer.gds, layer.label_datatype)
-    if index is None:
-        return []
-    return list(db.Texts(cell.begin_shapes_rec(index)).each())
-
-
 # ------------------------------------------------------------------------------
 # Checks of one file
 # ------------------------------------------------------------------------------
 
-def _check(report: Report, layout: db.Layout, cell: db.Cell) -> None:
+def listing_of(path: pathlib.Path) -> pathlib.Path:
+    return path.with_name(path.stem + LISTING_SUFFIX)
+
+
+def _check(report: Report, layout: db.Layout, cell: db.Cell, listing_path: pathlib.Path) -> None:
     dbu = layout.dbu
     report.cell = cell.name
+    cell.flatten(True)
+    try:
+        listing = read_listing(listing_path, cell.name)
+    except BadListing as error:
+        raise Unreadable(f"rings file {listing_path.name}: {error}") from error
 
     rings = find_rings(flat(layout, cell, tech.TAP), flat(layout, cell, tech.LI), flat(layout, cell, tech.MET1),
-                       flat(layout, cell, tech.NWELL), flat_labels(layout, cell, tech.MET1))
+                       flat(layout, cell, tech.NWELL))
     report.rings = len(rings)
+    unfound = assign(rings, listing, dbu, listing_path.name) if listing is not None else []
+
+    # ties, through the whole metal stack
+    nets = Nets(layout, cell) if rings else None
+    for ring in rings:
+        if ring.net is not None:
+            tie(ring, nets.labels(ring.metal["met1"]))
+
     for ring in rings:
         report.lines.append(ring.line(dbu))
         report.misses += not ring.passed
@@ -124,6 +137,8 @@ def _check(report: Report, layout: db.Layout, cell: db.Cell) -> None:
                 report.unmeasured += 1
             else:
                 report.gaps.append((gap * dbu, f"ring {ring.number} {layer}"))
+    report.lines += unfound
+    report.misses += len(unfound)
 
     # content that needs a ring
     needs = False
@@ -146,11 +161,12 @@ def _check(report: Report, layout: db.Layout, cell: db.Cell) -> None:
 
 
 def check_file(path: str | pathlib.Path) -> Report:
-    """Checks the top cell of one GDS file; every failure to check is an error."""
+    """Checks the top cell of one GDS file against its rings file, if any; every failure to check is an error."""
     report = Report(str(path))
+    path = pathlib.Path(path)
     try:
-        layout, cell = read(pathlib.Path(path))
-        _check(report, layout, cell)
+        layout, cell = read(path)
+        _check(report, layout, cell, listing_of(path))
     except Unreadable as error:
         report.error = str(error)
     except Exception as error:
@@ -180,5 +196,6 @@ def check_files(paths: list[str], echo: Callable[[str], None] = print) -> int:
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python -m tulka.checks",
                                      description="check the guard rings and resistor dummies of GDS files")
-    parser.add_argument("files", nargs="+", help="GDS files, each read from its one top cell")
+    parser.add_argument("files", nargs="+",
+                        help="GDS files, each read from its one top cell, with NAME.rings.json beside a block's")
     return check_files(parser.parse_args(argv).files)
