@@ -71,7 +71,15 @@ The sheets are built into `build/sheets` by `make views` and their views are not
 
 ## Layout checks
 
-`make check-layout` runs `python -m tulka.checks` on every built GDS. Every guard ring must be closed (its tap, li and met1 each one polygon with one hole) and tied (a met1 label of `vss` for a P+ ring or `vdd` for an N-well ring, or that name with a tile suffix), every diffusion and res_xhigh_po finger must lie inside a ring, and every row of a resistor array must start and end with a dummy finger tied to the ring. The check prints a line for each ring and array, names the largest gap of an open ring, and exits non-zero on any miss and on a missing or unreadable file.
+`make check-layout` runs `python -m tulka.checks` on every built GDS. Every guard ring must be closed (its tap, li and met1 each one polygon with one hole) and tied. A ring is tied when its met1 reaches a label of its net through li1, met1 to met5 and their vias, and no label of another net. A label may carry a tile suffix (`vdd_01`). A via3 inside capm joins the MiM top plate to met4 and not to met3, so the two plates of a capacitor stay apart. Every diffusion and res_xhigh_po finger must lie inside a ring, and every row of a resistor array must start and end with a dummy finger tied to the ring. The check prints a line for each ring, naming the net that it expects, and for each array. It names the largest gap of an open ring, and exits non-zero on any miss and on a missing or unreadable file.
+
+A block's build writes `NAME.rings.json` beside `NAME.gds`, where the check looks for it. Without that file every P+ ring is expected on `vss` and every N-well ring on `vdd`. With it, each ring found must match exactly one listed ring of its kind whose outer box agrees within 1 nm on every edge, and it takes that ring's net. A ring found but not listed, a listed ring not found, and a rings file that can't be read or that departs from Table 3 (another cell, a missing or unknown field, an unknown kind, a P+ ring on another net) each fail the GDS. Table 3 lists the fields of a rings file.
+
+| Field | Contents |
+|---|---|
+| `generator` | command that wrote the file |
+| `cell` | top cell of the GDS |
+| `rings` | one object per ring with `kind` (`p` or `n`, as in `GuardRing`), `net` (`vss` for every `p` ring) and `outer` (the outer tap box x0, y0, x1, y1 in um, in the GDS's own coordinates) |
 
 Two planted faults of `signoff/primitives.toml` are patches in `tests/faults/`: `ring_broken` cuts a 1 um gap into every P+ ring and must fail `make check-layout`, and `poly_spacing` brings a pair's gate within 0.20 um of the next and must fail drc.
 
