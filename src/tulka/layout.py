@@ -64,12 +64,60 @@ class Pin:
     use: str = "SIGNAL"
 
 
+class LayerIndex:
+    """Boxes of a shape list by layer, with their bounds, caught up as the list grows."""
+
+    def __init__(self, shapes: list[tuple[Layer, Box]]):
+        self.shapes = shapes
+        self.count = 0
+        self.last: tuple[Layer, Box] | None = None
+        self.layers: dict[Layer, list[Box]] = {}
+        self.bounds: list[int] | None = None
+
+    def current(self, shapes: list[tuple[Layer, Box]]) -> bool:
+        """Whether shapes is the indexed list, with every indexed entry still in it."""
+        if shapes is not self.shapes or len(shapes) < self.count:
+            return False
+        return self.count == 0 or shapes[self.count - 1] is self.last
+
+    def catch_up(self) -> None:
+        fresh = self.shapes[self.count:]
+        if not fresh:
+            return
+        # a Layer hashes all its fields on every lookup, so the loop finds
+        # each layer's list by the object's identity instead
+        by_identity = {}
+        for layer, box in fresh:
+            boxes = by_identity.get(id(layer))
+            if boxes is None:
+                boxes = by_identity[id(layer)] = self.layers.setdefault(layer, [])
+            boxes.append(box)
+        x0 = min(box.x0 for _, box in fresh)
+        y0 = min(box.y0 for _, box in fresh)
+        x1 = max(box.x1 for _, box in fresh)
+        y1 = max(box.y1 for _, box in fresh)
+        if self.bounds is None:
+            self.bounds = [x0, y0, x1, y1]
+        else:
+            bounds = self.bounds
+            bounds[:] = [min(bounds[0], x0), min(bounds[1], y0), max(bounds[2], x1), max(bounds[3], y1)]
+        self.count = len(self.shapes)
+        self.last = self.shapes[-1]
+
+
 @dataclass
 class Drawing:
-    """Shapes of one cell in integer nm, with its labelled pins."""
+    """Shapes of one cell in integer nm, with its labelled pins.
+
+    Shapes are only appended. The layer index catches up with every append,
+    through the methods or to the list itself, and is built again when the
+    list is replaced or its last indexed entry is gone. An entry overwritten
+    in place before that one is not seen.
+    """
 
     shapes: list[tuple[Layer, Box]] = field(default_factory=list)
     pins: list[Pin] = field(default_factory=list)
+    index: LayerIndex | None = field(default=None, init=False, repr=False, compare=False)
 
     def add(self, layer: Layer, box: Box) -> None:
         self.shapes.append((layer, box))
@@ -83,20 +131,33 @@ class Drawing:
         self.add(layer, box)
         self.pins.append(Pin(net, layer, box, use))
 
+    def add_pin(self, pin: Pin) -> None:
+        """Labels a shape that is already drawn."""
+        self.pins.append(pin)
+
+    def indexed(self) -> LayerIndex:
+        if self.index is None or not self.index.current(self.shapes):
+            self.index = LayerIndex(self.shapes)
+        self.index.catch_up()
+        return self.index
+
+    def boxes(self, layer: Layer) -> list[Box]:
+        """Boxes of one layer in drawing order."""
+        return list(self.indexed().layers.get(layer, ()))
+
     def bbox(self) -> Box:
-        boxes = [box for _, box in self.shapes]
-        if not boxes:
+        bounds = self.indexed().bounds
+        if bounds is None:
             raise ValueError("empty drawing has no bounding box")
-        result = boxes[0]
-        for box in boxes[1:]:
-            result = result.union(box)
-        return result
+        return Box(*bounds)
 
     def shifted(self, dx: int, dy: int) -> "Drawing":
-        moved = Drawing()
-        moved.shapes = [(layer, box.shift(dx, dy)) for layer, box in self.shapes]
-        moved.pins = [Pin(p.net, p.layer, p.box.shift(dx, dy), p.use) for p in self.pins]
-        return moved
+        # boxes and pins are frozen, so a copy that stays in place can share them
+        if dx == 0 and dy == 0:
+            return Drawing(list(self.shapes), list(self.pins))
+        shapes = [(layer, box.shift(dx, dy)) for layer, box in self.shapes]
+        pins = [Pin(p.net, p.layer, p.box.shift(dx, dy), p.use) for p in self.pins]
+        return Drawing(shapes, pins)
 
     def to_origin(self) -> "Drawing":
         box = self.bbox()

@@ -259,11 +259,11 @@ def enclose(content: Drawing, kind: str, width: float = 0.34) -> Drawing:
                      width=width, kind=kind)
     drawing = Drawing()
     drawing.extend(ring.drawing(), with_pins=True)
-    drawing.shapes.extend(content.shapes)
+    drawing.extend(content)
     outer = ring.outer_box
     for pin in content.pins:
         if pin.net != ring.net:
-            drawing.pins.append(pin)
+            drawing.add_pin(pin)
             continue
 
         # met2 out to the nearer side of the ring, via1 onto its met1

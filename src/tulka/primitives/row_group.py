@@ -36,7 +36,7 @@ def diff_spacing(left: MosRow, right: MosRow) -> tech.Rule:
 def least_offset(left: Drawing, right: Drawing, spacings) -> int:
     """Least shift of `right` that keeps every spacing to `left` and no overlap of their boxes."""
     def extent(drawing: Drawing, layer, side):
-        boxes = [box for shape_layer, box in drawing.shapes if shape_layer == layer]
+        boxes = drawing.boxes(layer)
         if not boxes:
             return None
         return max(box.x1 for box in boxes) if side == "right" else min(box.x0 for box in boxes)

@@ -67,8 +67,9 @@ class Composite(Primitive):
     def drawing(self) -> Drawing:
         drawing = Drawing()
         for tag, _, moved in self.placed():
-            drawing.shapes.extend(moved.shapes)
-            drawing.pins.extend(Pin(self.local(pin.net, tag), pin.layer, pin.box, pin.use) for pin in moved.pins)
+            drawing.extend(moved)
+            for pin in moved.pins:
+                drawing.add_pin(Pin(self.local(pin.net, tag), pin.layer, pin.box, pin.use))
         return drawing
 
 
@@ -92,7 +93,7 @@ class Tiled(Composite):
         size = unit.bbox()
         gap_x = gap_y = 0
         for layer, rule in SPACING.items():
-            boxes = [box for shape_layer, box in unit.shapes if shape_layer == layer]
+            boxes = unit.boxes(layer)
             if not boxes:
                 continue
             left = min(box.x0 for box in boxes)

@@ -42,8 +42,7 @@ def macro(name: str, drawing: Drawing) -> str:
     pin_boxes = {(pin.layer, pin.box) for pin in drawing.pins}
     lines.append("  OBS")
     for layer in tech.METALS:
-        boxes = [box for shape_layer, box in drawing.shapes
-                 if shape_layer == layer and (shape_layer, box) not in pin_boxes]
+        boxes = [box for box in drawing.boxes(layer) if (layer, box) not in pin_boxes]
         if boxes:
             lines.append(f"    LAYER {layer.name} ;")
             lines += [f"      {_rect(box)}" for box in sorted(set(boxes), key=lambda b: (b.y0, b.x0))]
