@@ -82,13 +82,13 @@ class RowGroup(Primitive):
         return "\n".join(lines)
 
     def content(self) -> Drawing:
-        placed = self.rows[0].core("0")
+        # the cores are kept on their rows, so they are copied in, never grown
+        placed = Drawing()
+        placed.extend(self.rows[0].core("0"), with_pins=True)
         for index, row in enumerate(self.rows[1:], start=1):
             core = row.core(str(index))
             spacings = SPACINGS + [(tech.DIFF, tech.DIFF, diff_spacing(self.rows[index - 1], row))]
-            moved = core.shifted(least_offset(placed, core, spacings), 0)
-            placed.shapes.extend(moved.shapes)
-            placed.pins.extend(moved.pins)
+            placed.extend(core.shifted(least_offset(placed, core, spacings), 0), with_pins=True)
         return placed
 
     def drawing(self) -> Drawing:
