@@ -52,6 +52,11 @@ def main() -> None:
     least = worst(margins)
     choice, lowest = booster_choice(rows)
     print(f"wrote {args.out / 'ota.json'}, margins.csv and predictions.csv")
+    for rounding in sizing.roundings:
+        group = rounding.group
+        print(f"matched {group.name}, a multiple of {group.pattern}:")
+        for name, sized, rounded in zip(group.devices, rounding.sized, rounding.rounded):
+            print(f"  {name:22s} {sized.fingers:3d} x {sized.w:.3f} um to {rounded.fingers:3d} x {rounded.w:.3f} um")
     print(f"least margin {1000 * least.margin:+.1f} mV: {least.device} at {least.corner}")
     print(f"least predicted DC gain {lowest['gain_db']:.1f} dB at {lowest['process']}, {lowest['temp']:g} C, "
           f"{lowest['vdd']:g} V: NMOS-side booster {choice}")

@@ -38,6 +38,13 @@ class Role:
 
 
 @dataclass(frozen=True)
+class Group:
+    name: str
+    devices: tuple[str, ...]
+    pattern: int
+
+
+@dataclass(frozen=True)
 class Design:
     operating: dict
     load: dict
@@ -45,6 +52,7 @@ class Design:
     compensation: dict
     roles: dict[str, Role]
     dac: dict
+    matched: dict[str, Group]
 
 
 def number(section: str, key: str, value) -> float:
@@ -106,4 +114,35 @@ def load(path: pathlib.Path = DESIGN) -> Design:
         roles[name] = Role(name, device, number(f"roles.{name}", "l", entry["l"]),
                            **{given[0]: number(f"roles.{name}", given[0], entry[given[0]])})
     return Design(sections["operating"], sections["load"], sections["currents"], sections["compensation"], roles,
-                  sections["dac"])
+                  sections["dac"], groups(path, data))
+
+
+def groups(path: pathlib.Path, data: dict) -> dict[str, Group]:
+    table = data.get("matched")
+    if not isinstance(table, dict):
+        raise DesignError(f"{path} has no [matched] tables")
+    result, owner = {}, {}
+    for name, entry in table.items():
+        if not isinstance(entry, dict):
+            raise DesignError(f"matched.{name} is not a table")
+        unknown = set(entry) - {"devices", "pattern"}
+        if unknown:
+            raise DesignError(f"matched.{name} has unknown keys {', '.join(sorted(unknown))}")
+
+        devices = entry.get("devices")
+        if not isinstance(devices, list) or not devices or not all(
+                isinstance(item, str) and len(item.split(".")) == 2 and all(item.split(".")) for item in devices):
+            raise DesignError(f"matched.{name}.devices = {devices!r} is not a list of cell.device names")
+        for item in devices:
+            if item in owner:
+                where = "twice in" if owner[item] == name else f"in both matched.{owner[item]} and"
+                raise DesignError(f"{item} is {where} matched.{name}")
+            owner[item] = name
+
+        pattern = entry.get("pattern")
+        if isinstance(pattern, bool) or not isinstance(pattern, int):
+            raise DesignError(f"matched.{name}.pattern = {pattern!r} is not a whole number of fingers")
+        if pattern < 1:
+            raise DesignError(f"matched.{name}.pattern = {pattern} is under 1")
+        result[name] = Group(name, tuple(devices), pattern)
+    return result

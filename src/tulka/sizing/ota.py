@@ -4,10 +4,10 @@
 
 import cmath
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from .. import tech
-from .design import Design, DesignError, Role
+from .design import Design, DesignError, Group, Role
 from .tables import Tables
 
 BOLTZMANN = 1.380649e-23
@@ -108,6 +108,36 @@ class Reader:
 
 
 # ------------------------------------------------------------------------------
+# Finger counts of matched groups
+# ------------------------------------------------------------------------------
+
+def rounded_count(fingers: int, pattern: int) -> int:
+    return -(-fingers // pattern) * pattern
+
+
+def refingered(device: Device, fingers: int) -> Device:
+    """The device's sized total width spread over `fingers`, on the grid and never under FINGER_MIN."""
+    finger = round(device.width * 1000 / fingers / tech.GRID_NM) * tech.GRID_NM
+    finger = max(finger, round(FINGER_MIN * 1000))
+    return replace(device, w=finger / 1000, fingers=fingers)
+
+
+def matched(devices: list[Device], pattern: int) -> list[Device]:
+    """Every device at the group's largest count, rounded up to a multiple of the pattern."""
+    if pattern < 1 or not devices:
+        raise DesignError(f"a group of {len(devices)} devices with pattern {pattern} cannot be matched")
+    fingers = rounded_count(max(device.fingers for device in devices), pattern)
+    return [refingered(device, fingers) for device in devices]
+
+
+@dataclass(frozen=True)
+class Rounding:
+    group: Group
+    sized: tuple[Device, ...]
+    rounded: tuple[Device, ...]
+
+
+# ------------------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------------------
 
@@ -124,6 +154,7 @@ class Sizing:
         if self.cascode_current <= 0:
             raise DesignError("currents.source must exceed currents.input, or the cascodes carry nothing")
         self.devices = self._devices()
+        self.roundings = [self._round(group) for group in design.matched.values()]
         self.capacitors = [Capacitor("comp", design.compensation["booster_n"], "d3", "vss"),
                            Capacitor("compp", design.compensation["booster_p"], "out", "vss")]
         self.resistor = Resistor("ref", op["source_drop"] / currents["reference"], "vdd", "vrefp")
@@ -213,6 +244,20 @@ class Sizing:
                                  vds=0.5),
         }
         return cells
+
+    def _round(self, group: Group) -> Rounding:
+        places = [tuple(name.split(".")) for name in group.devices]
+        for cell, device in places:
+            if cell not in self.devices:
+                raise DesignError(f"matched.{group.name} names {cell}.{device}, but there is no cell {cell}")
+            if device not in self.devices[cell]:
+                raise DesignError(f"matched.{group.name} names {cell}.{device}, but {cell} has no device {device}")
+
+        sized = [self.devices[cell][device] for cell, device in places]
+        rounded = matched(sized, group.pattern)
+        for (cell, device), new in zip(places, rounded):
+            self.devices[cell][device] = new
+        return Rounding(group, tuple(sized), tuple(rounded))
 
     def all_devices(self):
         for cell, devices in self.devices.items():
