@@ -27,9 +27,19 @@ to ``build/sizing/ota.json``, which the blocks read. Fingers lie between 1 and
 diodes of one role share one current density, so every mirror ratio is a
 ratio of widths.
 
-Table 1 gives the choices and the sizes they lead to, for one side.
+The finger counts of matched devices are rounded up to fit their layout,
+and ``make sizing`` reports the margins and predictions of the rounded
+sizes. Each side of a CMFB pair is drawn as two-finger units in ABBA order
+and needs a multiple of 4 fingers, and each side of the ``booster_p``
+mirror needs a multiple of 2 (the ``[matched]`` tables of
+``sizing/design.toml``). A device keeps its sized width over the new
+fingers, but no finger is made narrower than 1 um, so the CMFB pairs grow
+from 2.855 to 4.0 um.
 
-.. list-table:: Table 1. Design choices and sizes (make sizing)
+Table 1 gives the choices and the sizes they lead to, for one side, from
+``make sizing`` on 2026-12-21.
+
+.. list-table:: Table 1. Design choices and sizes (make sizing, 2026-12-21)
    :header-rows: 1
    :widths: 22 18 12 14 12 22
 
@@ -87,12 +97,18 @@ Table 1 gives the choices and the sizes they lead to, for one side.
      - gm/ID 18
      - 3 uA
      - 1.8 (1 x 1.755)
+   * - booster_p mirror
+     - nfet_01v8_lvt
+     - 2
+     - gm/ID 18
+     - 3 uA
+     - 7.96 (4 x 1.99), sized 3 x 2.655
    * - CMFB pairs
      - nfet_01v8_lvt
      - 0.5
      - gm/ID 16
      - 7.5 uA
-     - 2.9 (1 x 2.855)
+     - 4.0 (4 x 1.0), sized 1 x 2.855
 
 The supply current is 230 uA at tt, 27 C and 1.4 V, and at most 237 uA over
 the corners of Section 4, against the 500 uA row.
@@ -104,14 +120,19 @@ the corners of Section 4, against the 500 uA row.
 125 C, and 1.3 and 1.5 V, each device at its own source-to-body voltage, and
 writes the saturation margin Vds - Vdsat of each device to
 ``build/sizing/margins.csv``. A negative margin anywhere fails the target.
-The least margins are +14.4 mV (``booster_p.casc_out`` at ff, 125 C, 1.5 V),
-+19.6 mV (the folding source at ff, 125 C) and +21.6 mV (M3's PMOS load at
-ss, -40 C, 1.3 V). The resistor drop follows the resistor corner (15 % high
+In the run of 2026-12-21 the least margins are +14.4 mV
+(``booster_p.casc_out`` at ff, 125 C, 1.5 V), +19.6 mV (the folding source
+at ff, 125 C) and +21.6 mV (M3's PMOS load at ss, -40 C, 1.3 V), the same
+as before the rounding. The wider CMFB pairs run at a lower current
+density, which raises their tails' least margin from +48.0 to +63.3 mV and
+lowers their own from +319.4 to +313.9 mV. The booster mirror's output
+keeps +173.6 mV. The resistor drop follows the resistor corner (15 % high
 at ss, 15 % low at ff), which sets the folding sources' room at ff and M5's
 at ss.
 
 Table 2 compares the nodes of the plan's Table 3 with the schematic bench at
-1.3 V (``benches/ota_schematic.py``, Section 4).
+1.3 V (``benches/ota_schematic.py``, Section 4). The bench columns come from
+the run of Section 4, which was made before the counts were rounded.
 
 .. list-table:: Table 2. Node voltages at 1.3 V, plan against the bench
    :header-rows: 1
