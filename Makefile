@@ -8,7 +8,7 @@ PY      := PYTHONPATH=src $(VENV)/bin/python
 CONFIGS := primitives frontend
 WORKERS ?= $(shell nproc)
 
-.PHONY: all deps views lef tables sizing schematics ota-bench plots gradient mc500 signoff test check-layout clean
+.PHONY: all deps views lef pictures tables sizing schematics ota-bench plots gradient mc500 signoff test check-layout clean
 
 all: signoff
 
@@ -28,13 +28,13 @@ $(VENV)/stamp: pyproject.toml
 # ------------------------------------------------------------------------------
 
 SHEETS  := build/sheets/stamp
-GENERATORS := $(wildcard src/tulka/*.py src/tulka/primitives/*.py src/tulka/views/*.py)
+GENERATORS := $(filter-out src/tulka/views/picture.py,$(wildcard src/tulka/*.py src/tulka/primitives/*.py src/tulka/views/*.py))
 
 views: deps schematics $(SHEETS)
 	$(PY) -m tulka.build primitives --out build
 	$(PY) -m tulka.build frontend --out build
 
-# the round-trip sheets take half a minute, so they are drawn again only when a generator changes
+# the round-trip sheets are drawn again only when a generator changes
 $(SHEETS): $(GENERATORS) | $(VENV)/stamp
 	$(PY) -m tulka.build sheets --out build/sheets
 	touch $@
@@ -43,6 +43,14 @@ $(SHEETS): $(GENERATORS) | $(VENV)/stamp
 lef: views
 	mkdir -p lef
 	cp build/lef/*.lef lef/
+
+# layout pictures of the drawn blocks in doc/ota.rst, committed with their generator
+PICTURED := booster_n booster_p cmfb
+
+pictures: views
+	@for cell in $(PICTURED); do \
+	  $(PY) -m tulka.views.picture build/gds/$$cell.gds doc/figures/$$cell.png || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # gm/ID tables: one ngspice thread per run, each run in its own folder
