@@ -44,4 +44,4 @@ con voutn 0 {cnext}
 
 * starting values near the held state's solution
 .nodeset v(servo)=0 v(voutp)={vocm} v(voutn)={vocm} v(xdut.vxp)={vcmi} v(xdut.vxn)={vcmi}
-+ v(xdut.xnetwork.n1)={vcmi+(vrefp-vcmi)*su-(vrefp-vcmi)*sd} v(xdut.xnetwork.n2)={vcmi-(vrefp-vcmi)*su+(vrefp-vcmi)*sd}
++ v(xdut.n1)={vcmi+(vrefp-vcmi)*su-(vrefp-vcmi)*sd} v(xdut.n2)={vcmi-(vrefp-vcmi)*su+(vrefp-vcmi)*sd}

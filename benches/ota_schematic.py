@@ -34,12 +34,15 @@ CROSSINGS = [("ss", "low", 125, 1.3), ("ff", "high", 125, 1.3), ("sf", "typical"
 
 
 def netlist(sizing: str) -> str:
-    """Every block, an ota_core that exposes its booster input on xp, and the network's arrays."""
-    core = OtaCore(sizing).spice()
-    probe = core.replace(".subckt ota_core inp inn outp outn cmfb_ctl ibias vdd vss",
-                         ".subckt ota_core_probe inp inn outp outn cmfb_ctl ibias vdd vss xp xpb yp ypb")
+    """Every block, an ota_core whose boosters on xp and yp take their inputs from xpb and ypb, and the
+    network's arrays."""
+    core = OtaCore(sizing)
+    ports = " ".join(core.ports())
+    probe = core.spice().replace(f".subckt ota_core {ports}", f".subckt ota_core_probe {ports} xpb ypb")
     probe = probe.replace("Xbnp xp gnp", "Xbnp xpb gnp").replace("Xbpp yp vrefp", "Xbpp ypb vrefp")
     probe = probe.replace(".ends ota_core", ".ends ota_core_probe")
+    if f".subckt ota_core_probe {ports} xpb ypb" not in probe:
+        raise SystemExit("the ports of ota_core were not found in its .subckt line")
     if "Xbnp xpb gnp" not in probe or "Xbpp ypb vrefp" not in probe:
         raise SystemExit("the boosters on xp and yp were not found in ota_core")
     return "\n".join([Ota(sizing).spice(), probe, RD_ARRAY.spice(), C_ARRAY.spice()])

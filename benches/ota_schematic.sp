@@ -55,7 +55,7 @@ ibp 0 xpb dc 0 ac {ib}
 vyp ypb yp dc 0 ac {vy}
 iyp 0 ypb dc 0 ac {iy}
 
-xcore inp inn outp outn ctl_core ibias vdd vss xp xpb yp ypb ota_core_probe
+xcore inp inn outp outn ctl_core xp xn yp yn ibias vdd vss xpb ypb ota_core_probe
 xcmfb outp outn vocm ctl_cmfb ibias vdd vss cmfb
 
 .control

@@ -84,9 +84,10 @@ COLD = ".option noopiter"
 
 # nodes preset from the first operating point: every node for a deck that
 # stays in one DAC state, the OTA's alone for one that changes state (xota.n
-# in the schematic, xota_n in a flat netlist)
+# in the schematic, xota_n in a flat netlist, and the OTA's nets that are the
+# integrator's own, with their RC pieces)
 EVERY = re.compile(r"^v\(", re.I)
-STILL = re.compile(r"^v\(xdut\.xota[._]", re.I)
+STILL = re.compile(r"^v\(xdut\.(?:xota[._]|(?:cmfb_ctl|xp|xn|yp|yn)(?:__\w+)?\))", re.I)
 WARM = {"op": STILL, "dac": STILL, "noise": STILL}
 
 

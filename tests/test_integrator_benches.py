@@ -36,9 +36,9 @@ def rd_at_tt() -> float:
 
 def offset(netlist: str, millivolts: float) -> str:
     """A copy whose OTA sees its positive input millivolts above vxp."""
-    line = "Xota vxp vxn voutp voutn vocm ibias vdd vss ota"
+    line = "Xota vxp vxn voutp voutn vocm cmfb_ctl xp xn yp yn ibias vdd vss ota"
     assert netlist.count(line) == 1
-    return netlist.replace(line, f"Xota vxp_off vxn voutp voutn vocm ibias vdd vss ota\n"
+    return netlist.replace(line, f"Xota vxp_off vxn voutp voutn vocm cmfb_ctl xp xn yp yn ibias vdd vss ota\n"
                                  f"Vplanted vxp_off vxp {millivolts:g}m")
 
 

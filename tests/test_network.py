@@ -5,6 +5,7 @@
 import csv
 import json
 import pathlib
+import re
 
 import pytest
 
@@ -15,7 +16,8 @@ from tulka.sizing import network as sizing
 from tulka.sizing.design import load
 from tulka.sizing.sweep import corner_models
 
-surgery = bench_module("loop_probe").surgery
+loop_probe = bench_module("loop_probe")
+surgery = loop_probe.surgery
 
 NETWORK = ROOT / "build" / "sizing" / "network.json"
 TABLE = ROOT / "build" / "sizing" / "network.csv"
@@ -105,10 +107,42 @@ def test_rin_at_tt_within_1_pct_of_r_in(tmp_path):
 # Netlists
 # ------------------------------------------------------------------------------
 
+def integrator() -> str:
+    return Integrator((ROOT / "build" / "sizing" / "ota.json").read_text(), NETWORK.read_text()).spice()
+
+
 def test_ports_follow_the_cell_table():
-    text = Integrator((ROOT / "build" / "sizing" / "ota.json").read_text(), NETWORK.read_text()).spice()
-    assert ".subckt network vinp vinn vxp vxn outp outn vrefp vrefn up dn rz vdd vss" in text
+    text = integrator()
+    assert ".subckt ota_core inp inn outp outn cmfb_ctl xp xn yp yn ibias vdd vss" in text
+    assert ".subckt ota inp inn outp outn vocm cmfb_ctl xp xn yp yn ibias vdd vss" in text
+    assert ".subckt network vinp vinn vxp vxn outp outn n1 n2 vrefp vrefn up dn rz vdd vss" in text
     assert ".subckt integrator vinp vinn voutp voutn vrefp vrefn vocm up dn rz ibias vdd vss" in text
+
+
+def test_benches_name_nets_of_the_integrator_itself():
+    # every net that a bench presets, reads or probes inside xdut, by its exact name
+    flat = surgery.flatten(surgery.parse(integrator()), "integrator")
+    own = {net for net in flat.nets if "." not in net}
+    harness = (ROOT / "benches" / "harness.sp").read_text()
+    preset = set(re.findall(r"v\(xdut\.([^()\s]+)\)", harness))
+    assert preset == {"vxp", "vxn", "n1", "n2"}
+    read = set()
+    for deck in (ROOT / "benches").glob("*.sp"):
+        read |= set(re.findall(r"v\(xdut\.([^()\s]+)\)", deck.read_text()))
+    probed = {*loop_probe.DIFFERENTIAL, *loop_probe.SINGLE.values()}
+    assert probed == {"vxp", "vxn", "cmfb_ctl", "xp", "xn", "yp", "yn"}
+    assert preset | read | probed <= own
+    assert all(surgery.resolve(flat, label) == label for label in probed)
+
+
+def test_probe_nets_hold_the_gates_of_the_ota_core():
+    # each probed net of the integrator moves exactly the gates that its namesake in ota_core moves
+    flat = surgery.flatten(surgery.parse(integrator()), "integrator")
+    core = surgery.flatten(surgery.parse(integrator()), "ota_core")
+    for label in ("cmfb_ctl", "xp", "xn", "yp", "yn"):
+        inside = surgery.break_gates(core, label, f"moved_{label}")
+        assert inside
+        assert surgery.break_gates(flat, label, f"moved_{label}") == [f"xota_core_{name[1:]}" for name in inside]
 
 
 def test_switches_sit_where_the_states_need_them():

@@ -46,3 +46,10 @@ def test_bench_meets_the_rows_at_tt(compared):
     assert min(bench["pm_diff_deg"], bench["pm_cm_deg"], bench["pm_booster_n_deg"],
                bench["pm_booster_p_deg"]) >= 55
     assert bench["vin_uvrms"] <= 60
+
+
+def test_probe_core_keeps_the_ports_of_ota_core():
+    sizing = (ROOT / "build" / "sizing" / "ota.json").read_text()
+    text = ota_schematic.netlist(sizing)
+    assert ".subckt ota_core_probe inp inn outp outn cmfb_ctl xp xn yp yn ibias vdd vss xpb ypb" in text
+    assert "Xbnp xpb gnp" in text and "Xbpp ypb vrefp" in text

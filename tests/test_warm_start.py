@@ -12,13 +12,32 @@ WARM = CASES / "warm"
 
 
 def test_only_the_otas_nodes_are_preset_for_a_deck_that_changes_state():
+    # inside xota by their schematic and flat names, and the OTA's nets that are the integrator's own
     assert run_deck.nodesets(WARM / "mixed.ic", run_deck.STILL) == {
-        "v(xdut.xota.xcore.yn)": "1.08686", "v(xdut.xota.cmfb_ctl)": "0.802693",
-        "v(xdut.xota_xcore_tail)": "0.197101"}
+        "v(xdut.xota.xcore.tail)": "0.197101", "v(xdut.yn)": "1.08686", "v(xdut.cmfb_ctl)": "0.802693",
+        "v(xdut.xp)": "0.375527", "v(xdut.xota_xcore_gnp)": "0.980418", "v(xdut.cmfb_ctl__2)": "0.802694"}
+
+
+@pytest.mark.parametrize("node, preset", [
+    ("v(xdut.xota.xcore.tail)", True),
+    ("v(xdut.xota_xcore_tail)", True),
+    ("v(xdut.cmfb_ctl)",        True),
+    ("v(xdut.cmfb_ctl__1)",     True),
+    ("v(xdut.xn)",              True),
+    ("v(xdut.yp)",              True),
+    ("v(xdut.xpb)",             False),
+    ("v(xdut.cmfb_ctl2)",       False),
+    ("v(xdut.xotax.n)",         False),
+    ("v(xdut.n1)",              False),
+    ("v(xdut.vxn)",             False),
+    ("v(yn)",                   False),
+])
+def test_still_pattern_just_past_each_name(node, preset):
+    assert bool(run_deck.STILL.match(node)) == preset
 
 
 def test_every_node_is_preset_for_a_deck_in_one_state():
-    assert len(run_deck.nodesets(WARM / "mixed.ic", run_deck.EVERY)) == 8
+    assert len(run_deck.nodesets(WARM / "mixed.ic", run_deck.EVERY)) == 14
 
 
 @pytest.mark.parametrize("name", ["garbled.ic", "not_finite.ic"])
@@ -78,11 +97,11 @@ def test_only_runs_without_starting_values_skip_the_direct_newton_attempt(tmp_pa
 
 
 def test_warm_start_replaces_the_decks_own_value_of_a_node_and_keeps_the_rest(tmp_path):
-    deck = ("* title\nv1 a 0 1\n.nodeset v(servo)=0 v(voutp)={vocm}\n+ v(xdut.xnetwork.n1)={vcmi+0.4*su}\n"
+    deck = ("* title\nv1 a 0 1\n.nodeset v(servo)=0 v(voutp)={vocm}\n+ v(xdut.n1)={vcmi+0.4*su}\n"
             ".control\nop\n.endc\n")
     text = run_deck.compose(deck, tmp_path / "h", tmp_path / "c", starts={"v(voutp)": "0.78", "v(a)": "1"})
     nodesets = [line for line in text.splitlines() if line.startswith(".nodeset")]
-    assert nodesets == [".nodeset v(servo)=0", ".nodeset v(xdut.xnetwork.n1)={vcmi+0.4*su}",
+    assert nodesets == [".nodeset v(servo)=0", ".nodeset v(xdut.n1)={vcmi+0.4*su}",
                         ".nodeset v(voutp)=0.78", ".nodeset v(a)=1"]
 
 

@@ -12,7 +12,7 @@ from .ota import Ota
 
 NETWORK_SIZING = pathlib.Path("build/sizing/network.json")
 
-NETWORK_PORTS = "vinp vinn vxp vxn outp outn vrefp vrefn up dn rz vdd vss"
+NETWORK_PORTS = "vinp vinn vxp vxn outp outn n1 n2 vrefp vrefn up dn rz vdd vss"
 INTEGRATOR_PORTS = "vinp vinn voutp voutn vrefp vrefn vocm up dn rz ibias vdd vss"
 DRIVER_PORTS = "in hi lo vdd vss"
 
@@ -124,7 +124,13 @@ class Network:
 
 @dataclass(frozen=True)
 class Integrator:
-    """The OTA and the network; the summing nodes vxp and vxn are the OTA's inputs."""
+    """The OTA and the network; the summing nodes vxp and vxn are the OTA's inputs.
+
+    n1, n2, cmfb_ctl and the booster inputs xp, xn, yp and yn are brought up as
+    nets of the integrator, because the benches preset and probe them, and the
+    extracted netlist names an inner net by its path (xota_cmfb_ctl) where the
+    schematic names it xota.cmfb_ctl.
+    """
 
     ota_sizing: str
     network_sizing: str
@@ -134,6 +140,6 @@ class Integrator:
         return "\n".join([Ota(self.ota_sizing).spice(), Network(self.network_sizing).spice(),
                           "* integrator: the OTA and its network",
                           f".subckt {self.name} {INTEGRATOR_PORTS}",
-                          "Xota vxp vxn voutp voutn vocm ibias vdd vss ota",
-                          "Xnetwork vinp vinn vxp vxn voutp voutn vrefp vrefn up dn rz vdd vss network",
+                          "Xota vxp vxn voutp voutn vocm cmfb_ctl xp xn yp yn ibias vdd vss ota",
+                          "Xnetwork vinp vinn vxp vxn voutp voutn n1 n2 vrefp vrefn up dn rz vdd vss network",
                           f".ends {self.name}", ""])

@@ -14,9 +14,9 @@ SIZING = pathlib.Path("build/sizing/ota.json")
 PORTS = {
     "booster_n": "in out vdd vss vbn vbp",
     "booster_p": "in ref out vdd vss vbn vbp vbc",
-    "ota_core": "inp inn outp outn cmfb_ctl ibias vdd vss",
+    "ota_core": "inp inn outp outn cmfb_ctl xp xn yp yn ibias vdd vss",
     "cmfb": "outp outn vocm cmfb_ctl ibias vdd vss",
-    "ota": "inp inn outp outn vocm ibias vdd vss",
+    "ota": "inp inn outp outn vocm cmfb_ctl xp xn yp yn ibias vdd vss",
 }
 INSTANCES = {
     "ota_core": [
@@ -26,7 +26,7 @@ INSTANCES = {
         ("bpp", "booster_p", "yp vrefp gpp vdd vss ibias vbp vbc"),
     ],
     "ota": [
-        ("core", "ota_core", "inp inn outp outn cmfb_ctl ibias vdd vss"),
+        ("core", "ota_core", "inp inn outp outn cmfb_ctl xp xn yp yn ibias vdd vss"),
         ("cmfb", "cmfb", "outp outn vocm cmfb_ctl ibias vdd vss"),
     ],
 }
