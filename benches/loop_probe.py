@@ -43,7 +43,8 @@ surgery = load("surgery", ROOT / "src" / "tulka" / "checks" / "surgery.py")
 CELL = "integrator"
 PORTS = "vinp vinn voutp voutn vrefp vrefn vocm up dn rz ibias vdd vss"
 
-# broken nets: the summing nodes as one differential probe, and single probes
+# broken nets of the integrator itself: the summing nodes as one differential
+# probe, and single probes
 DIFFERENTIAL = ("vxp", "vxn")
 SINGLE = {"cm": "cmfb_ctl", "booster_xp": "xp", "booster_xn": "xn", "booster_yp": "yp", "booster_yn": "yn"}
 SWEEP = "dec 20 10k 10g"

@@ -98,6 +98,30 @@ def test_missing_label_fails(tmp_path):
         loop_probe.bench("dcgain", netlist)
 
 
+# cmfb_ctl is a net of the OTA inside, not of the integrator
+INNER_CMFB = "\n".join([
+    ".subckt ota inp inn outp outn vdd vss",
+    "XMinp outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1",
+    "XMinn outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1",
+    "XMsrcp outp cmfb_ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1",
+    "XMsrcn outn cmfb_ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1",
+    ".ends ota",
+    ".subckt integrator vinp vinn voutp voutn vrefp vrefn vocm up dn rz ibias vdd vss",
+    "xota vxp vxn voutp voutn vdd vss ota",
+    "r1 vinp vxp 1k", "r2 vinn vxn 1k",
+    ".ends integrator", ""])
+
+
+def test_label_inside_the_ota_alone_fails():
+    with pytest.raises(loop_probe.surgery.SurgeryError, match="net cmfb_ctl is missing"):
+        loop_probe.bench("loop", INNER_CMFB)
+
+
+def test_summing_nodes_of_the_integrator_itself_are_broken():
+    flat, _ = loop_probe.bench("dcgain", INNER_CMFB)
+    assert "xota_minp voutn probe_gate_vxp xota.tail vss" in flat
+
+
 @pytest.mark.parametrize("order", [(61.0, 58.9, 70.0, 65.0), (65.0, 70.0, 58.9, 61.0)])
 def test_least_booster_margin_in_either_order(order):
     values = {f"pm_{name}_deg": margin for name, margin in zip(("booster_xp", "booster_xn", "booster_yp",

@@ -38,7 +38,7 @@ def test_loads_alone_under_system_python():
 @pytest.mark.parametrize("case, top, label, moved, diode, diode_gate", [
     ("amp",    "top",   "cmfb_ctl", ["xamp_msrcp_0", "xamp_msrcn_0"], "xcmfb_mdiode_0", "cmfb_ctl"),
     ("amp",    "top",   "bias",     ["xamp_mtail_0", "xcmfb_mtail_0"], "xmbias_0",       "bias"),
-    ("pieces", "integ", "vbn",      ["xota_msink_0"],                  "xota_mdiode_0",  "xota.vbn__1"),
+    ("pieces", "integ", "xota.vbn", ["xota_msink_0"],                  "xota_mdiode_0",  "xota.vbn__1"),
 ])
 def test_break_moves_gates_and_keeps_diodes(case, top, label, moved, diode, diode_gate):
     netlist = flat(case, top)
@@ -98,11 +98,10 @@ print v(x1.xamp.tail) v(x2.xamp.tail) v(x1.cmfb_ctl) v(ctl) v(hierp) v(flatp)
     ("amp",    "vxp",       "probe_gate", "net vxp is missing"),
     ("amp",    "mid",       "probe_gate", "no gate to break on net mid"),
     ("amp",    "xamp.tail", "probe_gate", "no gate to break on net xamp.tail"),
-    ("amp",    "d1",        "probe_gate", "only diode-connected xcmfb_mload_0"),
-    ("amp",    "tail",      "probe_gate", "ambiguous, it names xamp.tail, xcmfb.tail"),
+    ("amp",    "xcmfb.d1",  "probe_gate", "only diode-connected xcmfb_mload_0"),
     ("amp",    "cmfb_ctl",  "bias",       "new node bias is a net"),
-    ("pieces", "vxp",       "probe_gate", "xota_msrc_1 on xota.vxp__1"),
-    ("pieces", "vxn",       "probe_gate", "xota_msrc_3 on xota.vxn.t2"),
+    ("pieces", "xota.vxp",  "probe_gate", "xota_msrc_1 on xota.vxp__1"),
+    ("pieces", "xota.vxn",  "probe_gate", "xota_msrc_3 on xota.vxn.t2"),
 ])
 def test_break_refused(case, label, new_node, message):
     netlist = flat(case, "top" if case == "amp" else "integ")
@@ -110,6 +109,30 @@ def test_break_refused(case, label, new_node, message):
     with pytest.raises(surgery.SurgeryError, match=message):
         surgery.break_gates(netlist, label, new_node)
     assert [device.line() for device in netlist.devices] == before
+
+
+# inner nets named by their last component alone
+@pytest.mark.parametrize("case, top, label", [
+    ("amp",    "top",   "d1"),
+    ("amp",    "top",   "tail"),
+    ("pieces", "integ", "vbn"),
+    ("pieces", "integ", "vxp"),
+])
+def test_label_found_only_by_its_suffix_is_missing(case, top, label):
+    with pytest.raises(surgery.SurgeryError, match=rf"net {label} is missing from the flat netlist of {top}$"):
+        surgery.break_gates(flat(case, top), label, "probe_gate")
+
+
+@pytest.mark.parametrize("label, message", [
+    ("xota.vxp", "net xota.vxp is missing from the flat netlist of integ, only its pieces xota.vxp__1 are$"),
+    ("vxp",      "net vxp is missing from the flat netlist of integ$"),
+])
+def test_missing_net_names_its_own_pieces(label, message):
+    netlist = flat("pieces", "integ")
+    for device in netlist.devices:
+        device.nodes = ["xota.vxq" if node == "xota.vxp" else node for node in device.nodes]
+    with pytest.raises(surgery.SurgeryError, match=message):
+        surgery.resolve(netlist, label)
 
 
 @pytest.mark.xfail(strict=True, reason="pieces are found by name only, a gate behind a parasitic R on a "

@@ -336,19 +336,21 @@ def _pieces(flat: Flat, net: str) -> list[str]:
 
 
 def resolve(flat: Flat, label: str) -> str:
-    """The flat net of a label: the exact name, else the one net whose trailing components equal it."""
+    """The flat net of a label, by its exact name only.
+
+    No match on the last component is tried, because an extracted netlist
+    names an inner net by its schematic path (xota_cmfb_ctl for xota.cmfb_ctl),
+    and such a match would find one net in the schematic and another or none
+    in the extraction.
+    """
     label = label.lower()
     nets = flat.nets
     if label in nets:
         return label
-    matches = sorted(net for net in nets if net.endswith("." + label))
-    if not matches:
-        pieces = _pieces(flat, label)
-        found = f", only its pieces {', '.join(pieces)} are" if pieces else ""
-        raise SurgeryError(f"net {label} is missing from the flat netlist of {flat.top}{found}")
-    if len(matches) > 1:
-        raise SurgeryError(f"net {label} is ambiguous, it names {', '.join(matches)}")
-    return matches[0]
+    pattern = re.compile(rf"{re.escape(label)}(?:__\d+|\.[nt]\d+)")
+    pieces = sorted(net for net in nets if pattern.fullmatch(net))
+    found = f", only its pieces {', '.join(pieces)} are" if pieces else ""
+    raise SurgeryError(f"net {label} is missing from the flat netlist of {flat.top}{found}")
 
 
 def break_gates(flat: Flat, label: str, new_node: str) -> list[str]:
