@@ -32,6 +32,10 @@ one operating point in every state while the network's nodes move with it;
 with the network's nodes preset as well, the +1 state fell back to gmin
 stepping (tt, 27 C, 1.4 V), and with the OTA's alone the loop deck did at tt
 and -40 C, where its probe nets are outside the OTA's names.
+
+ngspice drops a .nodeset or .ic on a node that does not exist with a warning
+and runs on. Such a run stops the bench at once with the node named, and no
+further aid is tried, because the name is wrong in every run.
 """
 
 import math
@@ -57,6 +61,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|no such command|is not a valid .* line|^\s*undefined parameter|"
                    r"unable to open|too (few|many) parameters", re.I)
+IGNORED = re.compile(r"^\s*warning\s*:\s*(?:nodeset|ic)\b(?:.*?\bnode\s*-\s*(\S+?),)?.*\bignored\b", re.I)
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
              "set enable_noisy_r\n")
 
@@ -149,6 +154,16 @@ def errors(output: str) -> list[str]:
     return [line.strip() for line in output.splitlines() if ERROR.search(line)]
 
 
+def ignored(output: str) -> list[str]:
+    """The nodes of every preset that ngspice ignored, or the whole warning where it names none."""
+    found = []
+    for line in output.splitlines():
+        match = IGNORED.match(line)
+        if match:
+            found.append(match.group(1) or line.strip())
+    return found
+
+
 def figures(output: str) -> dict[str, float]:
     """Every 'name = number' line; a value that is not a finite number fails."""
     values = {}
@@ -175,6 +190,10 @@ def ngspice(text: str, folder: pathlib.Path, name: str) -> str:
                             env=dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(folder)))
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
+    missing = ignored(output)
+    if missing:
+        raise BenchError(f"ngspice ignored the preset of {', '.join(missing)}, no such node; "
+                         f"see {folder / (name + '.log')}")
     if result.returncode != 0:
         raise BenchError(f"ngspice exit {result.returncode}; see {folder / (name + '.log')}")
     return output

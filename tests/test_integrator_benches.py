@@ -6,6 +6,7 @@ import csv
 import math
 import os
 import pathlib
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -290,3 +291,46 @@ def test_missing_include_fails(tmp_path):
 def test_deck_without_title_fails(tmp_path):
     with pytest.raises(run_deck.BenchError, match="title"):
         run("", "* no cells\n", tmp_path, TT)
+
+
+# ------------------------------------------------------------------------------
+# Presets on missing nodes
+# ------------------------------------------------------------------------------
+
+def preset_deck(presets: str) -> str:
+    return (f"* presets\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n{presets}\n"
+            ".control\nop\nlet vb = v(b)\necho \"vb = $&vb\"\ntran 1n 10n\n.endc\n")
+
+
+@pytest.mark.parametrize("presets, node", [
+    (".nodeset v(b)=0.5 v(nosuch)=0.3", "nosuch"),
+    (".nodeset v(xdut.xnetwork.n1)=0.7", "xdut.xnetwork.n1"),
+    (".ic v(b)=0.5 v(nosuch)=0.3",      "nosuch"),
+])
+def test_preset_on_a_missing_node_stops_the_bench(tmp_path, presets, node):
+    with pytest.raises(run_deck.BenchError, match=rf"ignored the preset of {re.escape(node)}, no such node"):
+        run(preset_deck(presets), "* no cells\n", tmp_path, TT)
+    # no aid is tried after the first run
+    assert (tmp_path / "run_0.log").is_file()
+    assert not (tmp_path / "run_1.log").exists()
+
+
+def test_preset_on_a_missing_node_stops_a_warm_bench_at_its_first_run(tmp_path):
+    with pytest.raises(run_deck.BenchError, match="ignored the preset of nosuch"):
+        run(preset_deck(".nodeset v(nosuch)=0.3"), "* no cells\n", tmp_path, TT, warm=run_deck.EVERY)
+    assert not (tmp_path / "run_0.log").exists()
+
+
+def test_presets_on_existing_nodes_pass(tmp_path):
+    values = run(preset_deck(".nodeset v(b)=0.5\n.ic v(a)=1 v(b)=0.5"), "* no cells\n", tmp_path, TT)
+    assert values["vb"] == pytest.approx(0.5) and values["op_aid"] == 0
+
+
+@pytest.mark.parametrize("output, found", [
+    ("Warning : Nodeset on non-existent node - xdut.n1, ignored\n", ["xdut.n1"]),
+    ("Warning : IC on non-existent node - x1.q, ignored\n   Please check line .ic v(x1.q)=0.3\n", ["x1.q"]),
+    ("warning: nodeset on node n3 ignored\n", ["warning: nodeset on node n3 ignored"]),
+    ("Warning: Command wrnodev is ignored!\nWarning : Nodeset on node ok\n", []),
+])
+def test_ignored_presets_read_from_the_log(output, found):
+    assert run_deck.ignored(output) == found
