@@ -27,10 +27,18 @@ Table 1 lists the cells and their ports.
      - Ports
    * - ``network``
      - Rin array, Rd array, C array, S1 to S5, three drivers
-     - vinp vinn vxp vxn outp outn vrefp vrefn up dn rz vdd vss
+     - vinp vinn vxp vxn outp outn n1 n2 vrefp vrefn up dn rz vdd vss
    * - ``integrator``
      - ``ota`` and ``network``
      - vinp vinn voutp voutn vrefp vrefn vocm up dn rz ibias vdd vss
+
+Every net that a bench presets, reads or probes inside the integrator is a
+net of the integrator's own subcircuit. n1 and n2 are ports of ``network``,
+and cmfb_ctl and the booster inputs xp, xn, yp and yn are ports of
+``ota_core`` and ``ota``, so each has one name in the schematic and in the
+sign-off command's extraction, which names an inner net by its schematic path
+(xota_cmfb_ctl for xota/cmfb_ctl) and under a layout fault keeps only the top
+cell's labels.
 
 ``Network`` and ``Integrator`` (``src/tulka/blocks/network.py``) write the
 schematics into ``build/spice`` from ``build/sizing/network.json``. Every
@@ -158,9 +166,11 @@ integrator and move the gate terminals on each labelled net to a probe node
 keeps its place, so at cmfb_ctl only the PMOS source gates move and the CMFB
 diode load stays a diode. The surgery stops with an error when the net is
 missing, when it holds no gate, or when a gate sits on a piece of the net left
-by extraction. The differential and common-mode probes inject in the same two
-runs, because the symmetric schematic keeps the two modes apart; each booster
-probe has two runs of its own.
+by extraction. A net is found by its exact name only, so a label that names
+an inner net by its last component alone is missing. The differential and
+common-mode probes inject in the same two runs, because the symmetric
+schematic keeps the two modes apart; each booster probe has two runs of its
+own.
 
 All benches run through ``benches/run_deck.py``, which gives ngspice the
 sign-off command's header and cells and ``enable_noisy_r``. Now and then a
@@ -173,6 +183,13 @@ factor of 10 or 30, the servo gain raised to 0.3 or lowered to 0.03, a
 tighter tolerance, a smaller gmin), and ``op_aid`` prints the one used. The
 harness itself steps gmin by a factor of 3 rather than ngspice's 10. A run in
 which every aid reports an error gives no figure.
+
+ngspice drops a ``.nodeset`` or ``.ic`` on a node that does not exist with a
+warning and runs on from other starting values. ngspice 45 prints
+``Warning : Nodeset on non-existent node - NAME, ignored`` for the first and
+``Warning : IC on non-existent node - NAME, ignored`` for the second. The runner stops the bench at the first such
+warning with the node named and tries no further aid, because no aid can mend
+a wrong name.
 
 An operating point solved from the harness's starting values begins with
 gmin stepping and skips ngspice's direct Newton attempt, which never
@@ -188,8 +205,12 @@ nodesets, so that each later operating point takes about ten iterations.
 ``loop``, whose analyses all hold the zero state, presets every node. The
 others change the DAC state between analyses and preset the OTA's nodes
 alone, beside the harness's starting values of the outputs, the summing
-nodes, n1 and n2 for the state held. The network's nodes move with the state,
-and preset from the zero state they sent the +1 state back to gmin stepping.
+nodes, n1 and n2 for the state held. The OTA's nodes are those inside
+``xota`` and its nets cmfb_ctl, xp, xn, yp and yn, by their schematic names
+(``xdut.xota.xcore.tail``, ``xdut.cmfb_ctl``) and by those of a flat netlist
+(``xdut.xota_xcore_tail``, with RC pieces such as ``xdut.cmfb_ctl__1``).
+The network's nodes move with the state, and preset from the zero state they
+sent the +1 state back to gmin stepping.
 ``dcgain``, ``supply`` and ``dac_tran`` have one analysis each and run cold.
 
 ``make mc500`` runs the ``dac`` and ``op`` benches for 500 fixed-seed samples
@@ -291,6 +312,13 @@ The same run gives the figures below, which no row bounds.
   Newton attempt, the three ``dcgain`` and the three ``loop`` runs at tt and
   -40 C met the error in that attempt, and each needed the aid that skipped
   it.
+
+n1, n2, cmfb_ctl and the booster inputs were made nets of the integrator
+after the run of Table 4. ``signoff sim`` of each of ``op``, ``dcgain``,
+``loop``, ``noise``, ``dac``, ``supply`` and ``dac_tran`` at tt and 1.4 V
+(with the 40 mismatch samples where the row has them) printed the same
+figures before and after the change, to every digit of each run's output,
+and no log of those runs holds an ignored preset.
 
 5 Checks of the readings
 ========================
@@ -400,10 +428,14 @@ log of the second run holds no gmin stepping.
 
 ``tests/test_loop_probe.py`` runs the loop probe on a two-pole macromodel
 whose phase margin is known in closed form and reads it within 2 degrees.
-``tests/test_surgery.py`` holds the surgery's refusals (a missing net, a net
-without a gate, a gate on another piece of the net) and the diode-connected
-load that must stay in place. One of its cases fails and is listed: a gate
-behind a parasitic resistor on a piece with a name of its own is not seen.
+``tests/test_surgery.py`` holds the surgery's refusals (a missing net, a
+label that names an inner net by its last component alone, a net without a
+gate, a gate on another piece of the net) and the diode-connected load that
+must stay in place. One of its cases fails and is listed: a gate behind a
+parasitic resistor on a piece with a name of its own is not seen.
+``tests/test_integrator_benches.py`` runs a deck with a ``.nodeset`` and one
+with an ``.ic`` on a missing node, which must stop the runner after its first
+run, and one whose presets all exist, which must pass.
 
 6 Run time
 ==========
