@@ -107,8 +107,9 @@ def readings(folders) -> dict[str, dict[str, float]]:
                                    loop_probe.EXPECT[mode], name=mode)
         return name, loop_probe.finish(mode, values)
 
-    # the longest runs first, so that they overlap the rest
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    # the longest runs first, so that they overlap the rest; one ngspice for
+    # each core that the test may use (taskset -c 0,1 runs two at a time)
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         probed, ran = pool.map(probe, probes), pool.map(one, cases.items())
         results = [*probed, *ran]
     return dict(results)
