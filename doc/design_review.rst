@@ -76,7 +76,7 @@ Table 1 lists the faults of the first review.
        ``dcgain`` break the loop at gates on labelled nets. Servos act on the
        differential input only.
      - the surgery tests of ``tests/test_surgery.py`` (a missing net, no gate,
-       a gate on a piece of the net, a diode-connected load); the ``op``
+       gates on the pieces of a net, a diode-connected load); the ``op``
        bench prints the summing-node common mode of every held state
    * - R5
      - A 1 % on-resistance rule for S5 at 0.70 V needs about 680 um devices at

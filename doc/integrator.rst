@@ -164,10 +164,12 @@ The ``loop`` and ``dcgain`` benches (``benches/loop_probe.py``) flatten the
 integrator and move the gate terminals on each labelled net to a probe node
 (``src/tulka/checks/surgery.py``). A gate tied to its own drain on the net
 keeps its place, so at cmfb_ctl only the PMOS source gates move and the CMFB
-diode load stays a diode. The surgery stops with an error when the net is
-missing, when it holds no gate, or when a gate sits on a piece of the net left
-by extraction. A net is found by its exact name only, so a label that names
-an inner net by its last component alone is missing. The differential and
+diode load stays a diode. After R+C extraction the gates of a net sit on its
+pieces, behind wiring resistors, so every gate on the net or on a net joined
+to it through plain resistors (or named as its piece, NET__*) moves. The
+surgery stops with an error when the net is missing or holds no gate. A net
+is found by its exact name only, so a label that names an inner net by its
+last component alone is missing. The differential and
 common-mode probes inject in the same two runs, because the symmetric
 schematic keeps the two modes apart; each booster probe has two runs of its
 own.
@@ -430,9 +432,11 @@ log of the second run holds no gmin stepping.
 whose phase margin is known in closed form and reads it within 2 degrees.
 ``tests/test_surgery.py`` holds the surgery's refusals (a missing net, a
 label that names an inner net by its last component alone, a net without a
-gate, a gate on another piece of the net) and the diode-connected load that
-must stay in place. One of its cases fails and is listed: a gate behind a
-parasitic resistor on a piece with a name of its own is not seen.
+gate), the gates it must move on pieces of a net, also on a piece with a name
+of its own, and the diode-connected load that must stay in place. It also
+breaks booster_p as ``signoff extract`` writes it (flat, R+C) and as its
+schematic, and each broken net moves the same number of gate fingers in
+both.
 ``tests/test_integrator_benches.py`` runs a deck with a ``.nodeset`` and one
 with an ``.ic`` on a missing node, which must stop the runner after its first
 run, and one whose presets all exist, which must pass.

@@ -225,7 +225,7 @@ def test_labelled_nets_and_ports(sized):
     core = OtaCore(sized).spice()
     for net in ("xp", "xn", "yp", "yn", "cmfb_ctl", "inp", "inn"):
         assert re.search(rf"\s{net}\s", core), net
-    assert ".subckt ota inp inn outp outn vocm ibias vdd vss" in Ota(sized).spice()
+    assert ".subckt ota inp inn outp outn vocm cmfb_ctl xp xn yp yn ibias vdd vss" in Ota(sized).spice()
     cmfb = Cmfb(sized).merged()
     # only the diode and the source gates sit on cmfb_ctl's gate side
     gates = [line.split()[2] for line in cmfb.splitlines() if line.startswith("XM")]

@@ -96,12 +96,9 @@ print v(x1.xamp.tail) v(x2.xamp.tail) v(x1.cmfb_ctl) v(ctl) v(hierp) v(flatp)
 
 @pytest.mark.parametrize("case, label, new_node, message", [
     ("amp",    "vxp",       "probe_gate", "net vxp is missing"),
-    ("amp",    "mid",       "probe_gate", "no gate to break on net mid"),
     ("amp",    "xamp.tail", "probe_gate", "no gate to break on net xamp.tail"),
     ("amp",    "xcmfb.d1",  "probe_gate", "only diode-connected xcmfb_mload_0"),
     ("amp",    "cmfb_ctl",  "bias",       "new node bias is a net"),
-    ("pieces", "xota.vxp",  "probe_gate", "xota_msrc_1 on xota.vxp__1"),
-    ("pieces", "xota.vxn",  "probe_gate", "xota_msrc_3 on xota.vxn.t2"),
 ])
 def test_break_refused(case, label, new_node, message):
     netlist = flat(case, "top" if case == "amp" else "integ")
@@ -135,11 +132,18 @@ def test_missing_net_names_its_own_pieces(label, message):
         surgery.resolve(netlist, label)
 
 
-@pytest.mark.xfail(strict=True, reason="pieces are found by name only, a gate behind a parasitic R on a "
-                                       "piece with another name is not seen")
-def test_gate_behind_unnamed_piece_refused():
-    with pytest.raises(surgery.SurgeryError):
-        surgery.break_gates(flat("unnamed_piece", "ota"), "vxp", "probe_gate")
+# with R+C extraction a net's gates sit on its pieces, behind wiring resistors; a plain R element is wiring,
+# because every resistor of the design is a kit device
+@pytest.mark.parametrize("case, top, label, moved", [
+    ("pieces",        "integ", "xota.vxp", ["xota_msrc_0", "xota_msrc_1"]),
+    ("pieces",        "integ", "xota.vxn", ["xota_msrc_2", "xota_msrc_3"]),
+    ("unnamed_piece", "ota",   "vxp",      ["xmsrc_0", "xmsrc_1"]),
+    ("amp",           "top",   "mid",      ["xamp_mtail_0", "xcmfb_mtail_0"]),
+])
+def test_gates_on_every_piece_of_the_net_move(case, top, label, moved):
+    netlist = flat(case, top)
+    assert surgery.break_gates(netlist, label, "probe_gate") == moved
+    assert all(netlist.device(name).nodes[1] == "probe_gate" for name in moved)
 
 
 def test_extra_port_must_be_a_net():
@@ -172,3 +176,49 @@ def test_garbled_netlist_refused(case, message):
 def test_flatten_refused(top, message):
     with pytest.raises(surgery.SurgeryError, match=message):
         flat("node_count", top)
+
+
+# ------------------------------------------------------------------------------
+# A block as the sign-off command extracts it
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def booster_p_texts():
+    """booster_p written by signoff extract (flat, R+C) and by the block's own netlist."""
+    result = subprocess.run(["signoff", "extract", "signoff/frontend.toml", "booster_p"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return ((ROOT / "build" / "extracted" / "booster_p.spice").read_text(),
+            (ROOT / "build" / "spice" / "booster_p.spice").read_text())
+
+
+def test_extracted_nets_are_cut_into_pieces(booster_p_texts):
+    extracted = surgery.flatten(surgery.parse(booster_p_texts[0]), "booster_p")
+    assert extracted.ports == "in ref out vdd vss vbn vbp vbc".split()
+    assert any(net.startswith("vbc__") for net in extracted.nets)
+    assert not [device for device in extracted.devices
+                if device.mos and device.nodes[1] in ("vbc", "in", "o1")], "every gate sits on a piece"
+
+
+# broken net: the sized devices whose gates move, and those that stay as diodes
+@pytest.mark.parametrize("label, gates, diodes", [
+    ("in",  ["in_sense"],             []),
+    ("ref", ["in_ref"],               []),
+    ("vbn", ["tail"],                 []),
+    ("vbp", ["src_ref", "src_sense"], []),
+    ("vbc", ["casc_ref", "casc_out"], []),
+    ("o1",  ["mirror_out"],           ["mirror_in"]),
+])
+def test_extracted_and_schematic_move_the_same_gate_fingers(booster_p_texts, label, gates, diodes):
+    import json
+    sized = {device["name"]: device["fingers"]
+             for device in json.loads((ROOT / "build" / "sizing" / "ota.json").read_text())["cells"]["booster_p"]["devices"]}
+    counts = []
+    for text in booster_p_texts:
+        netlist = surgery.flatten(surgery.parse(text), "booster_p")
+        family = {label, *surgery._pieces(netlist, label)}
+        on_net = [device for device in netlist.devices if device.mos and device.nodes[1] in family]
+        moved = surgery.break_gates(netlist, label, "probe_gate")
+        counts.append((len(moved), len(on_net) - len(moved)))
+    expected = (sum(sized[name] for name in gates), sum(sized[name] for name in diodes))
+    assert counts[0] == counts[1] == expected

@@ -1,5 +1,5 @@
 # ==============================================================================
-# ota.py  boosters, OTA core, CMFB and OTA netlists from the sizing
+# ota.py  OTA core and OTA netlists from the sizing
 # ==============================================================================
 
 import json
@@ -12,12 +12,9 @@ from .cmfb import Cmfb
 
 SIZING = pathlib.Path("build/sizing/ota.json")
 
-# ports of every block, and the blocks each one instantiates
+# ports of the blocks still written device by device, and the blocks each one instantiates
 PORTS = {
-    "booster_n": "in out vdd vss vbn vbp",
-    "booster_p": "in ref out vdd vss vbn vbp vbc",
     "ota_core": "inp inn outp outn cmfb_ctl xp xn yp yn ibias vdd vss",
-    "cmfb": "outp outn vocm cmfb_ctl ibias vdd vss",
     "ota": "inp inn outp outn vocm cmfb_ctl xp xn yp yn ibias vdd vss",
 }
 INSTANCES = {

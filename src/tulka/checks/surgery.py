@@ -328,11 +328,32 @@ def flatten(netlist: Netlist, top: str) -> Flat:
 # Breaking gates
 # ------------------------------------------------------------------------------
 
+def piece_pattern(net: str) -> re.Pattern:
+    """Names that R+C extraction gives the pieces of a net: NET__anything, or NET.n3 and NET.t3 in Magic."""
+    return re.compile(rf"{re.escape(net)}(?:__\S+|\.[nt]\d+)")
+
+
 def _pieces(flat: Flat, net: str) -> list[str]:
-    """Nets that RC extraction cut from net: NET__3 here, NET.n3 or NET.t3 in Magic, under any prefix."""
-    base = re.escape(net.rsplit(".", 1)[-1])
-    pattern = re.compile(rf"(?:.*\.)?{base}(?:__\d+|\.[nt]\d+)")
-    return sorted(other for other in flat.nets if other != net and pattern.fullmatch(other))
+    """Every other net joined to net through wiring resistors, and every net named as one of its pieces.
+
+    Every plain R element counts as wiring: R+C extraction draws the wires so,
+    and every resistor of the design is a kit device (res_xhigh_po).
+    """
+    pattern = piece_pattern(net)
+    found = {net} | {other for other in flat.nets if pattern.fullmatch(other)}
+    wires: dict[str, set[str]] = {}
+    for device in flat.devices:
+        if device.kind == "r":
+            first, second = device.nodes
+            wires.setdefault(first, set()).add(second)
+            wires.setdefault(second, set()).add(first)
+    todo = list(found)
+    while todo:
+        for other in wires.get(todo.pop(), ()):
+            if other not in found and other not in GLOBAL:
+                found.add(other)
+                todo.append(other)
+    return sorted(found - {net})
 
 
 def resolve(flat: Flat, label: str) -> str:
@@ -347,14 +368,14 @@ def resolve(flat: Flat, label: str) -> str:
     nets = flat.nets
     if label in nets:
         return label
-    pattern = re.compile(rf"{re.escape(label)}(?:__\d+|\.[nt]\d+)")
+    pattern = piece_pattern(label)
     pieces = sorted(net for net in nets if pattern.fullmatch(net))
     found = f", only its pieces {', '.join(pieces)} are" if pieces else ""
     raise SurgeryError(f"net {label} is missing from the flat netlist of {flat.top}{found}")
 
 
 def break_gates(flat: Flat, label: str, new_node: str) -> list[str]:
-    """Moves every MOS gate on the labelled net to new_node, leaving diode-connected devices alone."""
+    """Moves every MOS gate on the labelled net, or on a piece of it, to new_node; diode-connected devices stay."""
     net = resolve(flat, label)
     new_node = new_node.lower()
     if not new_node or any(char.isspace() or char in "=(){}'\"" for char in new_node):
@@ -362,11 +383,11 @@ def break_gates(flat: Flat, label: str, new_node: str) -> list[str]:
     if new_node in flat.nets or new_node in GLOBAL:
         raise SurgeryError(f"new node {new_node} is a net of {flat.top} already")
 
-    # A device counts as diode-connected when its drain or source is on the net or on a piece of it, so a
-    # resistor of RC extraction between gate and drain does not make a diode look like an amplifier input.
-    pieces = _pieces(flat, net)
-    family = {net, *pieces}
-    moved, diodes, stray = [], [], []
+    # With R+C extraction every gate may sit on a piece of the net, behind wiring resistance. A device counts
+    # as diode-connected when its drain or source is on the net or a piece of it, so that a resistor between
+    # gate and drain does not make a diode look like an amplifier input.
+    family = {net, *_pieces(flat, net)}
+    moved, diodes = [], []
     for device in flat.devices:
         if not device.mos:
             continue
@@ -375,14 +396,9 @@ def break_gates(flat: Flat, label: str, new_node: str) -> list[str]:
             continue
         if drain in family or source in family:
             diodes.append(device.name)
-        elif gate == net:
-            moved.append(device)
         else:
-            stray.append(f"{device.name} on {gate}")
+            moved.append(device)
 
-    if stray:
-        raise SurgeryError(f"net {net} is cut into pieces and gates sit on them ({', '.join(stray)}), "
-                           f"breaking {net} alone would leave the loop closed")
     if not moved:
         found = f", only diode-connected {', '.join(diodes)}" if diodes else ""
         raise SurgeryError(f"no gate to break on net {net}{found}")
