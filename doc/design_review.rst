@@ -237,23 +237,31 @@ The second amendment adds block composition, routing, floorplan and
 extraction, the warm-started benches, the separate ``dac_tran`` bench, the
 booster fault after the sizing and the CI budget in core-minutes. Table 4
 lists the findings of its review, which came from ngspice runs on the built
-schematics.
+schematics. The last column says whether the test or run that covers each
+finding is built.
 
 .. list-table:: Table 4. Findings of the second amendment
    :header-rows: 1
-   :widths: 5 35 10 30 20
+   :widths: 5 30 10 25 22 8
 
    * - ID
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - B1
      - The booster fault planted in the sizing stops ``make sizing`` with a
        negative margin of M3's load, so its build fails.
      - makes a work order impossible
      - The patch changes the booster generators after the sizing.
-     - ``faults:booster_min_width``
+     - ``[[fault]]`` ``booster_min_width`` of ``signoff/frontend.toml``
+       (``tests/faults/booster_min_width.patch``), caught by ``dc_gain`` on
+       the schematic with a least gain of 59.4 dB at ff with high R and C,
+       125 C and 1.3 V (``doc/ota.rst``, Section 3). The catch is not at
+       ss, -40 C and 1.3 V, where the half-circuit figures put it: there the
+       gain falls to 72.2 dB.
+     - built
    * - B2
      - ngspice solves the operating point again before every analysis, with
        the whole gmin stepping, 636 iterations a time on the integrator.
@@ -266,26 +274,38 @@ schematics.
        back to gmin stepping, so those benches preset the OTA's nodes alone.
        Each warm bench is held to its cold form at tt by
        ``tests/test_integrator_benches.py``.
+     - built
    * - B3
      - The extracted integrator and its faults would take CI past 60 minutes
        on 2 cores.
      - misses the CI rule on a small machine
      - 90 core-minutes on the schematic, 150 with the extracted integrator.
      - the core-minutes of a clean-clone CI run at every landing
+       (``doc/integrator.rst``, Section 6); the run pinned to 2 cores comes
+       with each layout landing
+     - built for the schematic; the extracted integrator is not built yet
    * - B4
      - A matched inner net of an extracted cell is named by its schematic
        path, which the surgery and the harness's nodesets do not find.
      - misses a binding row
      - Every net that a bench reads, probes or presets is a port up to the
        integrator.
-     - ``cells:ota_core``, ``cells:network`` and the surgery test on an
-       extracted netlist, not built yet
+     - n1 and n2 are ports of ``network``, and cmfb_ctl, xp, xn, yp and yn
+       ports of ``ota_core`` and ``ota``; the surgery finds a net by its
+       exact name and moves the gates on its extracted pieces;
+       ``benches/run_deck.py`` stops at an ignored ``.nodeset`` or ``.ic``
+       (``tests/test_integrator_benches.py``); ``tests/test_surgery.py``
+       breaks booster_p as ``signoff extract`` writes it
+     - built
    * - B5
-     - The OTA bench edits the text of the hierarchical ``ota_core`` and
-       cannot run on the flat extracted ``ota``.
+     - The OTA characterisation bench edits the text of the hierarchical
+       ``ota_core`` and cannot run on the flat extracted ``ota``.
      - makes a work order impossible
      - The OTA bench is rebuilt on the netlist surgery.
-     - ``cells:ota``, not built yet
+     - ``cells:ota``: the OTA bench on the surgery, with a test that the
+       schematic and the extracted ``ota`` move the same number of gate
+       fingers on each broken net
+     - not built yet
 
 6 What is covered now
 =====================
@@ -372,3 +392,10 @@ binding row's schematic item passes at all 45 corner points, and
 ``dac_mismatch`` reads 0.317 % at 3 sigma of 40 samples. The stretch row
 ``offset`` reads 12.1 mV at 3 sigma against its 5 mV. The binding rows stay
 open until the integrator is laid out and extracted.
+
+The three smallest blocks of the OTA, ``booster_n``, ``booster_p`` and
+``cmfb``, are drawn from the primitives with the sized devices and pass drc,
+lvs, pex (R+C) and lef in ``signoff run signoff/frontend.toml``
+(``doc/ota.rst``, Section 6). The booster fault is planted in their
+generators and caught by the ``dc_gain`` row on the schematic. ``ota_core``,
+``ota``, ``network`` and ``integrator`` are not drawn yet.

@@ -131,8 +131,7 @@ at ss, 15 % low at ff), which sets the folding sources' room at ff and M5's
 at ss.
 
 Table 2 compares the nodes of the plan's Table 3 with the schematic bench at
-1.3 V (``benches/ota_schematic.py``, Section 4). The bench columns come from
-the run of Section 4, which was made before the counts were rounded.
+1.3 V (``benches/ota_schematic.py``, the run of Section 4).
 
 .. list-table:: Table 2. Node voltages at 1.3 V, plan against the bench
    :header-rows: 1
@@ -145,7 +144,7 @@ the run of Section 4, which was made before the counts were rounded.
      - bench, ff, 125 C
    * - Y
      - 1.10
-     - 0.954
+     - 0.955
      - 1.10
      - 1.030
    * - X
@@ -167,7 +166,7 @@ the run of Section 4, which was made before the counts were rounded.
      - 0.45
      - 0.217
      - 0.85
-     - 0.810
+     - 0.809
    * - input pair tail
      - (not given)
      - 0.133
@@ -194,11 +193,65 @@ folded-cascode booster otherwise. The least predicted DC gain is 74.6 dB (ff,
 alternative is not built; ``make sizing`` stops with an error if it is ever
 called for.
 
-With the input devices of both booster cells at the kit's minimum width
-(0.42 um), the predicted DC gain is 70.9 dB at its worst corner (ff, 125 C,
-1.3 V) and higher everywhere else. The planted booster fault would therefore
-not fail the 66 dB row. The design is not weakened for it; the fault stays on
-``signoff/pending`` with this prediction.
+The planted booster fault (``tests/faults/booster_min_width.patch``) changes
+the generators of both booster cells after the sizing, which refuses a
+narrowed booster, so that every transistor is one finger of the kit's
+minimum width (0.42 um) at its own L in both the schematic and the layout.
+The compensation capacitors stay. Its ``[[fault]]`` entry in
+``signoff/frontend.toml`` simulates the ``dc_gain`` row on the patched
+schematic at all 45 corner points, and the row fails (Table 3a), so the fault
+is caught before the integrator has a layout. The least gain is 59.4 dB at ff
+with high R and C, 125 C and 1.3 V, where the unpatched design has its least
+margin. At ss, -40 C and 1.3 V, where the plan's half-circuit figures put the
+catch, the gain falls by 9.3 dB but stays above the row.
+
+Table 3a gives the gain at 1 kHz at the points nearest the row, unpatched and
+patched (``signoff sim signoff/frontend.toml dcgain --schematic`` on a copy
+with and without the patch, 2026-12-21; the patched figures equal those of
+the fault's own run).
+
+.. list-table:: Table 3a. Gain at 1 kHz with the booster fault (dB)
+   :header-rows: 1
+   :widths: 30 10 10 25 25
+
+   * - Corner
+     - T (C)
+     - vdd
+     - unpatched
+     - patched
+   * - ff, high R and C
+     - 125
+     - 1.3
+     - 69.0
+     - 59.4
+   * - ff, low R and C
+     - 125
+     - 1.3
+     - 71.4
+     - 62.5
+   * - tt
+     - 125
+     - 1.3
+     - 74.8
+     - 66.1
+   * - ss, high R and C
+     - 125
+     - 1.3
+     - 74.2
+     - 67.2
+   * - ff, low R and C
+     - 125
+     - 1.4
+     - 75.7
+     - 67.4
+   * - ss, high R and C
+     - -40
+     - 1.3
+     - 81.5
+     - 72.2
+
+The sizing's own prediction for the narrowed input devices alone stays as a
+second case: 70.9 dB at its worst corner (ff, 125 C, 1.3 V), above the row.
 
 4 Characterisation
 ==================
@@ -213,7 +266,8 @@ noise is referred to the differential input from 1 kHz to 500 kHz with
 ``enable_noisy_r``. Each corner uses the kit's process, resistor and
 capacitor files as the sign-off command composes them.
 
-Table 3 gives the run of ``make ota-bench`` on 2026-12-20, each point a
+Table 3 gives the run of ``make ota-bench`` on 2026-12-21, on the rounded
+sizing of Section 1, each point a
 separate ngspice run. The gain is read at 1 kHz with the whole network on
 the outputs (design review A3).
 
@@ -234,200 +288,200 @@ the outputs (design review A3).
    * - tt
      - 27
      - 1.4
-     - 84.7
-     - 184
+     - 84.4
+     - 183
      - 85.1
-     - 88.9
+     - 85.9
      - 62.0
      - 34.4
      - 230
    * - tt
      - -40
      - 1.3
-     - 83.8
-     - 231
+     - 83.4
+     - 230
      - 84.9
-     - 97.4
-     - 63.4
+     - 94.7
+     - 63.5
      - 29.5
      - 224
    * - tt
      - -40
      - 1.5
-     - 87.5
-     - 236
+     - 87.3
+     - 235
      - 84.4
-     - 96.1
-     - 61.8
+     - 93.4
+     - 61.9
      - 29.4
      - 226
    * - tt
      - 125
      - 1.3
-     - 75.3
+     - 74.8
      - 129
-     - 89.7
-     - 85.7
+     - 89.8
+     - 82.5
      - 64.4
      - 42.5
      - 233
    * - tt
      - 125
      - 1.5
-     - 82.8
+     - 82.6
      - 132
      - 86.9
-     - 84.1
+     - 80.8
      - 60.9
      - 42.2
      - 234
    * - ss, high RC
      - -40
      - 1.3
-     - 81.8
-     - 228
+     - 81.5
+     - 227
      - 85.0
-     - 107.2
-     - 65.8
+     - 105.5
+     - 65.9
      - 31.2
      - 221
    * - ss, high RC
      - -40
      - 1.5
-     - 87.2
-     - 233
+     - 87.0
+     - 232
      - 84.3
-     - 106.2
+     - 104.4
      - 63.2
      - 31.1
      - 223
    * - ss, high RC
      - 125
      - 1.3
-     - 74.8
+     - 74.2
      - 134
-     - 89.7
-     - 91.6
-     - 67.5
+     - 89.8
+     - 88.8
+     - 67.7
      - 43.8
      - 231
    * - ss, high RC
      - 125
      - 1.5
-     - 83.6
+     - 83.4
      - 137
      - 86.2
-     - 90.0
+     - 86.9
      - 62.6
-     - 43.7
+     - 43.6
      - 232
    * - ff, low RC
      - -40
      - 1.3
-     - 83.6
-     - 228
+     - 83.2
+     - 227
      - 85.2
-     - 89.3
+     - 86.2
      - 61.6
      - 27.9
      - 227
    * - ff, low RC
      - -40
      - 1.5
-     - 87.0
-     - 234
+     - 86.7
+     - 233
      - 84.7
-     - 87.9
+     - 84.8
      - 60.4
      - 27.8
      - 229
    * - ff, low RC
      - 125
      - 1.3
-     - 71.7
+     - 71.3
      - 118
-     - 91.0
-     - 81.6
-     - 62.5
+     - 91.1
+     - 78.0
+     - 62.4
      - 42.4
-     - 235
+     - 236
    * - ff, low RC
      - 125
      - 1.5
-     - 78.2
+     - 78.0
      - 121
      - 88.5
-     - 79.8
-     - 60.0
-     - 41.9
+     - 76.0
+     - 59.8
+     - 41.8
      - 237
    * - ss, low RC
      - 125
      - 1.3
-     - 77.6
+     - 77.1
      - 119
      - 91.7
-     - 92.6
+     - 88.7
      - 61.2
      - 42.8
      - 231
    * - ff, high RC
      - 125
      - 1.3
-     - 69.3
-     - 135
+     - 68.9
+     - 134
      - 91.7
-     - 85.4
+     - 82.7
      - 71.4
      - 43.4
      - 236
    * - sf
      - -40
      - 1.3
-     - 84.0
-     - 242
+     - 83.6
+     - 241
      - 85.5
-     - 94.4
-     - 63.7
+     - 92.1
+     - 63.8
      - 29.5
      - 224
    * - sf
      - 125
      - 1.3
-     - 77.7
+     - 77.2
      - 135
      - 89.5
-     - 85.4
-     - 63.4
+     - 82.6
+     - 63.5
      - 42.2
      - 233
    * - fs
      - -40
      - 1.3
-     - 81.5
-     - 217
+     - 81.2
+     - 216
      - 84.3
-     - 105.3
+     - 102.9
      - 63.8
      - 29.5
      - 223
    * - fs
      - 125
      - 1.3
-     - 67.8
-     - 123
+     - 67.5
+     - 122
      - 91.0
-     - 87.9
-     - 63.8
+     - 84.4
+     - 67.8
      - 42.8
      - 234
 
 The booster column is the worse of the two booster loops. Every point meets
 the rows of the gain (66 dB), the UGB (60 MHz), the three phase margins
 (55 degrees), the noise (60 uVrms) and the supply current (500 uA). The
-least margins are in the gain at 125 C and 1.3 V: 69.3 dB at ff with high R
-and C, a binding corner, and 67.8 dB at the fs crossing. The booster loops
-keep 60 to 72 degrees. These are schematic figures; the rows are judged on
+least margins are in the gain at 125 C and 1.3 V: 68.9 dB at ff with high R
+and C, a binding corner, and 67.5 dB at the fs crossing. The booster loops
+keep 59.8 to 71.4 degrees. These are schematic figures; the rows are judged on
 the extracted integrator.
 
 5 Predictions against the bench
@@ -439,7 +493,108 @@ resistance, the network of Rin and Rd as uniform RC lines, the OTA's own gate
 capacitance on the summing nodes, the folding-node and cascode-source poles,
 and the noise of the input pair, sources and sinks referred to the input
 through the integrator's noise gain. At tt, 27 C and 1.4 V the predictions
-are 83.9 dB at 1 kHz, 165 MHz and 33.8 uVrms against the bench's 84.7 dB,
-184 MHz and 34.4 uVrms. ``tests/test_ota_bench.py`` holds them within 3 dB,
+are 83.9 dB at 1 kHz, 165 MHz and 33.8 uVrms against the bench's 84.4 dB,
+183 MHz and 34.4 uVrms. ``tests/test_ota_bench.py`` holds them within 3 dB,
 20 % and 20 %. The predicted phase margins come from pole estimates and are
 not compared; the bench measures them.
+
+6 Layout
+========
+
+``booster_n``, ``booster_p`` and ``cmfb`` are drawn from the library's
+primitives with the sizes of ``build/sizing/ota.json``
+(``src/tulka/blocks/booster.py``, ``cmfb.py``). Each block names its
+instances in tiers, each tier a row, and the planner of
+``src/tulka/blocks/compose.py`` computes every coordinate: the instances of a
+tier stand left to right at the least distance that keeps every spacing rule
+between their outer layers, and the tiers are stacked with a routing channel
+below, between and above them. A mirrored instance (MX) turns its drains
+towards the tier below, so that the NMOS and PMOS drains of a booster meet
+in one channel. The compensation capacitor stands right of the tiers. Every
+instance has one dummy finger (or, for the capacitor, a dummy ring) at each
+end.
+
+The block's netlist (``spice()``) holds each primitive's subcircuit and one
+line for each instance, and its drawing comes from the same instances. The
+integrator's schematic, which the benches simulate, holds the drawn blocks
+merged (one line for each transistor, its fingers as mult and m, dummies
+left out), written from the same instances.
+
+Every pin leaves its instance by the nearer of its top and bottom edges: a
+via2 on the pin's met2 bus, a met3 jog across the instance's other buses, and
+a met2 riser to its net's met3 track in the channel. The capacitor's bottom
+plate leaves through a via2 and its top plate through a stack from met5, and
+each ring is tied by a via1 on the side that faces its net's channel. Nets
+that reach more than one channel are joined by met2 trunks at the block's
+left side, and every port is a labelled met3 shape at the left edge, with its
+LEF pin. Each shape goes through the router of ``src/tulka/routing.py``,
+which refuses a route that overlaps a shape of another net or comes closer to
+it than the layer's spacing, or closer than 1.2 um to a capacitor's bottom
+plate (capm.2b), and names both nets.
+
+Table 5 lists the three blocks. Sizes and areas are those of
+``signoff run signoff/frontend.toml`` (lvs figure ``area_um2``), which
+passes drc, lvs, pex (R+C) and lef on all three and holds the committed LEF
+in ``lef/`` equal to the built one.
+
+.. list-table:: Table 5. Drawn blocks
+   :header-rows: 1
+   :widths: 14 56 16 14
+
+   * - Block
+     - Instances
+     - Size (um)
+     - Area (um2)
+   * - ``booster_n``
+     - M3 in a P+ ring; the sink and the native follower M2 in one P+ ring,
+       M2 in its own hvi region; the PMOS load in an N-well ring; the 150 fF
+       capacitor as one 8.51 um cap_mim_m3_1 unit in its dummy ring
+     - 60.21 x 38.65
+     - 2,327
+   * - ``booster_p``
+     - both input devices and the tail in one P+ ring; the 1:1 mirror in
+       ROOR order in another; the PMOS sources and cascodes in one N-well
+       ring; the 50 fF capacitor as one 4.85 um unit in its dummy ring
+     - 75.53 x 29.77
+     - 2,248
+   * - ``cmfb``
+     - each tail in a P+ ring; both sensing pairs in ABBA order (4 fingers
+       of 1 um per side) and the extra sink; both PMOS diodes in one
+       N-well ring
+     - 81.38 x 35.47
+     - 2,887
+
+The capacitors with their dummy rings take 990 um2 of ``booster_n`` and
+420 um2 of ``booster_p``, and the channels with the space beside the shorter
+tiers take 42 % of ``booster_n`` and 55 % of ``booster_p`` and ``cmfb``.
+Two of each booster and the CMFB come to 12,000 um2, twice the 6,000 um2
+that the plan's area budget gives the whole OTA, before the core is drawn.
+The OTA's own floorplan will have to take this back.
+
+The booster's input pair and the sources and cascodes of ``booster_p`` are
+plain rows, not a common-centroid pair: their offset moves Y by a few
+millivolts only, and a pair of two-finger units of at least 1 um would have
+made each 1.755 um input device 4 um wide, so that the fault's figure and the booster loop's
+phase margin would no longer be the sized design's.
+
+Figures 1 to 3 show the layouts (``make pictures``, from
+``src/tulka/views/picture.py``).
+
+.. figure:: figures/booster_n.png
+
+   Figure 1. ``booster_n``: M3 (bottom), the sink and native follower, the
+   PMOS load (top) and the compensation capacitor (right).
+
+.. figure:: figures/booster_p.png
+
+   Figure 2. ``booster_p``: the input devices, tail and mirror (bottom), the
+   PMOS sources and cascodes (top) and the compensation capacitor (right).
+
+.. figure:: figures/cmfb.png
+
+   Figure 3. ``cmfb``: the tails (bottom), both sensing pairs and the extra
+   sink, and the PMOS diodes (top).
+
+``make check-layout`` runs the ring check on each block's GDS with the net of
+every ring from ``build/gds/NAME.rings.json``, which the block's build
+writes. Every ring of the three blocks is closed and tied to its net.

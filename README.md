@@ -13,6 +13,7 @@ make check-layout    # guard-ring and end-dummy checks on every built GDS
 make gradient        # Rd mismatch under a 1 %/mm gradient, interleaved and side by side
 make sizing          # OTA sizes, margins and predictions, then Rin, DAC switches and drivers, into build/sizing
 make ota-bench       # the sized OTA at every corner and crossing, outside CI
+make pictures        # layout pictures of the drawn blocks into doc/figures
 make mc500           # the integrator's dac and op benches for 500 fixed-seed samples, outside CI
 make                 # every view from source, then signoff run on each configuration
 ```
@@ -26,7 +27,7 @@ make                 # every view from source, then signoff run on each configur
 | Configuration | Contents |
 |---|---|
 | `signoff/primitives.toml` | drawn primitives, alone and tiled, and the Rd matching row |
-| `signoff/frontend.toml` | integrator and TIA cells with the benches of every specification row |
+| `signoff/frontend.toml` | integrator and TIA cells with the benches of every specification row, the drawn blocks and the booster fault |
 
 Each includes its limits file, a verbatim copy of the locked one.
 
@@ -89,9 +90,15 @@ The gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt over L, corne
 
 ## OTA
 
-`make sizing` sizes the OTA, its four boosters and the CMFB from the gm/ID tables and the design choices of `sizing/design.toml`, and writes `build/sizing/ota.json` (every W, L and finger count), `margins.csv` (Vds - Vdsat of every device at every corner, at its own Vsb; a negative margin fails the target) and `predictions.csv`. The blocks `booster_n`, `booster_p`, `ota_core`, `cmfb` and `ota` (`src/tulka/blocks/`) write their schematics from the sizing into `build/spice`. `make ota-bench` characterises the sized OTA in the integrator's network at every corner and crossing (`benches/ota_schematic.py`, outside CI). The datasheet is `doc/ota.rst`.
+`make sizing` sizes the OTA, its four boosters and the CMFB from the gm/ID tables and the design choices of `sizing/design.toml`, and writes `build/sizing/ota.json` (every W, L and finger count), `margins.csv` (Vds - Vdsat of every device at every corner, at its own Vsb; a negative margin fails the target) and `predictions.csv`. The blocks `booster_n`, `booster_p`, `ota_core`, `cmfb` and `ota` (`src/tulka/blocks/`) write their schematics from the sizing into `build/spice`. The matched devices whose layout pattern exists are rounded to it (`[matched]` of `sizing/design.toml`): the CMFB pairs to a multiple of 4 fingers per side and the PMOS-side booster's mirror to a multiple of 2, each keeping its sized width. `make ota-bench` characterises the sized OTA in the integrator's network at every corner and crossing (`benches/ota_schematic.py`, outside CI). The datasheet is `doc/ota.rst`.
 
 Note that ngspice applies no temperature coefficient to the kit's res_xhigh_po body, so simulated resistances are the same at -40, 27 and 125 C. The `rd_mismatch` row is a ratio of two such resistors and does not depend on it, but the printed `rp_kohm` and `rn_kohm` do. Every deck that the tests run sets `enable_noisy_r`, without which ngspice treats that body as noiseless.
+
+## Blocks
+
+A block is a `Composed` dataclass (`src/tulka/blocks/compose.py`) that names its instances in tiers: each instance is a primitive with its nets and an orientation (R0, MX, MY or R180). The planner computes every coordinate. Each tier is a row of instances at the least legal distance between their outer layers, and the tiers are stacked with a routing channel below, between and above them. Every pin leaves its instance by a met3 jog and a met2 riser to its net's met3 track in the nearer channel, nets of several channels are joined by met2 trunks at the left side, and every port is a labelled met3 shape at the left edge. Each route goes through the router of `src/tulka/routing.py`, which refuses a shape that overlaps another net or comes under the layer's spacing to it, or within 1.2 um of a MiM bottom plate, and names both nets. `spice()` writes each primitive's subcircuit and one line for each instance; `merged()` writes one line for each transistor, its fingers as `mult` and `m`, for the integrator's schematic benches.
+
+`booster_n`, `booster_p` and `cmfb` are drawn from the sizing (`src/tulka/blocks/booster.py`, `cmfb.py`) and are cells of `signoff/frontend.toml` with `parasitics = "rc"`, signed off in drc, lvs, pex and lef. Their LEF is committed in `lef/`. Each block's build also writes `build/gds/NAME.rings.json` for the ring check, and `make pictures` draws the pictures of `doc/ota.rst` (Section 6) with `src/tulka/views/picture.py`. The planted fault `booster_min_width` of `signoff/frontend.toml` makes every transistor of both boosters one finger of 0.42 um in both views, and the `dc_gain` row fails with it on the schematic.
 
 ## Integrator
 
@@ -104,16 +111,17 @@ Note that ngspice applies no temperature coefficient to the kit's res_xhigh_po b
 | `src/tulka/tech.py` | sky130 layers, drawn rules and device names |
 | `src/tulka/layout.py` | boxes, contact arrays, pins, GDS writer |
 | `src/tulka/primitives/` | transistor rows, mirror, pair, row group, guard rings, resistor array, tiling |
-| `src/tulka/views/` | LEF writer |
+| `src/tulka/views/` | LEF writer, layout pictures |
 | `src/tulka/checks/` | guard-ring and end-dummy checks (KLayout Python), netlist surgery of the loop probe |
 | `src/tulka/roundtrip.py` | parameter draws of the round-trip sheets |
 | `src/tulka/sizing/` | table sweep driver, table reader, figures, OTA and network sizing |
-| `src/tulka/blocks/` | sized boosters, OTA core, CMFB, OTA, network and integrator |
+| `src/tulka/routing.py` | checked trunks and via stacks between named nets |
+| `src/tulka/blocks/` | composition and placement of blocks, the drawn boosters and CMFB, OTA core, OTA, network and integrator |
 | `src/tulka/decks.py` | runs the integrator's benches outside sign-off, for the tests |
 | `sizing/` | the ngspice sweep deck, the network's sizing decks and the design choices |
 | `src/tulka/cells.py`, `src/tulka/build.py` | signed-off cells and the view builder |
 | `benches/` | ngspice testbenches; `harness.sp` is shared by the integrator's decks, `run_deck.py` runs them, `loop_probe.py` breaks the loops |
-| `lef/` | committed LEF, written by `make lef` |
+| `lef/` | committed LEF of the primitives and drawn blocks, written by `make lef` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds their own inputs and `tests/faults/` the planted faults |
 | `doc/` | design review, device tables, OTA, Rd array, integrator |
