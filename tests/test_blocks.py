@@ -99,9 +99,7 @@ def test_every_coordinate_on_grid(tmp_path, block):
 
 def test_native_follower_sits_in_its_own_thick_oxide_region():
     drawing = DRAWN["booster_n"](SIZING).drawing()
-    hvi = drawing.boxes(tech.HVI) if hasattr(drawing, "boxes") else \
-        [box for layer, box in drawing.shapes if layer == tech.HVI]
-    native = [box for layer, box in drawing.shapes if layer == tech.NATIVE]
+    hvi, native = drawing.boxes(tech.HVI), drawing.boxes(tech.NATIVE)
     assert len(hvi) == 1 and len(native) == 1
     assert hvi[0].x0 <= native[0].x0 and native[0].x1 <= hvi[0].x1
 

@@ -51,20 +51,14 @@ def oriented(drawing: Drawing, orientation: str) -> Drawing:
     return flipped.to_origin()
 
 
-def boxes(drawing: Drawing, layer: tech.Layer) -> list[Box]:
-    if hasattr(drawing, "boxes"):
-        return drawing.boxes(layer)
-    return [box for shape_layer, box in drawing.shapes if shape_layer == layer]
-
-
 def least_rise(lower: Drawing, upper: Drawing, spacings) -> int:
     """Least gap from lower's top edge to upper's bottom edge that keeps every spacing between them."""
     top, bottom = lower.bbox().y1, upper.bbox().y0
     need = 0
     for first, second, rule in spacings:
         for a, b in ((first, second), (second, first)):
-            for box in boxes(lower, a):
-                for other in boxes(upper, b):
+            for box in lower.boxes(a):
+                for other in upper.boxes(b):
                     if box.x1 + rule.nm <= other.x0 or other.x1 + rule.nm <= box.x0:
                         continue
                     need = max(need, rule.nm + (box.y1 - top) - (other.y0 - bottom))
@@ -101,7 +95,10 @@ class Instance:
         raise ValueError(f"instance {self.name} ({self.unit.name}) has no port {port}")
 
     def moved(self, origin: tuple[int, int]) -> "Instance":
-        return Instance(self.name, self.unit, self.nets, self.orientation, origin)
+        placed = Instance(self.name, self.unit, self.nets, self.orientation, origin)
+        if "shape" in self.__dict__:
+            placed.__dict__["shape"] = self.shape
+        return placed
 
     @functools.cached_property
     def shape(self) -> Drawing:
@@ -127,12 +124,12 @@ class Instance:
     def body(self) -> str | None:
         """The unit's port of its ring, if it has one."""
         for port in self.unit.ports():
-            if port in ("vss", "vdd") and boxes(self.shape, tech.TAP):
+            if port in ("vss", "vdd") and self.shape.boxes(tech.TAP):
                 return port
         return None
 
     def ring(self) -> Box | None:
-        taps = boxes(self.drawing, tech.TAP)
+        taps = self.drawing.boxes(tech.TAP)
         if not taps:
             return None
         box = taps[0]
@@ -351,7 +348,7 @@ class Planner:
             net = instance.net(body)
             top_only = any(c.net == net and c.side == "top" for c in found) and \
                 not any(c.net == net and c.side == "bottom" for c in found)
-            taps = boxes(shape, tech.TAP)
+            taps = shape.boxes(tech.TAP)
             ring = taps[0]
             for other in taps[1:]:
                 ring = ring.union(other)
@@ -593,7 +590,7 @@ class Wiring:
             body = instance.body
             if body is None:
                 continue
-            kind = "n" if boxes(instance.drawing, tech.NWELL) else "p"
+            kind = "n" if instance.drawing.boxes(tech.NWELL) else "p"
             rings.append((kind, instance.net(body), instance.ring()))
         return Layout(self.instances, drawing, rings)
 
