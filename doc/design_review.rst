@@ -379,18 +379,17 @@ The OTA, its four boosters and the CMFB are sized from the tables by
 ``make sizing`` and characterised at schematic level by ``make ota-bench``
 (``doc/ota.rst``). At every corner of the front end and at the crossings of
 the plan's Section 8.6 the schematic meets the gain, bandwidth, phase-margin,
-noise and supply rows; the least gain margin is 69.3 dB at ff with high R
-and C, 125 C and 1.3 V. The booster loops (R2) keep 60 to 72 degrees. The
+noise and supply rows; the least gain margin is 68.9 dB at ff with high R
+and C, 125 C and 1.3 V. The booster loops (R2) keep 59.8 to 71.4 degrees. The
 input pair had to go to weak inversion to leave its tail any room at ss and
 -40 C with the summing nodes at 0.70 V.
-
 
 The integrator's network is sized by ngspice at every corner point and the
 integrator is assembled as a schematic (``doc/integrator.rst``). In the run
 of ``signoff run signoff/frontend.toml`` that its Section 4 gives, every
 binding row's schematic item passes at all 45 corner points, and
 ``dac_mismatch`` reads 0.317 % at 3 sigma of 40 samples. The stretch row
-``offset`` reads 12.1 mV at 3 sigma against its 5 mV. The binding rows stay
+``offset`` reads 11.8 mV at 3 sigma against its 5 mV. The binding rows stay
 open until the integrator is laid out and extracted.
 
 The three smallest blocks of the OTA, ``booster_n``, ``booster_p`` and

@@ -221,9 +221,11 @@ at tt, outside CI.
 4 Results
 =========
 
-Table 4 gives the run of ``signoff run signoff/frontend.toml`` on 2026-12-21
-on the schematic described above (the spec check took 316 s on
-8 cores). Every binding row is met at all 45 corner points, and
+Table 4 gives the run of ``signoff run signoff/frontend.toml`` in the
+clean-clone CI run of commit e4b837e on 2026-12-21, on the schematic
+described above, with the CMFB pairs and the PMOS-side booster's mirror
+rounded to their layout patterns (``doc/ota.rst``, Section 1). The spec check
+took 314 s on 8 cores. Every binding row is met at all 45 corner points, and
 ``dac_mismatch`` over 40 fixed-seed mismatch samples at tt. The rows stay
 open in ``signoff/pending`` until the integrator is laid out and extracted.
 
@@ -237,20 +239,20 @@ open in ``signoff/pending`` until the integrator is laid out and extracted.
      - Where, and the range of the 45 points
    * - ``dc_gain``
      - >= 66 dB
-     - 69.3 dB
-     - ff_highrc, 125 C, 1.3 V; up to 87.5 dB
+     - 69.0 dB
+     - ff_highrc, 125 C, 1.3 V; up to 87.3 dB
    * - ``ugbw``
      - >= 60 MHz
-     - 123.6 MHz
-     - ff, 125 C, 1.3 V; up to 263.6 MHz
+     - 123.2 MHz
+     - ff, 125 C, 1.3 V; up to 262.4 MHz
    * - ``pm_diff``
      - >= 55 deg
      - 79.6 deg
-     - ff_highrc, 27 C, 1.5 V; up to 87.5 deg
+     - ff_highrc, 27 C, 1.5 V; up to 87.6 deg
    * - ``pm_cm``
      - >= 55 deg
-     - 82.0 deg
-     - ff, 125 C, 1.5 V; up to 110.6 deg
+     - 78.2 deg
+     - ff, 125 C, 1.5 V; up to 109.1 deg
    * - ``pm_booster``
      - >= 55 deg
      - 58.9 deg
@@ -261,8 +263,8 @@ open in ``signoff/pending`` until the integrator is laid out and extracted.
      - ss, 125 C, 1.3 V, +1 state; down to 28.6 uVrms
    * - ``supply_current``
      - <= 500 uA
-     - 262.4 uA
-     - ff_highrc, 125 C, 1.5 V; down to 229.9 uA
+     - 262.6 uA
+     - ff_highrc, 125 C, 1.5 V; down to 229.8 uA
    * - ``dac_mismatch``
      - +/- 0.5 %
      - 0.317 %
@@ -273,16 +275,17 @@ open in ``signoff/pending`` until the integrator is laid out and extracted.
      - every point, the two halves of the schematic being alike
 
 The booster margin is the thinnest, 3.9 degrees at the yp booster. The
-stretch row ``offset`` is missed on the schematic, 12.1 mV at 3 sigma of the
+stretch row ``offset`` is missed on the schematic, 11.8 mV at 3 sigma of the
 40 samples against 5 mV. The ``op`` bench reads the input that nulls the
 output in the zero state, where an offset at the OTA's input appears
 multiplied by (Rin + Rd) / Rd, about 2.0 (Section 5). The sizing's 4.8 mV at
 the OTA's input (``doc/ota.rst``) therefore corresponds to about 9.8 mV. The
 remaining quarter has not been traced yet.
 
-The worst figures of the binding rows are those of the run of 2026-12-20,
-whose benches were the long forms of Section 5, to the digits of Table 4.
-The least supply current of the 45 points moved from 230.3 to 229.9 uA.
+Against the run before the rounding, the wider CMFB pairs lower pm_cm from
+82.0 to 78.2 degrees, the least gain from 69.3 to 69.0 dB and the least UGB
+from 123.6 to 123.2 MHz, and raise the largest supply current from 262.4 to
+262.6 uA. The other worst figures are unchanged to the digits of Table 4.
 
 The same run gives the figures below, which no row bounds.
 
@@ -293,9 +296,9 @@ The same run gives the figures below, which no row bounds.
   temperature coefficient to res_xhigh_po, so the spread with temperature
   comes from the switches alone.
 * ``zero_na`` is below 1e-6 nA at every corner point and has a sigma of
-  37.6 nA over the samples (from -100.9 to +64.9 nA), that is 0.23 % of a
+  37.4 nA over the samples (from -100.2 to +58.3 nA), that is 0.23 % of a
   level.
-* The stretch row ``dac_tran_mismatch`` reads -0.023 % (ff) to -0.177 %
+* The stretch row ``dac_tran_mismatch`` reads -0.022 % (ff) to -0.175 %
   (ff_highrc) at the five corners, where the held states read 0 %. In the
   run of 2026-12-20, which read the same transient at all 45 points and in
   every sample, it spanned -0.27 % (ss_lowrc, -40 C, 1.3 V) to +0.003 % and
@@ -304,10 +307,11 @@ The same run gives the figures below, which no row bounds.
 * The lone unit's density equals 4kTR at every point, 12.5 to 19.0 nV per
   root Hz. Its temperature enters through T alone.
 * ``op_aid`` was 1 in 3 of the 40 ``op`` runs and 4 of the 85 ``dac`` runs
-  (the same three samples, 3, 24 and 32, and ss, 125 C, 1.4 V), in 2 of the
-  45 ``loop`` runs (ff and ff_highrc at -40 C), in 1 of the 45 ``noise`` and
-  1 of the 45 ``supply`` runs, and 0 in every other run. Each error was met
-  while gmin stepping towards the first operating point. In the run of
+  (the same three samples, 3, 15 and 30, and ff, 27 C, 1.4 V), in 1 of the
+  45 ``noise`` runs (ss_lowrc, 125 C, 1.3 V), 1 of the 45 ``supply`` runs
+  (ff, 27 C, 1.4 V) and 1 of the 45 ``dcgain`` runs (tt, 27 C, 1.3 V), and 0
+  in every other run. Each error was met while gmin stepping towards the
+  first operating point. In the run of
   2026-12-20, where every state's operating point was solved from the start,
   24 runs needed an aid (7 ``op``, 8 ``dac``, 2 ``noise``, 4 ``dcgain`` and
   3 ``loop``). In a run of 2026-12-21 that started warm but kept the direct
