@@ -452,8 +452,9 @@ Table 7 gives the cost of each bench in the spec check of
 ``signoff run signoff/frontend.toml``, as the user and system time of every
 run of its command, summed. The earlier figures were summed over the run
 folders of the clean-clone CI run of commit b996434 when that run was made,
-and are not measured again here. The later ones are from the run of
-Section 4, whose spec check took 316 s on 8 cores. Repeated on this machine,
+and are not measured again here. The later ones are from a run of
+2026-12-21 made before the CMFB pairs were rounded, whose spec check took
+316 s on 8 cores. Repeated on this machine,
 the same run has differed by up to a quarter in a bench's total.
 
 .. list-table:: Table 7. Core-minutes of the benches
@@ -505,3 +506,9 @@ the same run has differed by up to a quarter in a bench's total.
      - 141
      - 41.0
      -
+
+The clean-clone CI run of commit e4b837e, which adds the drawn blocks' drc,
+lvs, pex and lef, the booster fault and their tests, took 12 min 1 s on
+8 cores and 65.9 core-minutes (63.8 user and 2.1 system) against the 90 of
+the plan's Table 11. In its front-end sign-off the spec check took 314 s,
+the blocks' drc, lvs, pex and lef 18 s and the booster fault 30 s.
