@@ -164,3 +164,44 @@ def test_mirrored_instance_turns_its_pins_upside_down():
     height = plain.bbox().height
     for before, after in zip(plain.pins, flipped.pins):
         assert after.box.y0 == height - before.box.y1 and after.box.x0 == before.box.x0
+
+
+# ------------------------------------------------------------------------------
+# Vertical spacing of tiers
+# ------------------------------------------------------------------------------
+
+def drawing_of(*shapes):
+    from tulka.layout import Box, Drawing
+    drawing = Drawing()
+    for layer, box in shapes:
+        drawing.add(layer, Box(*box))
+    return drawing
+
+
+@pytest.mark.parametrize("lower_layer, upper_layer", [(tech.NWELL, tech.TAP), (tech.TAP, tech.NWELL)])
+def test_least_rise_takes_the_rule_of_a_pair_in_either_order(lower_layer, upper_layer):
+    from tulka.blocks.compose import least_rise
+    spacings = [(tech.NWELL, tech.TAP, tech.PTAP_NWELL_SPACE)]
+    # lower's shape ends 20 nm under its top edge, upper's starts 30 nm over its bottom edge
+    lower = drawing_of((tech.MET1, (0, 0, 1000, 1000)), (lower_layer, (0, 0, 1000, 980)))
+    upper = drawing_of((tech.MET1, (0, 0, 1000, 1000)), (upper_layer, (0, 30, 1000, 1000)))
+    assert least_rise(lower, upper, spacings) == tech.PTAP_NWELL_SPACE.nm - 20 - 30
+
+
+def test_least_rise_takes_the_wider_of_two_rules():
+    from tulka.blocks.compose import least_rise
+    spacings = [(tech.NWELL, tech.NWELL, tech.NWELL_SPACE), (tech.MET1, tech.MET1, tech.MET1_SPACE)]
+    lower = drawing_of((tech.NWELL, (0, 0, 1000, 1000)), (tech.MET1, (0, 0, 1000, 1000)))
+    upper = drawing_of((tech.NWELL, (0, 0, 1000, 1000)), (tech.MET1, (0, 0, 1000, 1000)))
+    assert least_rise(lower, upper, spacings) == tech.NWELL_SPACE.nm
+    assert least_rise(lower, upper, list(reversed(spacings))) == tech.NWELL_SPACE.nm
+
+
+def test_least_rise_ignores_shapes_apart_in_x():
+    from tulka.blocks.compose import least_rise
+    spacings = [(tech.NWELL, tech.NWELL, tech.NWELL_SPACE)]
+    lower = drawing_of((tech.NWELL, (0, 0, 1000, 1000)))
+    upper = drawing_of((tech.NWELL, (1000 + tech.NWELL_SPACE.nm, 0, 3000, 1000)))
+    assert least_rise(lower, upper, spacings) == 0
+    closer = drawing_of((tech.NWELL, (1000 + tech.NWELL_SPACE.nm - 5, 0, 3000, 1000)))
+    assert least_rise(lower, closer, spacings) == tech.NWELL_SPACE.nm
