@@ -507,8 +507,27 @@ the same run has differed by up to a quarter in a bench's total.
      - 41.0
      -
 
-The clean-clone CI run of commit e4b837e, which adds the drawn blocks' drc,
-lvs, pex and lef, the booster fault and their tests, took 12 min 1 s on
-8 cores and 65.9 core-minutes (63.8 user and 2.1 system) against the 90 of
-the plan's Table 11. In its front-end sign-off the spec check took 314 s,
-the blocks' drc, lvs, pex and lef 18 s and the booster fault 30 s.
+Table 8 gives the clean-clone CI runs of commit 210628b, which adds the
+drawn blocks' drc, lvs, pex and lef, the booster fault and their tests, as
+``time bash .ci/run``. The plan's Table 11 gives 90 core-minutes on the
+schematic.
+
+.. list-table:: Table 8. CI runs of commit 210628b
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Run
+     - Wall
+     - Core-minutes (user + system)
+     - Front-end spec check
+     - Booster fault
+   * - 8 cores
+     - 10 min 48 s
+     - 58.4 (56.5 + 1.9)
+     - 288 s
+     - 25 s
+   * - pinned to 2 cores (``taskset -c 0,1``)
+     - 28 min 1 s
+     - 52.0 (50.2 + 1.8)
+     - 1039 s
+     - 84 s
