@@ -58,12 +58,17 @@ class Sized(Composed):
         array = MimArray(unit=entry["side"], units=1, capacitors=1, columns=1, name=f"{self.name}_{name}")
         return array, {"top0": entry["top"], "bot0": entry["bottom"]}
 
+    def alike(self, first: str, second: str, what: str) -> tuple[dict, dict]:
+        """Two sized devices that share one matched primitive, refused where they differ."""
+        a, b = self.device(first), self.device(second)
+        for key in ("device", "w", "l", "fingers", "source"):
+            require(a[key] == b[key], f"{first} and {second} of {self.name} differ in {key}, "
+                                      f"so they cannot share one {what}")
+        return a, b
+
     def mirror(self, name: str, reference: str, output: str) -> tuple[Mirror, dict]:
         """A 1:1 mirror of two sized devices, the reference diode-connected."""
-        ref, out = self.device(reference), self.device(output)
-        for key in ("device", "w", "l", "fingers", "source"):
-            require(ref[key] == out[key], f"{reference} and {output} of {self.name} differ in {key}, "
-                                          "so they cannot share one mirror")
+        ref, out = self.alike(reference, output, "mirror")
         require(ref["gate"] == ref["drain"] == out["gate"], f"{reference} of {self.name} is no diode of {output}")
         require(ref["fingers"] % 2 == 0, f"{reference} of {self.name} has {ref['fingers']} fingers; "
                                          "a mirror's units are two fingers each")

@@ -24,10 +24,7 @@ class Cmfb(Sized):
         return "continuous-time CMFB, sized by make sizing"
 
     def pair(self, name: str, sense: str, reference: str) -> tuple[DiffPair, dict]:
-        a, b = self.device(sense), self.device(reference)
-        for key in ("device", "w", "l", "fingers", "source"):
-            require(a[key] == b[key], f"{sense} and {reference} of {self.name} differ in {key}, "
-                                      "so they cannot share one pair")
+        a, b = self.alike(sense, reference, "pair")
         require(a["fingers"] % 4 == 0, f"{sense} of {self.name} has {a['fingers']} fingers; an ABBA pair of "
                                        "two-finger units needs a multiple of 4")
         pair = DiffPair(device=a["device"], l=a["l"], unit_w=a["w"], units=a["fingers"] // 2, dummies=DUMMIES,

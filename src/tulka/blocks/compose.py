@@ -142,6 +142,18 @@ class Instance:
 # Devices of each primitive, for the merged netlist
 # ------------------------------------------------------------------------------
 
+def merged_transistor(name: str, drain: str, gate: str, source: str, body: str, device: str, w: float, l: float,
+                      fingers: int) -> str:
+    """One transistor line of a merged netlist: its fingers as mult, for the mismatch, and as m."""
+    model = tech.MOS_DEVICES[device].model
+    return f"XM{name} {drain} {gate} {source} {body} {model} w={w:g} l={l:g} mult={fingers} m={fingers}"
+
+
+def merged_capacitor(name: str, top: str, bottom: str, side: float, count: int = 1) -> str:
+    multiple = f" m={count}" if count > 1 else ""
+    return f"XC{name} {top} {bottom} {tech.CAP_MIM} w={side:g} l={side:g}{multiple}"
+
+
 def transistors(unit: Primitive) -> list[tuple[str, str, str, str, str, float, float, int]]:
     """(suffix, drain port, gate port, source port, device, W, L, fingers) of every transistor."""
     if isinstance(unit, MosRow):
@@ -257,13 +269,12 @@ class Composed(Primitive):
         lines = []
         for slot in self.slots():
             for index, (suffix, drain, gate, source, device, w, l, fingers) in enumerate(transistors(slot.unit)):
-                kind = tech.MOS_DEVICES[device]
-                lines.append(f"XM{slot.device(index, suffix)} {slot.nets[drain]} {slot.nets[gate]} {slot.nets[source]} "
-                             f"{slot.nets[kind.body]} {kind.model} w={w:g} l={l:g} mult={fingers} m={fingers}")
+                body = slot.nets[tech.MOS_DEVICES[device].body]
+                lines.append(merged_transistor(slot.device(index, suffix), slot.nets[drain], slot.nets[gate],
+                                               slot.nets[source], body, device, w, l, fingers))
             for index, (suffix, top, bottom, side, count) in enumerate(capacitors(slot.unit)):
-                multiple = f" m={count}" if count > 1 else ""
-                lines.append(f"XC{slot.device(index, suffix)} {slot.nets[top]} {slot.nets[bottom]} {tech.CAP_MIM} "
-                             f"w={side:g} l={side:g}{multiple}")
+                lines.append(merged_capacitor(slot.device(index, suffix), slot.nets[top], slot.nets[bottom], side,
+                                              count))
         return lines
 
     def merged(self) -> str:

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from .. import tech
 from .booster import BoosterN, BoosterP
 from .cmfb import Cmfb
+from .compose import merged_capacitor, merged_transistor
 
 SIZING = pathlib.Path("build/sizing/ota.json")
 
@@ -64,12 +65,11 @@ class Block:
         cell = self.cell()
         lines = []
         for device in cell.get("devices", []):
-            lines.append(f"XM{device['name']} {device['drain']} {device['gate']} {device['source']} "
-                         f"{device['body']} {tech.MOS_DEVICES[device['device']].model} "
-                         f"w={device['w']:g} l={device['l']:g} mult={device['fingers']} m={device['fingers']}")
+            lines.append(merged_transistor(device["name"], device["drain"], device["gate"], device["source"],
+                                           device["body"], device["device"], device["w"], device["l"],
+                                           device["fingers"]))
         for capacitor in cell.get("capacitors", []):
-            lines.append(f"XC{capacitor['name']} {capacitor['top']} {capacitor['bottom']} {tech.CAP_MIM} "
-                         f"w={capacitor['side']:g} l={capacitor['side']:g}")
+            lines.append(merged_capacitor(capacitor["name"], capacitor["top"], capacitor["bottom"], capacitor["side"]))
         for resistor in cell.get("resistors", []):
             lines.append(f"XR{resistor['name']} {resistor['plus']} {resistor['minus']} vss {tech.RES_XHIGH_PO} "
                          f"w={resistor['w']:g} l={resistor['l']:g}")
