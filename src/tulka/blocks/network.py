@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 from ..cells import C_ARRAY, RD_ARRAY
 from ..primitives import MosRow, ResistorArray
-from .ota import Ota
+from .ota import merged_ota
 
 NETWORK_SIZING = pathlib.Path("build/sizing/network.json")
 
@@ -137,7 +137,7 @@ class Integrator:
     name: str = "integrator"
 
     def spice(self) -> str:
-        return "\n".join([Ota(self.ota_sizing).spice(), Network(self.network_sizing).spice(),
+        return "\n".join([merged_ota(self.ota_sizing), Network(self.network_sizing).spice(),
                           "* integrator: the OTA and its network",
                           f".subckt {self.name} {INTEGRATOR_PORTS}",
                           "Xota vxp vxn voutp voutn vocm cmfb_ctl xp xn yp yn ibias vdd vss ota",

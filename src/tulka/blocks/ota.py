@@ -99,6 +99,11 @@ class Ota(Block):
                           Block(self.sizing, "ota_core").spice(), Cmfb(self.sizing).merged(), super().spice()])
 
 
+def merged_ota(sizing: str) -> str:
+    """The OTA and every block below it as merged subcircuits, for the benches."""
+    return Ota(sizing).spice()
+
+
 # the blocks drawn from primitives; ota_core and ota are schematics of merged devices
 DRAWN = {"booster_n": BoosterN, "booster_p": BoosterP, "cmfb": Cmfb}
 BLOCKS = DRAWN | {"ota_core": OtaCore, "ota": Ota}
