@@ -6,8 +6,8 @@ from .booster import BoosterN, BoosterP
 from .cmfb import Cmfb
 from .compose import Composed, Instance
 from .network import Driver, Integrator, Network, load_network
-from .ota import BLOCKS, DRAWN, Block, Ota, OtaCore, load, merged_ota
+from .ota import BLOCKS, DRAWN, Ota, OtaCore, load, merged_ota
 
-__all__ = ["BLOCKS", "DRAWN", "Block", "BoosterN", "BoosterP", "Cmfb", "Composed", "Driver", "Instance", "Integrator",
+__all__ = ["BLOCKS", "DRAWN", "BoosterN", "BoosterP", "Cmfb", "Composed", "Driver", "Instance", "Integrator",
            "Network", "Ota", "OtaCore", "load", "load_network",
            "merged_ota"]

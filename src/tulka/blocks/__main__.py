@@ -6,26 +6,12 @@ import argparse
 import pathlib
 
 from .network import NETWORK_SIZING, Integrator, Network, load_network
-from .ota import BLOCKS, DRAWN, INSTANCES, SIZING, Block
-
-
-def needs(name: str) -> list[str]:
-    """A block and every block below it, lowest first."""
-    order = []
-    for _, block, _ in INSTANCES.get(name, []):
-        order += [below for below in needs(block) if below not in order]
-    return order + [name]
-
-
-def merged(name: str, sizing: str) -> str:
-    return DRAWN[name](sizing).merged() if name in DRAWN else Block(sizing, name).spice()
+from .ota import BLOCKS, DRAWN, SIZING
 
 
 def schematic(name: str, sizing: str) -> str:
-    """A drawn block's netlist of its primitives, or a schematic's netlist with every block below it merged."""
-    if name in DRAWN:
-        return DRAWN[name](sizing).spice()
-    return "\n".join(merged(block, sizing) for block in needs(name))
+    """A block's netlist of its primitives and every block below it, as LVS compares it."""
+    return DRAWN[name](sizing).spice()
 
 
 def main() -> None:

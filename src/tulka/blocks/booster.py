@@ -5,7 +5,7 @@
 import json
 from dataclasses import dataclass
 
-from ..primitives import MimArray, Mirror, MosRow, RowGroup
+from ..primitives import DiffPair, MimArray, Mirror, MosRow, ResistorArray, RowGroup
 from ..primitives.base import require
 from .compose import Composed, Slot
 
@@ -65,6 +65,27 @@ class Sized(Composed):
             require(a[key] == b[key], f"{first} and {second} of {self.name} differ in {key}, "
                                       f"so they cannot share one {what}")
         return a, b
+
+    def pair(self, name: str, first: str, second: str, rows: int = 1) -> tuple[DiffPair, list[dict]]:
+        """Two sized devices as an ABBA pair of two-finger units, in one row or cross-coupled in two (the
+        second row BAAB); the nets of each row."""
+        a, b = self.alike(first, second, "pair")
+        require(a["fingers"] % (4 * rows) == 0, f"{first} of {self.name} has {a['fingers']} fingers; an ABBA "
+                                                f"pair of two-finger units in {rows} rows needs a multiple of "
+                                                f"{4 * rows}")
+        pair = DiffPair(device=a["device"], l=a["l"], unit_w=a["w"], units=a["fingers"] // (2 * rows),
+                        dummies=DUMMIES, name=f"{self.name}_{name}")
+        nets = {"da": a["drain"], "db": b["drain"], "ga": a["gate"], "gb": b["gate"], "s": a["source"],
+                pair.body: pair.body}
+        swapped = nets | {"da": b["drain"], "db": a["drain"], "ga": b["gate"], "gb": a["gate"]}
+        return pair, [nets, swapped][:rows]
+
+    def resistor(self, name: str) -> tuple[ResistorArray, dict]:
+        found = [entry for entry in self.cell().get("resistors", []) if entry["name"] == name]
+        require(len(found) == 1, f"the sizing of {self.name} has no resistor {name}")
+        entry = found[0]
+        array = ResistorArray(unit_w=entry["w"], unit_l=entry["l"], series=entry["units"], name=f"{self.name}_{name}")
+        return array, {"a0": entry["plus"], "b0": entry["minus"], "vss": "vss"}
 
     def mirror(self, name: str, reference: str, output: str) -> tuple[Mirror, dict]:
         """A 1:1 mirror of two sized devices, the reference diode-connected."""

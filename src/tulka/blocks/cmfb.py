@@ -4,9 +4,7 @@
 
 from dataclasses import dataclass
 
-from ..primitives import DiffPair
-from ..primitives.base import require
-from .booster import DUMMIES, Sized
+from .booster import Sized
 from .compose import Slot
 
 
@@ -23,18 +21,9 @@ class Cmfb(Sized):
     def summary(self) -> str:
         return "continuous-time CMFB, sized by make sizing"
 
-    def pair(self, name: str, sense: str, reference: str) -> tuple[DiffPair, dict]:
-        a, b = self.alike(sense, reference, "pair")
-        require(a["fingers"] % 4 == 0, f"{sense} of {self.name} has {a['fingers']} fingers; an ABBA pair of "
-                                       "two-finger units needs a multiple of 4")
-        pair = DiffPair(device=a["device"], l=a["l"], unit_w=a["w"], units=a["fingers"] // 2, dummies=DUMMIES,
-                        name=f"{self.name}_{name}")
-        return pair, {"da": a["drain"], "db": b["drain"], "ga": a["gate"], "gb": b["gate"], "s": a["source"],
-                      pair.body: pair.body}
-
     def tiers(self) -> list[list[Slot]]:
-        plus, plus_nets = self.pair("pair_p", "senp", "refp")
-        minus, minus_nets = self.pair("pair_n", "senn", "refn")
+        plus, (plus_nets,) = self.pair("pair_p", "senp", "refp")
+        minus, (minus_nets,) = self.pair("pair_n", "senn", "refn")
         loads, load_nets = self.group("loads", ["load", "diode"])
         return [[self.single("tailp"), self.single("tailn")],
                 [Slot("pair_p", plus, plus_nets, "MX", ("senp", "refp")),

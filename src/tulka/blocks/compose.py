@@ -8,7 +8,7 @@ from dataclasses import dataclass, field
 
 from .. import tech
 from ..layout import Box, Drawing, Pin, snap_up
-from ..primitives import DiffPair, MimArray, Mirror, MosRow, RowGroup
+from ..primitives import DiffPair, MimArray, Mirror, MosRow, ResistorArray, RowGroup
 from ..primitives.base import Primitive, require
 from ..primitives.row_group import least_offset
 from ..primitives.sheet import SPACINGS
@@ -25,7 +25,7 @@ TRACK_PITCH = TRACK_WIDTH + tech.MET3_SPACE.nm
 RISER_WIDTH = tech.VIA2_SIZE.nm + 2 * tech.MET2_VIA2_ENCLOSURE.nm
 JOG_PITCH = 700               # met3 jogs out of one side of an instance
 ENTRY = 250                   # instance edge to the via row of its jogs
-PORT_LENGTH = 1000            # met3 of a port at the block's left edge
+PORT_PIN = 500                # met2 of a port at the block's bottom or top edge
 EDGE_MARGIN = 300             # last track to the block's edge
 JOG_PAD = tech.VIA2_SIZE.nm // 2 + tech.MET3_VIA2_ENCLOSURE.nm
 FIRST_TRACK = ENTRY + JOG_PAD + tech.MET3_SPACE.nm
@@ -49,6 +49,21 @@ def oriented(drawing: Drawing, orientation: str) -> Drawing:
         flipped.add(layer, flip(box))
     flipped.pins = [Pin(pin.net, pin.layer, flip(pin.box), pin.use) for pin in drawing.pins]
     return flipped.to_origin()
+
+
+def placement(unit: Primitive, orientation: str, origin: tuple[int, int]):
+    """The move of a box of unit's own drawing to its place as an instance."""
+    sx, sy = ORIENTATIONS[orientation]
+    raw = unit.drawing().bbox()
+    fx0, fy0 = min(sx * raw.x0, sx * raw.x1), min(sy * raw.y0, sy * raw.y1)
+
+    def move(box: Box) -> Box:
+        xs = sorted((sx * box.x0, sx * box.x1))
+        ys = sorted((sy * box.y0, sy * box.y1))
+        return Box(xs[0] - fx0 + origin[0], ys[0] - fy0 + origin[1], xs[1] - fx0 + origin[0],
+                   ys[1] - fy0 + origin[1])
+
+    return move
 
 
 def least_rise(lower: Drawing, upper: Drawing, spacings) -> int:
@@ -122,7 +137,9 @@ class Instance:
 
     @property
     def body(self) -> str | None:
-        """The unit's port of its ring, if it has one."""
+        """The unit's port of its ring, if it has one; a block's rings are its own instances'."""
+        if isinstance(self.unit, Composed):
+            return None
         for port in self.unit.ports():
             if port in ("vss", "vdd") and self.shape.boxes(tech.TAP):
                 return port
@@ -208,7 +225,8 @@ class Connection:
     instance: int
     net: str
     side: str                 # "top" or "bottom"
-    kind: str                 # "jog" (met2 bus), "met3" or "met5" (a plate's bus), "ring" (ring met1)
+    kind: str                 # "jog" (met2 bus), "met3" or "met5" (a plate's bus), "ring" (ring met1),
+                              # "edge" (a block's met2 pin on its edge)
     box: Box                  # the pin, or the ring's outer tap box, in the instance's own place
     width: int = 0            # a ring's width
 
@@ -218,6 +236,7 @@ class Layout:
     instances: list[Instance]
     drawing: Drawing
     rings: list[tuple[str, str, Box]] = field(default_factory=list)
+    shapes: list = field(default_factory=list)     # the router's shapes, with their nets where known
 
 
 class Composed(Primitive):
@@ -226,13 +245,15 @@ class Composed(Primitive):
     Every pin leaves its instance by the nearer of the instance's top and
     bottom edges, into the channel there. A channel holds one met3 track for
     each of its nets, and every pin reaches its track by a met3 jog out of the
-    instance and a met2 riser. Nets in more than one channel are joined by met2
-    trunks at the block's left side, beside the met3 ports at its left edge.
-    Side instances stand right of the tiers and reach only the bottom and the
-    top channel.
+    instance and a met2 riser. Nets in more than one channel, and every port,
+    have a met2 trunk at the block's left side; a port's trunk runs on to the
+    block's bottom (or top) edge, where its pin is, so that a block placed in
+    a bigger one is reached by a straight riser. Side instances stand right of
+    the tiers and reach only the bottom and the top channel.
     """
 
     name: str
+    CENTRED = False           # each tier centred on the widest, for a block symmetric about its axis
 
     def ports(self) -> list[str]:
         raise NotImplementedError
@@ -242,6 +263,10 @@ class Composed(Primitive):
 
     def side(self) -> list[Slot]:
         return []
+
+    def top_ports(self) -> set[str]:
+        """Ports whose pins sit on the top edge; every other port's pin sits on the bottom edge."""
+        return set()
 
     def summary(self) -> str:
         return ""
@@ -253,34 +278,70 @@ class Composed(Primitive):
     def slots(self) -> list[Slot]:
         return [slot for tier in self.tiers() for slot in tier] + self.side()
 
-    def spice(self) -> str:
-        slots = self.slots()
-        units = list({slot.unit.name: slot.unit for slot in slots}.values())
-        lines = [unit.spice() for unit in units]
-        lines += [f"* {self.name}: {self.summary()}", f".subckt {self.name} {' '.join(self.ports())}"]
-        for slot in slots:
+    def spice_parts(self) -> dict[str, str]:
+        """Subcircuit of this block and of every unit below it, lowest first, each once."""
+        parts: dict[str, str] = {}
+        lines = [f"* {self.name}: {self.summary()}", f".subckt {self.name} {' '.join(self.ports())}"]
+        for slot in self.slots():
+            if isinstance(slot.unit, Composed):
+                for name, text in slot.unit.spice_parts().items():
+                    parts.setdefault(name, text)
+            else:
+                parts.setdefault(slot.unit.name, slot.unit.spice())
             nets = " ".join(slot.nets[port] for port in slot.unit.ports())
             lines.append(f"X{slot.name} {nets} {slot.unit.name}")
         lines += [f".ends {self.name}", ""]
-        return "\n".join(lines)
+        parts[self.name] = "\n".join(lines)
+        return parts
+
+    def spice(self) -> str:
+        return "\n".join(self.spice_parts().values())
 
     def merged_lines(self) -> list[str]:
-        """One line for each transistor, its fingers as mult and m, and one for each capacitor."""
-        lines = []
+        """One line for each transistor, its fingers as mult and m, one for each capacitor, and one for each
+        block or resistor array below. A device drawn as several rows is one line, its fingers added up."""
+        found: dict[str, list] = {}
+        capacitor_lines, instance_lines = [], []
         for slot in self.slots():
+            if isinstance(slot.unit, (Composed, ResistorArray)):
+                nets = " ".join(slot.nets[port] for port in slot.unit.ports())
+                instance_lines.append(f"X{slot.name} {nets} {slot.unit.name}")
+                continue
             for index, (suffix, drain, gate, source, device, w, l, fingers) in enumerate(transistors(slot.unit)):
+                name = slot.device(index, suffix)
                 body = slot.nets[tech.MOS_DEVICES[device].body]
-                lines.append(merged_transistor(slot.device(index, suffix), slot.nets[drain], slot.nets[gate],
-                                               slot.nets[source], body, device, w, l, fingers))
+                terms = (slot.nets[drain], slot.nets[gate], slot.nets[source], body, device, w, l)
+                if name in found:
+                    require(found[name][0] == terms, f"device {name} of {self.name} is drawn twice with other "
+                                                     f"nets or sizes")
+                    found[name][1] += fingers
+                else:
+                    found[name] = [terms, fingers]
             for index, (suffix, top, bottom, side, count) in enumerate(capacitors(slot.unit)):
-                lines.append(merged_capacitor(slot.device(index, suffix), slot.nets[top], slot.nets[bottom], side,
-                                              count))
-        return lines
+                capacitor_lines.append(merged_capacitor(slot.device(index, suffix), slot.nets[top],
+                                                        slot.nets[bottom], side, count))
+        lines = [merged_transistor(name, *terms, fingers) for name, (terms, fingers) in found.items()]
+        return lines + capacitor_lines + instance_lines
 
     def merged(self) -> str:
         """The block as one subcircuit of merged devices, without dummies, for the benches."""
         return "\n".join([f"* {self.name}: {self.summary()}, merged", f".subckt {self.name} {' '.join(self.ports())}",
                           *self.merged_lines(), f".ends {self.name}", ""])
+
+    def merged_parts(self) -> dict[str, str]:
+        """Merged subcircuit of this block and of every block and resistor array below it, lowest first."""
+        parts: dict[str, str] = {}
+        for slot in self.slots():
+            if isinstance(slot.unit, Composed):
+                for name, text in slot.unit.merged_parts().items():
+                    parts.setdefault(name, text)
+            elif isinstance(slot.unit, ResistorArray):
+                parts.setdefault(slot.unit.name, slot.unit.spice())
+        parts[self.name] = self.merged()
+        return parts
+
+    def merged_all(self) -> str:
+        return "\n".join(self.merged_parts().values())
 
     # ------------------------------------------------------------------------------
     # Layout
@@ -322,7 +383,8 @@ KINDS = {tech.MET2: "jog", tech.MET3: "met3", tech.MET5: "met5"}
 REACH = {"jog": tech.VIA2_SIZE.nm // 2 + tech.MET2_VIA2_ENCLOSURE.nm,
          "met3": tech.VIA2_SIZE.nm // 2 + tech.MET3_VIA2_ENCLOSURE.nm,
          "met5": tech.VIA4_SIZE.nm // 2 + tech.MET5_VIA4_ENCLOSURE.nm,
-         "ring": JOG_PITCH}
+         "ring": JOG_PITCH,
+         "edge": RISER_WIDTH // 2}
 
 
 class Planner:
@@ -346,6 +408,13 @@ class Planner:
         box = shape.bbox()
         body = instance.body
         found = []
+        if isinstance(instance.unit, Composed):
+            for pin in shape.pins:
+                require(pin.box.y0 == box.y0 or pin.box.y1 == box.y1,
+                        f"pin {pin.net} of block {instance.name} is on neither its bottom nor its top edge")
+                side = "bottom" if pin.box.y0 == box.y0 else "top"
+                found.append(Connection(number, instance.net(pin.net), side, "edge", pin.box))
+            return found
         for pin in shape.pins:
             if body is not None and pin.net == body and pin.layer == tech.MET1:
                 continue
@@ -386,10 +455,17 @@ class Planner:
         for tier in self.tiers:
             row, previous = [], None
             for instance in tier:
-                x = 0 if previous is None else least_offset(previous, instance.shape, SPACINGS)
+                x = 0 if previous is None else least_offset(previous.drawing, instance.shape, SPACINGS)
+                if previous is not None and Composed in (type(previous.unit).__mro__ + type(instance.unit).__mro__):
+                    # a block's edge may be a MiM bottom plate, whose keep-out the neighbour's jogs must clear
+                    x = snap_up(max(x, previous.bbox.x1 + SIDE_GAP))
                 row.append(instance.moved((x, 0)))
-                previous = row[-1].drawing
+                previous = row[-1]
             rows.append(row)
+        if block.CENTRED:
+            widest = max(row[-1].bbox.x1 for row in rows)
+            rows = [[instance.moved((instance.origin[0] + snap_up((widest - row[-1].bbox.x1) // 2), 0))
+                     for instance in row] for row in rows]
         sides, previous = [], None
         for instance in self.sides:
             if previous is None:
@@ -422,10 +498,9 @@ class Planner:
 
         # left margin: the ports' met3, then a met2 trunk for each net of more than one channel
         through = [net for net in dict.fromkeys(net for channel_nets in nets for net in channel_nets)
-                   if sum(net in channel_nets for channel_nets in nets) > 1]
-        trunk_x = {net: PORT_LENGTH + tech.MET2_SPACE.nm + RISER_WIDTH // 2 + index * JOG_PITCH
-                   for index, net in enumerate(through)}
-        left = snap_up(PORT_LENGTH + len(through) * JOG_PITCH + LEFT_GAP)
+                   if sum(net in channel_nets for channel_nets in nets) > 1 or net in ports]
+        trunk_x = {net: EDGE_MARGIN + RISER_WIDTH // 2 + index * JOG_PITCH for index, net in enumerate(through)}
+        left = snap_up(EDGE_MARGIN + len(through) * JOG_PITCH + LEFT_GAP)
 
         # heights: a channel holds its tracks between the via rows of its jogs, and tiers keep their rules
         y = 0
@@ -455,7 +530,7 @@ class Planner:
         for tier, row in enumerate(rows):
             instances += [instance.moved((instance.origin[0] + left, tier_base[tier])) for instance in row]
         instances += [instance.moved((instance.origin[0] + left, tier_base[0])) for instance in sides]
-        return Wiring(self.block, instances, connections, nets, track_base, trunk_x, ports).route()
+        return Wiring(self.block, instances, connections, nets, track_base, trunk_x, ports, y).route()
 
 
 def merge(instances: list[Instance]) -> Drawing:
@@ -473,16 +548,33 @@ def merge(instances: list[Instance]) -> Drawing:
 class Wiring:
     """Exits, tracks, trunks and ports of placed instances, drawn through the checking router."""
 
-    def __init__(self, block: Composed, instances: list[Instance], connections, nets, track_base, trunk_x, ports):
+    def __init__(self, block: Composed, instances: list[Instance], connections, nets, track_base, trunk_x, ports,
+                 height):
         self.block, self.instances, self.connections = block, instances, connections
         self.nets, self.track_base, self.trunk_x, self.ports = nets, track_base, trunk_x, ports
+        self.height = height
         self.router = Router()
+
+    @staticmethod
+    def inner(instance: Instance, net: str | None) -> str | None:
+        """A block instance's net in this block: a port's net, or the inner net under the instance's name."""
+        if net is None:
+            return None
+        if net in instance.unit.ports():
+            return instance.net(net)
+        return f"{instance.name}/{net}"
 
     def track_y(self, channel: int, net: str) -> int:
         return self.track_base[channel] + self.nets[channel].index(net) * TRACK_PITCH + TRACK_WIDTH // 2
 
     def register(self) -> None:
         for instance in self.instances:
+            if isinstance(instance.unit, Composed):
+                move = placement(instance.unit, instance.orientation, instance.origin)
+                for shape in instance.unit.layout().shapes:
+                    self.router.keep(shape.layer, move(shape.box), self.inner(instance, shape.net),
+                                     f"a shape of block {instance.name}", shape.keepout)
+                continue
             drawing = instance.drawing
             pins = {(pin.layer, pin.box): instance.net(pin.net) for pin in drawing.pins}
             plate = tech.BOTTOM_PLATE_SPACE if isinstance(instance.unit, MimArray) else None
@@ -490,13 +582,20 @@ class Wiring:
                 if layer not in ROUTED:
                     continue
                 keepout = plate if layer == tech.MET3 else None
-                self.router.keep(layer, box, pins.get((layer, box)), f"a shape of instance {instance.name}",
-                                 keepout)
+                net = pins.get((layer, box))
+                if net is None:
+                    # a pin drawn as the end of a longer shape names the whole shape
+                    inside = {instance.net(pin.net) for pin in drawing.pins
+                              if pin.layer == layer and box.x0 <= pin.box.x0 and pin.box.x1 <= box.x1
+                              and box.y0 <= pin.box.y0 and pin.box.y1 <= box.y1}
+                    net = inside.pop() if len(inside) == 1 else None
+                self.router.keep(layer, box, net, f"a shape of instance {instance.name}", keepout)
 
     def exits(self) -> dict[tuple[int, str], list[int]]:
         """Draws every exit up to its track; returns the riser xs of each channel and net."""
         risers: dict[tuple[int, str], list[int]] = {}
         groups: dict[tuple[int, str], list[tuple[int, Connection]]] = {}
+        spans: dict[int, list[tuple[int, int, int, str]]] = {}
         for channel, connection in self.connections:
             groups.setdefault((connection.instance, connection.side), []).append((channel, connection))
         for (number, side), members in groups.items():
@@ -511,17 +610,36 @@ class Wiring:
 
             for channel, connection in sorted(members, key=span):
                 pin = connection.box.shift(dx, dy)
-                x = self.place(pin, REACH[connection.kind], taken)
+                net = connection.net
+                track = self.track_y(channel, net)
+                start = self.start(connection, pin, box)
+                low, high = min(start, track) - JOG_PITCH, max(start, track) + JOG_PITCH
+                # risers of other nets in this channel whose spans meet this one's, from either side
+                crossing = [x for x, bottom, top, other in spans.get(channel, [])
+                            if other != net and bottom < high and low < top]
+                x = self.place(pin, REACH[connection.kind], taken + crossing)
                 require(x is not None, f"no room for the exit of net {connection.net} from instance "
                                        f"{instance.name} on its {side} side")
                 taken.append(x)
-                net = connection.net
-                track = self.track_y(channel, net)
-                start = self.leave(net, connection, x, pin, box)
+                spans.setdefault(channel, []).append((x, min(start, track), max(start, track), net))
+                self.leave(net, connection, x, pin, box)
                 self.riser(net, x, start, track)
                 self.router.via(net, tech.MET2, x, track, pads=(False, False))
                 risers.setdefault((channel, net), []).append(x)
         return risers
+
+    @staticmethod
+    def start(connection: Connection, pin: Box, box: Box) -> int:
+        """The y where a connection's riser starts, as leave() draws it."""
+        kind, side = connection.kind, connection.side
+        if kind == "jog":
+            return box.y1 + ENTRY if side == "top" else box.y0 - ENTRY
+        if kind in ("met3", "met5"):
+            return (pin.y0 + pin.y1) // 2
+        if kind == "edge":
+            return pin.y0 if side == "bottom" else pin.y1
+        half = connection.width // 2
+        return pin.y0 + half if side == "bottom" else pin.y1 - half
 
     @staticmethod
     def place(pin: Box, reach: int, taken: list[int]) -> int | None:
@@ -554,6 +672,8 @@ class Wiring:
         if kind == "met5":
             self.router.stack(net, tech.MET2, tech.MET5, x, centre, ends=(True, False))
             return centre
+        if kind == "edge":
+            return pin.y0 if side == "bottom" else pin.y1
         half = connection.width // 2
         y = pin.y0 + half if side == "bottom" else pin.y1 - half
         self.router.via(net, tech.MET1, x, y, pads=(False, True))
@@ -567,28 +687,33 @@ class Wiring:
         self.register()
         risers = self.exits()
         half = RISER_WIDTH // 2
-        port_channel = {}
-        for port in self.ports:
-            port_channel[port] = next(index for index, nets in enumerate(self.nets) if port in nets)
 
-        # tracks, with their ports at the left edge
+        # tracks
         drawing = Drawing()
         for channel, nets in enumerate(self.nets):
             for net in nets:
                 xs = list(risers.get((channel, net), []))
                 if net in self.trunk_x:
                     xs.append(self.trunk_x[net])
-                x0 = 0 if port_channel.get(net) == channel else min(xs) - half
                 y = self.track_y(channel, net)
-                self.router.trunk(net, tech.MET3, Box(x0, y - TRACK_WIDTH // 2, max(xs) + half, y + TRACK_WIDTH // 2))
-                if port_channel.get(net) == channel:
-                    use = {"vdd": "POWER", "vss": "GROUND"}.get(net, "SIGNAL")
-                    drawing.pin(net, tech.MET3, Box(0, y - TRACK_WIDTH // 2, PORT_LENGTH, y + TRACK_WIDTH // 2), use)
+                self.router.trunk(net, tech.MET3, Box(min(xs) - half, y - TRACK_WIDTH // 2, max(xs) + half,
+                                                      y + TRACK_WIDTH // 2))
 
-        # trunks between channels
+        # trunks between channels, a port's on to its edge and its pin there
+        top_ports = self.block.top_ports()
         for net, x in self.trunk_x.items():
             ys = [self.track_y(channel, net) for channel, nets in enumerate(self.nets) if net in nets]
-            self.router.trunk(net, tech.MET2, Box(x - half, min(ys) - half, x + half, max(ys) + half))
+            low, high = min(ys) - half, max(ys) + half
+            if net in self.ports:
+                if net in top_ports:
+                    high = self.height
+                    pin = Box(x - half, high - PORT_PIN, x + half, high)
+                else:
+                    low = 0
+                    pin = Box(x - half, 0, x + half, PORT_PIN)
+                use = {"vdd": "POWER", "vss": "GROUND"}.get(net, "SIGNAL")
+                drawing.add_pin(Pin(net, tech.MET2, pin, use))
+            self.router.trunk(net, tech.MET2, Box(x - half, low, x + half, high))
             for y in ys:
                 self.router.via(net, tech.MET2, x, y, pads=(False, False))
 
@@ -598,10 +723,15 @@ class Wiring:
         drawing.extend(self.router.routes)
         rings = []
         for instance in self.instances:
+            if isinstance(instance.unit, Composed):
+                move = placement(instance.unit, instance.orientation, instance.origin)
+                for kind, net, box in instance.unit.layout().rings:
+                    rings.append((kind, self.inner(instance, net), move(box)))
+                continue
             body = instance.body
             if body is None:
                 continue
             kind = "n" if instance.drawing.boxes(tech.NWELL) else "p"
             rings.append((kind, instance.net(body), instance.ring()))
-        return Layout(self.instances, drawing, rings)
+        return Layout(self.instances, drawing, rings, self.router.shapes)
 

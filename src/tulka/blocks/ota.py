@@ -1,35 +1,16 @@
 # ==============================================================================
-# ota.py  OTA core and OTA netlists from the sizing
+# ota.py  OTA core and OTA drawn from the sizing
 # ==============================================================================
 
 import json
 import pathlib
 from dataclasses import dataclass
 
-from .. import tech
-from .booster import BoosterN, BoosterP
+from .booster import BoosterN, BoosterP, Sized
 from .cmfb import Cmfb
-from .compose import merged_capacitor, merged_transistor
+from .compose import Slot
 
 SIZING = pathlib.Path("build/sizing/ota.json")
-
-# ports of the blocks still written device by device, and the blocks each one instantiates
-PORTS = {
-    "ota_core": "inp inn outp outn cmfb_ctl xp xn yp yn ibias vdd vss",
-    "ota": "inp inn outp outn vocm cmfb_ctl xp xn yp yn ibias vdd vss",
-}
-INSTANCES = {
-    "ota_core": [
-        ("bnn", "booster_n", "xn gnn vdd vss ibias vbp"),
-        ("bnp", "booster_n", "xp gnp vdd vss ibias vbp"),
-        ("bpn", "booster_p", "yn vrefp gpn vdd vss ibias vbp vbc"),
-        ("bpp", "booster_p", "yp vrefp gpp vdd vss ibias vbp vbc"),
-    ],
-    "ota": [
-        ("core", "ota_core", "inp inn outp outn cmfb_ctl xp xn yp yn ibias vdd vss"),
-        ("cmfb", "cmfb", "outp outn vocm cmfb_ctl ibias vdd vss"),
-    ],
-}
 
 
 def load(path: pathlib.Path | str = SIZING) -> dict:
@@ -40,70 +21,83 @@ def load(path: pathlib.Path | str = SIZING) -> dict:
 
 
 @dataclass(frozen=True)
-class Block:
-    """One block's schematic, from the devices that the sizing gave it.
+class OtaCore(Sized):
+    """Folded cascode symmetric about the input pair.
 
-    Every transistor is one kit device whose finger count is its mult (the
-    kit's mismatch scales with it) and its m (ngspice's multiplier, which also
-    scales the MOS noise correctly). Merged this way the integrator's
-    operating point takes about a third less time than finger by finger, and
-    the extracted fingers of a layout compare as parallel devices. Resistors
-    stay unit by unit, because with enable_noisy_r ngspice's m leaves the
-    noise of the kit's res_xhigh_po at 0.41 of that of its parallel units.
+    From the bottom: the bias rows and the reference resistor, the sinks as
+    one ABBA pair, the NMOS cascodes with the NMOS-side boosters beside them,
+    the tail, the input pair cross-coupled in two rows, the PMOS cascodes
+    with the PMOS-side boosters beside them, and the folding sources as one
+    ABBA pair. The right half of each tier is the mirror of its left half.
     """
 
     sizing: str
-    name: str
+    name: str = "ota_core"
+    CENTRED = True
 
     def ports(self) -> list[str]:
-        return PORTS[self.name].split()
+        return "inp inn outp outn cmfb_ctl xp xn yp yn ibias vdd vss".split()
 
-    def cell(self) -> dict:
-        return json.loads(self.sizing)["cells"].get(self.name, {})
+    def summary(self) -> str:
+        return "folded-cascode OTA core with four boosters, sized by make sizing"
 
-    def lines(self) -> list[str]:
-        cell = self.cell()
-        lines = []
-        for device in cell.get("devices", []):
-            lines.append(merged_transistor(device["name"], device["drain"], device["gate"], device["source"],
-                                           device["body"], device["device"], device["w"], device["l"],
-                                           device["fingers"]))
-        for capacitor in cell.get("capacitors", []):
-            lines.append(merged_capacitor(capacitor["name"], capacitor["top"], capacitor["bottom"], capacitor["side"]))
-        for resistor in cell.get("resistors", []):
-            lines.append(f"XR{resistor['name']} {resistor['plus']} {resistor['minus']} vss {tech.RES_XHIGH_PO} "
-                         f"w={resistor['w']:g} l={resistor['l']:g}")
-        for instance, block, nets in INSTANCES.get(self.name, []):
-            lines.append(f"X{instance} {nets} {block}")
-        return lines
+    def tiers(self) -> list[list[Slot]]:
+        bias_n, bias_n_nets = self.group("bias_n", ["bias", "pbias_sink", "ref_sink", "cascode_bias_sink"])
+        bias_p, bias_p_nets = self.group("bias_p", ["pbias", "cascode_bias"])
+        reference, reference_nets = self.resistor("ref")
+        sinks, (sink_nets,) = self.pair("sinks", "sinkn", "sinkp")
+        inputs, (upper, lower) = self.pair("inputs", "inp", "inn", rows=2)
+        sources, (source_nets,) = self.pair("sources", "srcn", "srcp")
+        booster_n, booster_p = BoosterN(self.sizing), BoosterP(self.sizing)
 
-    def spice(self) -> str:
-        return "\n".join([f"* {self.name}: sized by make sizing from sizing/design.toml",
-                          f".subckt {self.name} {' '.join(self.ports())}", *self.lines(),
-                          f".ends {self.name}", ""])
+        def nmos_side(x: str, gate: str) -> dict:
+            return {"in": x, "out": gate, "vdd": "vdd", "vss": "vss", "vbn": "ibias", "vbp": "vbp"}
+
+        def pmos_side(y: str, gate: str) -> dict:
+            return {"in": y, "ref": "vrefp", "out": gate, "vdd": "vdd", "vss": "vss", "vbn": "ibias",
+                    "vbp": "vbp", "vbc": "vbc"}
+
+        return [
+            [Slot("bias_n", bias_n, bias_n_nets, "R0", ("bias", "pbias_sink", "ref_sink", "cascode_bias_sink")),
+             Slot("rref", reference, reference_nets),
+             Slot("bias_p", bias_p, bias_p_nets, "MX", ("pbias", "cascode_bias"))],
+            [Slot("sinks", sinks, sink_nets, "R0", ("sinkn", "sinkp"))],
+            [Slot("bnn", booster_n, nmos_side("xn", "gnn")), self.single("cascnn"),
+             self.single("cascnp", "MY"), Slot("bnp", booster_n, nmos_side("xp", "gnp"), "MY")],
+            [self.single("tail")],
+            [Slot("inputs_lower", inputs, lower, "R0", ("inn", "inp"))],
+            [Slot("inputs_upper", inputs, upper, "MX", ("inp", "inn"))],
+            [Slot("bpn", booster_p, pmos_side("yn", "gpn")), self.single("cascpn", "MX"),
+             self.single("cascpp", "R180"), Slot("bpp", booster_p, pmos_side("yp", "gpp"), "MY")],
+            [Slot("sources", sources, source_nets, "MX", ("srcn", "srcp"))],
+        ]
 
 
 @dataclass(frozen=True)
-class OtaCore(Block):
-    name: str = "ota_core"
+class Ota(Sized):
+    """The CMFB below the OTA core."""
 
-
-@dataclass(frozen=True)
-class Ota(Block):
-    """The OTA with every block it holds, as one netlist; the drawn blocks come merged."""
-
+    sizing: str
     name: str = "ota"
 
-    def spice(self) -> str:
-        return "\n".join([BoosterN(self.sizing).merged(), BoosterP(self.sizing).merged(),
-                          Block(self.sizing, "ota_core").spice(), Cmfb(self.sizing).merged(), super().spice()])
+    def ports(self) -> list[str]:
+        return "inp inn outp outn vocm cmfb_ctl xp xn yp yn ibias vdd vss".split()
+
+    def summary(self) -> str:
+        return "OTA core and CMFB, sized by make sizing"
+
+    def tiers(self) -> list[list[Slot]]:
+        core = OtaCore(self.sizing)
+        cmfb = Cmfb(self.sizing)
+        return [[Slot("cmfb", cmfb, {port: port for port in cmfb.ports()})],
+                [Slot("core", core, {port: port for port in core.ports()})]]
 
 
 def merged_ota(sizing: str) -> str:
     """The OTA and every block below it as merged subcircuits, for the benches."""
-    return Ota(sizing).spice()
+    return Ota(sizing).merged_all()
 
 
-# the blocks drawn from primitives; ota_core and ota are schematics of merged devices
-DRAWN = {"booster_n": BoosterN, "booster_p": BoosterP, "cmfb": Cmfb}
-BLOCKS = DRAWN | {"ota_core": OtaCore, "ota": Ota}
+# every block is drawn from primitives and smaller blocks
+DRAWN = {"booster_n": BoosterN, "booster_p": BoosterP, "cmfb": Cmfb, "ota_core": OtaCore, "ota": Ota}
+BLOCKS = DRAWN

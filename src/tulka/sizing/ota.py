@@ -23,6 +23,7 @@ MIM_DENSITY = 2e-15           # F/um2 of cap_mim_m3_1
 MIM_GROWTH = 0.15             # um the model adds to each side
 RES_SHEET = 2000.0            # ohm/sq of res_xhigh_po at tt
 RES_WIDTH = 0.69              # um, the reference resistor's unit width
+RES_UNITS = 4                 # units in series, so that the resistor folds into one short row
 
 # current sources and their diodes share one density per role, taken at one
 # Vds, so that every mirror ratio is the ratio of widths
@@ -71,11 +72,12 @@ class Resistor:
     value: float
     plus: str
     minus: str
+    units: int = RES_UNITS
 
     @property
     def length(self) -> float:
-        # body only; the heads add a few hundred ohms, under 1 % here
-        return round(self.value / RES_SHEET * (RES_WIDTH - 0.056) / 0.005) * 0.005 + 0.06
+        """Length of one unit; the heads add a few hundred ohms each, about 1 % here."""
+        return round(self.value / self.units / RES_SHEET * (RES_WIDTH - 0.056) / 0.005) * 0.005 + 0.06
 
 
 @dataclass(frozen=True)
@@ -279,7 +281,7 @@ class Sizing:
                                              "bottom": booster_p.bottom, "side": booster_p.side}]
         cells["ota_core"]["resistors"] = [{"name": self.resistor.name, "plus": self.resistor.plus,
                                            "minus": self.resistor.minus, "w": RES_WIDTH,
-                                           "l": self.resistor.length}]
+                                           "l": self.resistor.length, "units": self.resistor.units}]
         return {"generator": "python -m tulka.sizing from sizing/design.toml and the gm/ID tables",
                 "cells": cells}
 
