@@ -27,12 +27,13 @@ def block(request):
 # Drawn blocks
 # ------------------------------------------------------------------------------
 
-def test_every_port_is_a_labelled_met3_shape_at_the_left_edge(block):
+def test_every_port_is_a_labelled_met2_shape_on_the_bottom_or_top_edge(block):
     drawing = block.drawing()
-    left = drawing.bbox().x0
+    box = drawing.bbox()
     assert sorted(pin.net for pin in drawing.pins) == sorted(block.ports())
     for pin in drawing.pins:
-        assert pin.layer == tech.MET3 and pin.box.x0 == left, pin
+        edge = pin.box.y1 == box.y1 if pin.net in block.top_ports() else pin.box.y0 == box.y0
+        assert pin.layer == tech.MET2 and edge, pin
 
 
 def test_lef_pins_are_the_ports(block):
@@ -62,7 +63,7 @@ def test_netlist_instantiates_every_slot_with_its_nets(block):
 
 
 def test_merged_netlist_holds_every_sized_device_once(block):
-    cell = json.loads(SIZING)["cells"][block.name]
+    cell = json.loads(SIZING)["cells"].get(block.name, {"devices": []})
     lines = [line.split() for line in block.merged().splitlines() if line.startswith(("XM", "XC"))]
     names = [line[0][2:] for line in lines]
     assert sorted(names) == sorted([device["name"] for device in cell["devices"]] +
@@ -74,10 +75,23 @@ def test_merged_netlist_holds_every_sized_device_once(block):
         assert f"mult={device['fingers']}" in line and f"m={device['fingers']}" in line
 
 
+def test_merged_netlist_instantiates_every_block_below(block):
+    text = block.merged_all()
+    for slot in block.slots():
+        if isinstance(slot.unit, Composed):
+            assert text.count(f".subckt {slot.unit.name} ") == 1
+            assert f"X{slot.name} {' '.join(slot.nets[port] for port in slot.unit.ports())} {slot.unit.name}" \
+                in block.merged().splitlines()
+
+
+def count_rings(block) -> int:
+    return sum(count_rings(instance.unit) if isinstance(instance.unit, Composed) else instance.body is not None
+               for instance in block.layout().instances)
+
+
 def test_rings_are_listed_with_their_nets(block):
     rings = block.rings()
-    ringed = [instance for instance in block.layout().instances if instance.body is not None]
-    assert len(rings) == len(ringed)
+    assert len(rings) == count_rings(block)
     for ring in rings:
         assert ring["net"] == {"p": "vss", "n": "vdd"}[ring["kind"]]
     assert json.loads(block.rings_json("test"))["rings"] == rings
