@@ -12,6 +12,10 @@ from tulka.cells import C_ARRAY, SMALL_MIM
 from tulka.primitives import MimArray
 from tulka.sizing.sweep import corner_models
 
+# a compensation capacitor of booster_n, and a column of three units, without dummies
+LONE = MimArray(unit=8.51, units=1, capacitors=1, columns=1, dummy_ring=False, name="mim_lone")
+COLUMN = MimArray(unit=4.0, units=3, capacitors=1, columns=1, dummy_ring=False, name="mim_column")
+
 # ------------------------------------------------------------------------------
 # Fields
 # ------------------------------------------------------------------------------
@@ -34,10 +38,29 @@ def test_counts_that_do_not_fit():
         MimArray(kit="nokit")
 
 
+def test_matched_pair_keeps_its_ring():
+    with pytest.raises(ValueError, match="matched pair keeps its ring"):
+        MimArray(unit=4.0, units=2, capacitors=2, columns=2, dummy_ring=False)
+
+
+@pytest.mark.parametrize("value", [None, 0, "no"])
+def test_dummy_ring_that_is_no_flag_refused(value):
+    with pytest.raises(ValueError, match="not True or False"):
+        MimArray(unit=4.0, units=1, capacitors=1, columns=1, dummy_ring=value)
+
+
+def test_least_unit_without_ring():
+    least = MimArray.least_unit()
+    MimArray(unit=least, units=1, capacitors=1, columns=1, dummy_ring=False)
+    with pytest.raises(ValueError, match="least unit"):
+        MimArray(unit=round(least - 0.005, 3), units=1, capacitors=1, columns=1, dummy_ring=False)
+
+
 def test_column_order_is_mirrored():
     assert C_ARRAY.order() == "DABBAD"
     assert MimArray(unit=4.0, units=8, columns=4).order() == "DABABBABAD"
     assert MimArray(unit=4.0, units=3, columns=3, capacitors=1).order() == "DAAAD"
+    assert MimArray(unit=4.0, units=3, columns=3, capacitors=1, dummy_ring=False).order() == "AAA"
 
 
 # ------------------------------------------------------------------------------
@@ -52,6 +75,13 @@ def test_units_top_plate_first():
     assert len(dummies) == 6 * 12 - 40
     assert all(row[1] == row[2] for row in dummies)
     assert all(row[3:] == [tech.CAP_MIM, "w=9.85", "l=9.85"] for row in rows)
+
+
+@pytest.mark.parametrize("array", [LONE, COLUMN], ids=lambda array: array.name)
+def test_no_dummy_devices_without_ring(array):
+    rows = [line.split() for line in array.spice().splitlines() if line.startswith("X")]
+    assert len(rows) == array.units
+    assert all(row[0].startswith("XC") and row[1:3] == ["top0", "bot0"] for row in rows)
 
 
 def test_capacitance_against_the_model(spiceinit):
@@ -116,6 +146,33 @@ def test_capacitors_share_one_centroid(tmp_path, array):
         centres.append((sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)))
     (ax, ay), (bx, by) = centres
     assert abs(ax - bx) <= 0.005 and abs(ay - by) <= 0.005
+
+
+@pytest.mark.parametrize("array", [LONE, COLUMN], ids=lambda array: array.name)
+def test_every_unit_on_the_top_plate_without_ring(tmp_path, array):
+    units = unit_nets(tmp_path, array)
+    assert len(units) == array.units
+    assert all(net == "top0" for net, _, _ in units)
+
+
+@pytest.mark.parametrize("array", [LONE, COLUMN], ids=lambda array: array.name)
+def test_bottom_plate_without_ring(tmp_path, array):
+    # the plate encloses its capm by capm.3 on three sides and runs to its bus
+    traced = Traced(tmp_path, array)
+    capm = traced.shapes(tech.CAPM).merged()
+    plates = traced.shapes(tech.MET3).merged()
+    assert plates.count() == 1
+    plate, units = plates.bbox(), capm.bbox()
+    enclosure = tech.MET3_CAPM_ENCLOSURE.nm
+    assert units.left - plate.left == plate.right - units.right == plate.top - units.top == enclosure
+    assert (traced.shapes(tech.VIA3) - capm).is_empty(), "a via3 lies off the capm"
+
+
+def test_smaller_without_ring():
+    ringed = MimArray(unit=LONE.unit, units=1, capacitors=1, columns=1)
+    with_ring, without = ringed.drawing().bbox(), LONE.drawing().bbox()
+    assert without.width * without.height < with_ring.width * with_ring.height / 5
+    assert without.width == tech.nm(LONE.unit) + 2 * tech.MET3_CAPM_ENCLOSURE.nm
 
 
 @pytest.mark.parametrize("array", [C_ARRAY, SMALL_MIM], ids=lambda array: array.name)

@@ -1,5 +1,5 @@
 # ==============================================================================
-# mim_array.py  common-centroid cap_mim_m3_1 array with dummy ring
+# mim_array.py  common-centroid cap_mim_m3_1 array, dummy ring optional
 # ==============================================================================
 
 from dataclasses import dataclass
@@ -32,13 +32,15 @@ class MimArray(Primitive):
     their top plates joined on met4. Columns are ordered ABBA (mirrored), so
     both capacitors share one centroid. A dummy column on each side and a
     dummy unit at both ends of every column form the dummy ring; each dummy's
-    top plate is tied to its column's bottom plate.
+    top plate is tied to its column's bottom plate. A single capacitor that
+    needs no matching, such as a compensation capacitor, may leave the ring out.
     """
 
     unit: float = 10.0
     units: int = 20
     capacitors: int = 2
     columns: int = 2
+    dummy_ring: bool = True
     name: str = "mim_array"
     kit: str = tech.KIT
 
@@ -56,6 +58,10 @@ class MimArray(Primitive):
                 f"{self.units} units per capacitor do not fill {self.columns} columns")
         require(self.capacitors == 1 or self.columns % 2 == 0,
                 f"columns per capacitor {self.columns} is odd; two capacitors need an even count")
+        require(isinstance(self.dummy_ring, bool), f"dummy ring {self.dummy_ring!r} is not True or False")
+        require(self.dummy_ring or self.capacitors == 1,
+                f"{self.name} leaves out its dummy ring, which only a single capacitor may do; "
+                "a matched pair keeps its ring")
 
     @staticmethod
     def least_unit() -> float:
@@ -72,8 +78,20 @@ class MimArray(Primitive):
     def rows(self) -> int:
         return self.units // self.columns
 
+    @property
+    def margin(self) -> int:
+        """Dummy units at each end of a column, and dummy columns at each side."""
+        return 1 if self.dummy_ring else 0
+
+    @property
+    def last_row(self) -> int:
+        """Index of the last unit drawn in a column."""
+        return self.rows + 2 * self.margin - 1
+
     def order(self) -> str:
-        """Column letters, dummy columns D at both ends."""
+        """Column letters, with dummy columns D at both ends when the ring is drawn."""
+        if not self.dummy_ring:
+            return "A" * self.columns
         if self.capacitors == 1:
             return "D" + "A" * self.columns + "D"
         half = "".join("AB"[index % 2] for index in range(self.columns))
@@ -100,7 +118,7 @@ class MimArray(Primitive):
 
     @property
     def top(self) -> int:
-        return self.capm(0, self.rows + 1).y1
+        return self.capm(0, self.last_row).y1
 
     def via4_band(self, column: int, row: int, way: str) -> Box:
         """met4 strip that takes the top plate's via4 row, at the bus side of a unit."""
@@ -127,13 +145,15 @@ class MimArray(Primitive):
 
     def spice(self) -> str:
         size = f"w={self.unit:g} l={self.unit:g}"
+        ring = "dummy ring" if self.dummy_ring else "no dummies"
         lines = [f"* {self.name}: {self.capacitors} x {self.units} cap_mim_m3_1 units of {self.unit:g} um, "
-                 f"columns {self.order()}, dummy ring",
+                 f"columns {self.order()}, {ring}",
                  f".subckt {self.name} {' '.join(self.ports())}"]
+        ends = (0, self.last_row) if self.dummy_ring else ()
         for column, letter in enumerate(self.order()):
             bottom = self.nets(self.owner(column))[1]
-            for row in range(self.rows + 2):
-                if letter == "D" or row in (0, self.rows + 1):
+            for row in range(self.last_row + 1):
+                if letter == "D" or row in ends:
                     lines.append(f"XD{column}_{row} {bottom} {bottom} {tech.CAP_MIM} {size}")
                 else:
                     top_net, bottom_net = self.nets(letter)
@@ -150,8 +170,10 @@ class MimArray(Primitive):
         order = self.order()
         enclosure = tech.MET3_CAPM_ENCLOSURE.nm
         via3, via3_space = tech.VIA3_SIZE.nm, tech.CAPM_VIA3_SPACE.nm
-        tie_reach = via3_space + via3 + tech.MET3_VIA3_ENCLOSURE.nm
-        last = self.rows + 1
+        # without dummies the bottom plate only has to enclose the capm (capm.3)
+        tie_reach = via3_space + via3 + tech.MET3_VIA3_ENCLOSURE.nm if self.dummy_ring else enclosure
+        last = self.last_row
+        first_active, last_active = self.margin, self.margin + self.rows - 1
         bottom_bus = Box(0, -BUS_GAP_NM - MET3_BUS_NM, 0, -BUS_GAP_NM)
         top_bus = Box(0, self.top + BUS_GAP_NM, 0, self.top + BUS_GAP_NM + MET3_BUS_NM)
         met5_low = Box(0, -MET5_BUS_GAP_NM - tech.MET5_WIDTH.nm, 0, -MET5_BUS_GAP_NM)
@@ -174,7 +196,7 @@ class MimArray(Primitive):
             # units with their top-plate vias; Magic splits a via3 array under via4 into
             # slivers narrower than mimcc's width rule, so via4 lands beside them
             top_way = DIRECTIONS[letter][0] if letter != "D" else ""
-            landing_row = self.rows if top_way == "up" else 1
+            landing_row = last_active if top_way == "up" else first_active
             band = self.via4_band(column, landing_row, top_way) if top_way else None
             for row in range(last + 1):
                 unit = self.capm(column, row)
@@ -188,23 +210,25 @@ class MimArray(Primitive):
                           tech.CAPM_VIA3_ENCLOSURE.nm, tech.CAPM_VIA3_ENCLOSURE.nm)
 
             # dummy top plates tied to the bottom plate past the outer capm edges
-            low_tie = Box(x0, first.y0 - via3_space - via3, x1, first.y0 - via3_space)
-            high_tie = Box(x0, final.y1 + via3_space, x1, final.y1 + via3_space + via3)
-            for tie in (low_tie, high_tie):
-                cut_array(drawing, tech.VIA3, tie, tech.VIA3_SIZE, tech.VIA3_SPACE,
-                          tech.CAPM_VIA3_ENCLOSURE.nm, 0)
-            over = tech.MET4_VIA3_ENCLOSURE.nm
-            if letter == "D":
-                drawing.add(tech.MET4, Box(x0 + MET4_INSET_NM, low_tie.y0 - over, x1 - MET4_INSET_NM, high_tie.y1 + over))
-                continue
-            drawing.add(tech.MET4, Box(x0 + MET4_INSET_NM, low_tie.y0 - over, x1 - MET4_INSET_NM,
-                                       first.y1 - MET4_INSET_NM))
-            drawing.add(tech.MET4, Box(x0 + MET4_INSET_NM, final.y0 + MET4_INSET_NM, x1 - MET4_INSET_NM,
-                                       high_tie.y1 + over))
+            if self.dummy_ring:
+                low_tie = Box(x0, first.y0 - via3_space - via3, x1, first.y0 - via3_space)
+                high_tie = Box(x0, final.y1 + via3_space, x1, final.y1 + via3_space + via3)
+                for tie in (low_tie, high_tie):
+                    cut_array(drawing, tech.VIA3, tie, tech.VIA3_SIZE, tech.VIA3_SPACE,
+                              tech.CAPM_VIA3_ENCLOSURE.nm, 0)
+                over = tech.MET4_VIA3_ENCLOSURE.nm
+                if letter == "D":
+                    drawing.add(tech.MET4, Box(x0 + MET4_INSET_NM, low_tie.y0 - over, x1 - MET4_INSET_NM,
+                                               high_tie.y1 + over))
+                    continue
+                drawing.add(tech.MET4, Box(x0 + MET4_INSET_NM, low_tie.y0 - over, x1 - MET4_INSET_NM,
+                                           first.y1 - MET4_INSET_NM))
+                drawing.add(tech.MET4, Box(x0 + MET4_INSET_NM, final.y0 + MET4_INSET_NM, x1 - MET4_INSET_NM,
+                                           high_tie.y1 + over))
 
             # active top plate, up to met5 at the unit nearest its bus
-            plate = Box(x0 + MET4_INSET_NM, self.capm(column, 1).y0 + MET4_INSET_NM,
-                        x1 - MET4_INSET_NM, self.capm(column, self.rows).y1 - MET4_INSET_NM)
+            plate = Box(x0 + MET4_INSET_NM, self.capm(column, first_active).y0 + MET4_INSET_NM,
+                        x1 - MET4_INSET_NM, self.capm(column, last_active).y1 - MET4_INSET_NM)
             drawing.add(tech.MET4, plate)
             landing = self.capm(column, landing_row)
             met5_bus = met5_high if top_way == "up" else met5_low

@@ -43,7 +43,7 @@ Table 1 lists the primitives built so far.
 | `RowGroup` | rows | MosRows of one polarity side by side at the least spacing the kit allows, a native row in its own thick-oxide region |
 | `GuardRing` | inner box, width, kind (`p`, `n`) | closed ring of tap, li and met1 with licon and mcon on every side; P+ ring tied to `vss`, or N+ ring in an nwell over the ring and its content, tied to `vdd` |
 | `ResistorArray` | unit W and L, series, parallel, resistors, dummies per end, rows | res_xhigh_po fingers at one pitch, folded into rows inside one P+ ring, the groups of every resistor interleaved in each row in a mirror-symmetric order (ABBA for two), series jumpers and terminals on met2 tracks in the channels between rows, pins `a<k>` on the left and `b<k>` on the right, dummies at both ends of every row tied to the ring |
-| `MimArray` | unit size, units per capacitor, capacitors (1 or 2), columns per capacitor | cap_mim_m3_1 units in columns on one met3 bottom plate each, columns in mirrored ABBA order, a dummy column at each side and a dummy unit at both ends of every column with its top plate tied to its bottom plate; top plates leave on met5 (pins `top<k>`), bottom plates on met3 (pins `bot<k>`), one capacitor's above the array and the other's below |
+| `MimArray` | unit size, units per capacitor, capacitors (1 or 2), columns per capacitor, dummy ring | cap_mim_m3_1 units in columns on one met3 bottom plate each, columns in mirrored ABBA order, a dummy column at each side and a dummy unit at both ends of every column with its top plate tied to its bottom plate; top plates leave on met5 (pins `top<k>`), bottom plates on met3 (pins `bot<k>`), one capacitor's above the array and the other's below. A single capacitor may be drawn without the dummy ring, its bottom plate then enclosing the capm by capm.3 alone |
 | `Tiled` | unit, columns, rows | copies at the least pitch that breaks no spacing rule, sharing only `vss` |
 | `Sheet` | primitives | different primitives in one row, each at the least legal distance from the last |
 
@@ -67,6 +67,8 @@ Table 2 lists the upper ends of the draws.
 | DiffPair units per side, dummies | 4, 2 |
 | ResistorArray unit L, series, parallel, resistors, dummies | 10 um, 4, 3, 3, 2 |
 | MimArray unit size, columns, rows | 8 um, 4, 3 |
+
+The sheets draw every MimArray with its dummy ring. An array without the ring is signed off only as the compensation capacitor of `booster_n` and `booster_p`, one unit each.
 
 The sheets are built into `build/sheets` by `make views` and their views are not committed. `GuardRing` has no sheet: a ring alone holds no device, which `signoff`'s lvs refuses, and every other sheet draws its rings.
 
