@@ -511,8 +511,9 @@ between their outer layers, and the tiers are stacked with a routing channel
 below, between and above them. A mirrored instance (MX) turns its drains
 towards the tier below, so that the NMOS and PMOS drains of a booster meet
 in one channel. The compensation capacitor stands right of the tiers. Every
-instance has one dummy finger (or, for the capacitor, a dummy ring) at each
-end.
+transistor instance has one dummy finger at each end. The compensation
+capacitor needs no matching, so it is one cap_mim_m3_1 unit without a dummy
+ring, its met3 bottom plate enclosing the capm by the 0.14 um of capm.3.
 
 The block's netlist (``spice()``) holds each primitive's subcircuit and one
 line for each instance, and its drawing comes from the same instances. The
@@ -533,9 +534,10 @@ it than the layer's spacing, or closer than 1.2 um to a capacitor's bottom
 plate (capm.2b), and names both nets.
 
 Table 5 lists the three blocks. Sizes and areas are those of
-``signoff run signoff/frontend.toml`` (lvs figure ``area_um2``), which
-passes drc, lvs, pex (R+C) and lef on all three and holds the committed LEF
-in ``lef/`` equal to the built one.
+``signoff run signoff/frontend.toml --only drc,lvs,pex,lef`` (lvs figure
+``area_um2``), which passes drc, lvs, pex (R+C) and lef on all three. The
+committed LEF in ``lef/`` is held equal to the built one by
+``--only rebuilt``.
 
 .. list-table:: Table 5. Drawn blocks
    :header-rows: 1
@@ -548,15 +550,15 @@ in ``lef/`` equal to the built one.
    * - ``booster_n``
      - M3 in a P+ ring; the sink and the native follower M2 in one P+ ring,
        M2 in its own hvi region; the PMOS load in an N-well ring; the 150 fF
-       capacitor as one 8.51 um cap_mim_m3_1 unit in its dummy ring
-     - 60.21 x 38.65
-     - 2,327
+       capacitor as one 8.51 um cap_mim_m3_1 unit without dummies
+     - 40.23 x 31.55
+     - 1,269
    * - ``booster_p``
      - both input devices and the tail in one P+ ring; the 1:1 mirror in
        ROOR order in another; the PMOS sources and cascodes in one N-well
-       ring; the 50 fF capacitor as one 4.85 um unit in its dummy ring
-     - 75.53 x 29.77
-     - 2,248
+       ring; the 50 fF capacitor as one 4.85 um unit without dummies
+     - 62.87 x 26.48
+     - 1,665
    * - ``cmfb``
      - each tail in a P+ ring; both sensing pairs in ABBA order (4 fingers
        of 1 um per side) and the extra sink; both PMOS diodes in one
@@ -564,12 +566,12 @@ in ``lef/`` equal to the built one.
      - 81.38 x 35.47
      - 2,887
 
-The capacitors with their dummy rings take 990 um2 of ``booster_n`` and
-420 um2 of ``booster_p``, and the channels with the space beside the shorter
-tiers take 42 % of ``booster_n`` and 55 % of ``booster_p`` and ``cmfb``.
-Two of each booster and the CMFB come to 12,000 um2, twice the 6,000 um2
-that the plan's area budget gives the whole OTA, before the core is drawn.
-The OTA's own floorplan will have to take this back.
+The capacitors take 139 um2 of ``booster_n`` and 62 um2 of ``booster_p``,
+against 990 and 420 um2 with a dummy ring. The channels with the space beside
+the shorter tiers take 60 % of ``booster_n``, 61 % of ``booster_p`` and 55 %
+of ``cmfb``. Two of each booster and the CMFB come to 8,760 um2, 1.46 times
+the 6,000 um2 that the plan's area budget gives the whole OTA, before the
+core is drawn. The OTA's own floorplan will have to take this back.
 
 The booster's input pair and the sources and cascodes of ``booster_p`` are
 plain rows, not a common-centroid pair: their offset moves Y by a few

@@ -55,7 +55,9 @@ class Sized(Composed):
         found = [entry for entry in self.cell().get("capacitors", []) if entry["name"] == name]
         require(len(found) == 1, f"the sizing of {self.name} has no capacitor {name}")
         entry = found[0]
-        array = MimArray(unit=entry["side"], units=1, capacitors=1, columns=1, name=f"{self.name}_{name}")
+        # a compensation capacitor needs no matching, so it is drawn without a dummy ring
+        array = MimArray(unit=entry["side"], units=1, capacitors=1, columns=1, dummy_ring=False,
+                         name=f"{self.name}_{name}")
         return array, {"top0": entry["top"], "bot0": entry["bottom"]}
 
     def alike(self, first: str, second: str, what: str) -> tuple[dict, dict]:
