@@ -510,7 +510,9 @@ tier stand left to right at the least distance that keeps every spacing rule
 between their outer layers, and the tiers are stacked with a routing channel
 below, between and above them. A mirrored instance (MX) turns its drains
 towards the tier below, so that the NMOS and PMOS drains of a booster meet
-in one channel. The compensation capacitor stands right of the tiers. Every
+in one channel. The compensation capacitor stands in the tier that leaves it
+the most room: beside the PMOS load of ``booster_n``, and beside the input
+devices of ``booster_p``, whose mirror takes the bottom tier alone. Every
 transistor instance has one dummy finger at each end. The compensation
 capacitor needs no matching, so it is one cap_mim_m3_1 unit without a dummy
 ring, its met3 bottom plate enclosing the capm by the 0.14 um of capm.3.
@@ -549,16 +551,16 @@ committed LEF in ``lef/`` is held equal to the built one by
      - Area (um2)
    * - ``booster_n``
      - M3 in a P+ ring; the sink and the native follower M2 in one P+ ring,
-       M2 in its own hvi region; the PMOS load in an N-well ring; the 150 fF
-       capacitor as one 8.51 um cap_mim_m3_1 unit without dummies
-     - 40.23 x 31.55
-     - 1,269
+       M2 in its own hvi region; the PMOS load in an N-well ring beside the
+       150 fF capacitor, one 8.51 um cap_mim_m3_1 unit without dummies
+     - 29.54 x 40.40
+     - 1,193
    * - ``booster_p``
-     - both input devices and the tail in one P+ ring; the 1:1 mirror in
-       ROOR order in another; the PMOS sources and cascodes in one N-well
-       ring; the 50 fF capacitor as one 4.85 um unit without dummies
-     - 62.87 x 26.48
-     - 1,665
+     - the 1:1 mirror in ROOR order in a P+ ring; both input devices and
+       the tail in another beside the 50 fF capacitor, one 4.85 um unit
+       without dummies; the PMOS sources and cascodes in one N-well ring
+     - 36.03 x 39.44
+     - 1,421
    * - ``cmfb``
      - each tail in a P+ ring; both sensing pairs in ABBA order (4 fingers
        of 1 um per side) and the extra sink; both PMOS diodes in one
@@ -567,11 +569,12 @@ committed LEF in ``lef/`` is held equal to the built one by
      - 2,887
 
 The capacitors take 139 um2 of ``booster_n`` and 62 um2 of ``booster_p``,
-against 990 and 420 um2 with a dummy ring. The channels with the space beside
-the shorter tiers take 60 % of ``booster_n``, 61 % of ``booster_p`` and 55 %
-of ``cmfb``. Two of each booster and the CMFB come to 8,760 um2, 1.46 times
-the 6,000 um2 that the plan's area budget gives the whole OTA, before the
-core is drawn. The OTA's own floorplan will have to take this back.
+against 990 and 420 um2 with a dummy ring. Standing right of the tiers, they
+made the blocks 1,269 and 1,665 um2. The channels with the space beside the
+shorter tiers take 58 % of ``booster_n``, 54 % of ``booster_p`` and 55 % of
+``cmfb``. Two of each booster and the CMFB come to 8,110 um2, 1.35 times the
+6,000 um2 that the plan's area budget gives the whole OTA, before the core is
+drawn. The OTA's own floorplan will have to take this back.
 
 The booster's input pair and the sources and cascodes of ``booster_p`` are
 plain rows, not a common-centroid pair: their offset moves Y by a few
@@ -584,13 +587,13 @@ Figures 1 to 3 show the layouts (``make pictures``, from
 
 .. figure:: figures/booster_n.png
 
-   Figure 1. ``booster_n``: M3 (bottom), the sink and native follower, the
-   PMOS load (top) and the compensation capacitor (right).
+   Figure 1. ``booster_n``: M3 (bottom), the sink and native follower, and
+   the PMOS load with the compensation capacitor (top).
 
 .. figure:: figures/booster_p.png
 
-   Figure 2. ``booster_p``: the input devices, tail and mirror (bottom), the
-   PMOS sources and cascodes (top) and the compensation capacitor (right).
+   Figure 2. ``booster_p``: the mirror (bottom), the input devices and tail
+   with the compensation capacitor, and the PMOS sources and cascodes (top).
 
 .. figure:: figures/cmfb.png
 

@@ -60,6 +60,10 @@ class Sized(Composed):
                          name=f"{self.name}_{name}")
         return array, {"top0": entry["top"], "bot0": entry["bottom"]}
 
+    def compensation(self, name: str, orientation: str) -> Slot:
+        array, nets = self.capacitor(name)
+        return Slot("comp", array, nets, orientation, (name,))
+
     def alike(self, first: str, second: str, what: str) -> tuple[dict, dict]:
         """Two sized devices that share one matched primitive, refused where they differ."""
         a, b = self.device(first), self.device(second)
@@ -81,7 +85,7 @@ class Sized(Composed):
 
 @dataclass(frozen=True)
 class BoosterN(Sized):
-    """M3 in a P+ ring, the follower M2 and its sink in another, M3's PMOS load above, and C at M3's drain."""
+    """M3 in a P+ ring, the follower M2 and its sink in another, and M3's PMOS load above beside C at M3's drain."""
 
     sizing: str
     name: str = "booster_n"
@@ -94,17 +98,15 @@ class BoosterN(Sized):
 
     def tiers(self) -> list[list[Slot]]:
         follower, nets = self.group("follower", ["sink", "m2"])
+        # C is turned over (MX) so that its top plate meets the load's drain in the channel below
         return [[self.single("m3")], [Slot("follower", follower, nets, "R0", ("sink", "m2"))],
-                [self.single("load", "MX")]]
-
-    def side(self) -> list[Slot]:
-        array, nets = self.capacitor("comp")
-        return [Slot("comp", array, nets, "R0", ("comp",))]
+                [self.single("load", "MX"), self.compensation("comp", "MX")]]
 
 
 @dataclass(frozen=True)
 class BoosterP(Sized):
-    """The input pair, tail and mirror in P+ rings, the PMOS sources and cascodes above, and C at the output."""
+    """The mirror, then the input pair and tail beside C at the output, in P+ rings, and the PMOS sources and
+    cascodes above."""
 
     sizing: str
     name: str = "booster_p"
@@ -119,10 +121,7 @@ class BoosterP(Sized):
         nmos, nmos_nets = self.group("nmos", ["in_ref", "in_sense", "tail"])
         mirror, mirror_nets = self.mirror("mirror", "mirror_in", "mirror_out")
         pmos, pmos_nets = self.group("pmos", ["src_ref", "src_sense", "casc_ref", "casc_out"])
-        return [[Slot("nmos", nmos, nmos_nets, "R0", ("in_ref", "in_sense", "tail")),
-                 Slot("mirror", mirror, mirror_nets, "R0", ("mirror_in", "mirror_out"))],
+        # the mirror takes a tier of its own, so no tier is much wider than the PMOS one
+        return [[Slot("mirror", mirror, mirror_nets, "R0", ("mirror_in", "mirror_out"))],
+                [Slot("nmos", nmos, nmos_nets, "R0", ("in_ref", "in_sense", "tail")), self.compensation("compp", "R0")],
                 [Slot("pmos", pmos, pmos_nets, "MX", ("src_ref", "src_sense", "casc_ref", "casc_out"))]]
-
-    def side(self) -> list[Slot]:
-        array, nets = self.capacitor("compp")
-        return [Slot("comp", array, nets, "R0", ("compp",))]
