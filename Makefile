@@ -45,7 +45,7 @@ lef: views
 	cp build/lef/*.lef lef/
 
 # layout pictures of the drawn blocks in doc/ota.rst, committed with their generator
-PICTURED := booster_n booster_p cmfb
+PICTURED := booster_n booster_p cmfb ota
 
 pictures: views
 	@for cell in $(PICTURED); do \

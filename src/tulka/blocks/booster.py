@@ -41,6 +41,16 @@ class Sized(Composed):
         return Slot(name, row, {"d": device["drain"], "g": device["gate"], "s": device["source"],
                                 row.body: device["body"]}, orientation, (name,))
 
+    def folded(self, name: str, rows: int) -> list[Slot]:
+        """One sized device as rows of equal finger counts, each a slot of its own."""
+        device = self.device(name)
+        require(device["fingers"] % rows == 0, f"{name} of {self.name} has {device['fingers']} fingers, which "
+                                               f"do not share out over {rows} rows")
+        row = MosRow(device=device["device"], w=device["w"], l=device["l"], fingers=device["fingers"] // rows,
+                     dummies=DUMMIES, name=f"{self.name}_{name}")
+        nets = {"d": device["drain"], "g": device["gate"], "s": device["source"], row.body: device["body"]}
+        return [Slot(f"{name}{index}", row, nets, "R0", (name,)) for index in range(rows)]
+
     def group(self, name: str, devices: list[str]) -> tuple[RowGroup, dict]:
         """Rows of several devices in one ring, with the nets of each row."""
         rows = tuple(self.row(device) for device in devices)

@@ -24,9 +24,9 @@ def load(path: pathlib.Path | str = SIZING) -> dict:
 class OtaCore(Sized):
     """Folded cascode symmetric about the input pair.
 
-    From the bottom: the bias rows and the reference resistor, the sinks as
-    one ABBA pair, the NMOS cascodes with the NMOS-side boosters beside them,
-    the tail, the input pair cross-coupled in two rows, the PMOS cascodes
+    From the bottom: the bias rows and the reference resistor, the sinks
+    cross-coupled in two rows, the NMOS cascodes with the NMOS-side boosters
+    beside them, the tail in two rows, the input pair cross-coupled in two rows, the PMOS cascodes
     with the PMOS-side boosters beside them, and the folding sources as one
     ABBA pair. The right half of each tier is the mirror of its left half.
     """
@@ -45,7 +45,8 @@ class OtaCore(Sized):
         bias_n, bias_n_nets = self.group("bias_n", ["bias", "pbias_sink", "ref_sink", "cascode_bias_sink"])
         bias_p, bias_p_nets = self.group("bias_p", ["pbias", "cascode_bias"])
         reference, reference_nets = self.resistor("ref")
-        sinks, (sink_nets,) = self.pair("sinks", "sinkn", "sinkp")
+        sinks, (sink_upper, sink_lower) = self.pair("sinks", "sinkn", "sinkp", rows=2)
+        tails = self.folded("tail", 2)
         inputs, (upper, lower) = self.pair("inputs", "inp", "inn", rows=2)
         sources, (source_nets,) = self.pair("sources", "srcn", "srcp")
         booster_n, booster_p = BoosterN(self.sizing), BoosterP(self.sizing)
@@ -61,10 +62,12 @@ class OtaCore(Sized):
             [Slot("bias_n", bias_n, bias_n_nets, "R0", ("bias", "pbias_sink", "ref_sink", "cascode_bias_sink")),
              Slot("rref", reference, reference_nets),
              Slot("bias_p", bias_p, bias_p_nets, "MX", ("pbias", "cascode_bias"))],
-            [Slot("sinks", sinks, sink_nets, "R0", ("sinkn", "sinkp"))],
+            [Slot("sinks_lower", sinks, sink_lower, "R0", ("sinkp", "sinkn"))],
+            [Slot("sinks_upper", sinks, sink_upper, "MX", ("sinkn", "sinkp"))],
             [Slot("bnn", booster_n, nmos_side("xn", "gnn")), self.single("cascnn"),
              self.single("cascnp", "MY"), Slot("bnp", booster_n, nmos_side("xp", "gnp"), "MY")],
-            [self.single("tail")],
+            [tails[0]],
+            [tails[1]],
             [Slot("inputs_lower", inputs, lower, "R0", ("inn", "inp"))],
             [Slot("inputs_upper", inputs, upper, "MX", ("inp", "inn"))],
             [Slot("bpn", booster_p, pmos_side("yn", "gpn")), self.single("cascpn", "MX"),
