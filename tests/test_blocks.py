@@ -13,7 +13,7 @@ from tulka import tech
 from tulka.blocks import DRAWN
 from tulka.blocks.compose import Composed, Instance, Slot, oriented
 from tulka.layout import write_gds
-from tulka.primitives import MosRow
+from tulka.primitives import DiffPair, MosRow
 
 SIZING = (ROOT / "build" / "sizing" / "ota.json").read_text()
 
@@ -181,6 +181,111 @@ def test_mirrored_instance_turns_its_pins_upside_down():
 
 
 # ------------------------------------------------------------------------------
+# Blocks inside blocks
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Stack(Composed):
+    """Two copies of a block, one above the other, or side by side."""
+
+    inner: Composed
+    mirrored: bool = False
+    beside: bool = False
+    name: str = "stack_block"
+
+    def ports(self):
+        return ["in", "out", "other", "vss"]
+
+    def tiers(self):
+        lower = Slot("lower", self.inner, {"in": "in", "out": "out", "vss": "vss"})
+        upper = Slot("upper", self.inner, {"in": "in", "out": "other", "vss": "vss"},
+                     "MX" if self.mirrored else "R0")
+        return [[lower, upper]] if self.beside else [[lower], [upper]]
+
+
+PAIR = DiffPair(unit_w=1.0, l=0.5, units=2, dummies=1, name="small_pair")
+
+
+@dataclass(frozen=True)
+class Facing(Composed):
+    """A pair cross-coupled in two rows that face each other across one channel."""
+
+    name: str = "facing_block"
+
+    def ports(self):
+        return ["inp", "inn", "outp", "outn", "vss"]
+
+    def tiers(self):
+        nets = {"da": "outn", "db": "outp", "ga": "inp", "gb": "inn", "s": "vss", "vss": "vss"}
+        swapped = nets | {"da": "outp", "db": "outn", "ga": "inn", "gb": "inp"}
+        return [[Slot("a", PAIR, nets)], [Slot("b", PAIR, swapped, "MX")]]
+
+
+def test_block_below_keeps_its_inner_nets_and_rings():
+    inner = Pair(tuple(NETS.items()), tuple(NETS.items()))
+    block = Stack(inner)
+    assert ".subckt pair_block in out vss" in block.spice()
+    assert block.spice().count(".subckt small_row ") == 1
+    assert [line for line in block.spice().splitlines() if line.startswith("X")][-2:] == \
+        ["Xlower in out vss pair_block", "Xupper in other vss pair_block"]
+    assert len(block.rings()) == 2 * len(inner.rings()) == 4
+    assert {ring["net"] for ring in block.rings()} == {"vss"}
+
+
+def test_block_below_is_reached_by_straight_risers_from_its_edge_pins():
+    inner = Pair(tuple(NETS.items()), tuple(NETS.items()))
+    for mirrored in (False, True):
+        block = Stack(inner, mirrored=mirrored)
+        drawing = block.drawing()
+        assert sorted(pin.net for pin in drawing.pins) == sorted(block.ports())
+        assert all(pin.layer == tech.MET2 and pin.box.y0 == drawing.bbox().y0 for pin in drawing.pins)
+
+
+def test_blocks_side_by_side_keep_the_bottom_plate_gap():
+    from tulka.blocks.compose import SIDE_GAP
+    block = Stack(Pair(tuple(NETS.items()), tuple(NETS.items())), beside=True)
+    lower, upper = block.layout().instances
+    assert upper.bbox.x0 - lower.bbox.x1 >= SIDE_GAP
+
+
+def test_facing_rows_never_share_a_riser_column():
+    from tulka.blocks.compose import JOG_PITCH
+    block = Facing()
+    shapes = block.layout().shapes
+    risers = [(shape.box, shape.net) for shape in shapes if shape.layer == tech.MET2 and shape.net is not None
+              and shape.box.height > shape.box.width]
+    for index, (first, net) in enumerate(risers):
+        for second, other in risers[index + 1:]:
+            if net != other and first.y0 < second.y1 and second.y0 < first.y1:
+                assert abs((first.x0 + first.x1) - (second.x0 + second.x1)) // 2 >= JOG_PITCH, (net, other)
+
+
+@dataclass(frozen=True)
+class Split(Composed):
+    """One device drawn as two rows, with the nets of each row given."""
+
+    second: tuple
+    name: str = "split_block"
+
+    def ports(self):
+        return ["in", "out", "vss"]
+
+    def tiers(self):
+        return [[Slot("a", ROW, dict(NETS), "R0", ("m1",))], [Slot("b", ROW, dict(self.second), "R0", ("m1",))]]
+
+
+def test_device_in_two_rows_is_one_merged_line_of_all_its_fingers():
+    lines = [line for line in Split(tuple(NETS.items())).merged().splitlines() if line.startswith("XM")]
+    assert len(lines) == 1 and "mult=4 m=4" in lines[0]
+
+
+def test_device_in_two_rows_on_other_nets_refused():
+    other = dict(NETS) | {"g": "vss"}
+    with pytest.raises(ValueError, match="device m1 of split_block is drawn twice with other nets"):
+        Split(tuple(other.items())).merged()
+
+
+# ------------------------------------------------------------------------------
 # Vertical spacing of tiers
 # ------------------------------------------------------------------------------
 
@@ -219,3 +324,30 @@ def test_least_rise_ignores_shapes_apart_in_x():
     assert least_rise(lower, upper, spacings) == 0
     closer = drawing_of((tech.NWELL, (1000 + tech.NWELL_SPACE.nm - 5, 0, 3000, 1000)))
     assert least_rise(lower, closer, spacings) == tech.NWELL_SPACE.nm
+
+
+# ------------------------------------------------------------------------------
+# Devices of the OTA core drawn in more than one row
+# ------------------------------------------------------------------------------
+
+def test_cross_coupled_pair_swaps_its_sides_in_the_second_row():
+    core = DRAWN["ota_core"](SIZING)
+    pair, (upper, lower) = core.pair("inputs", "inp", "inn", rows=2)
+    assert pair.units * 2 * 2 == core.device("inp")["fingers"]
+    assert (upper["da"], upper["ga"], lower["da"], lower["ga"]) == ("yn", "inp", "yp", "inn")
+
+
+def test_pair_whose_fingers_do_not_fill_its_rows_refused():
+    core = DRAWN["ota_core"](SIZING)
+    with pytest.raises(ValueError, match="in 3 rows needs a multiple of 12"):
+        core.pair("inputs", "inp", "inn", rows=3)
+
+
+def test_folded_device_shares_its_fingers_out_over_its_rows():
+    core = DRAWN["ota_core"](SIZING)
+    fingers = core.device("tail")["fingers"]
+    slots = core.folded("tail", 2)
+    assert [slot.unit.fingers for slot in slots] == [fingers // 2] * 2
+    assert {slot.devices for slot in slots} == {("tail",)}
+    with pytest.raises(ValueError, match=f"has {fingers} fingers, which do not share out over 4 rows"):
+        core.folded("tail", 4)

@@ -237,3 +237,11 @@ def test_every_width_inside_the_model_bin(sized):
     for cell in json.loads(sized)["cells"].values():
         for device in cell["devices"]:
             assert 1.0 <= device["w"] <= 3.0, device
+
+
+def test_reference_resistor_units_add_up_to_its_value():
+    from tulka.sizing.ota import RES_SHEET, RES_WIDTH, Resistor
+    whole, folded = Resistor("ref", 145e3, "vdd", "vrefp", units=1), Resistor("ref", 145e3, "vdd", "vrefp", units=4)
+    body = (whole.length - 0.06) / (RES_WIDTH - 0.056) * RES_SHEET
+    assert body == pytest.approx(145e3, rel=0.001)
+    assert 4 * (folded.length - 0.06) == pytest.approx(whole.length - 0.06, abs=4 * 0.005)
