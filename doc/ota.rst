@@ -29,10 +29,11 @@ ratio of widths.
 
 The finger counts of matched devices are rounded up to fit their layout,
 and ``make sizing`` reports the margins and predictions of the rounded
-sizes. Each side of a CMFB pair is drawn as two-finger units in ABBA order
-and needs a multiple of 4 fingers, and each side of the ``booster_p``
-mirror needs a multiple of 2 (the ``[matched]`` tables of
-``sizing/design.toml``). A device keeps its sized width over the new
+sizes. Each side of a CMFB pair and of the folding sources is drawn as
+two-finger units in ABBA order and needs a multiple of 4 fingers. The input
+pair and the sinks are cross-coupled in two rows (ABBA above BAAB) and need
+a multiple of 8, and each side of the ``booster_p`` mirror needs a multiple
+of 2 (the ``[matched]`` tables of ``sizing/design.toml``). A device keeps its sized width over the new
 fingers, but no finger is made narrower than 1 um, so the CMFB pairs grow
 from 2.855 to 4.0 um.
 
@@ -54,13 +55,13 @@ Table 1 gives the choices and the sizes they lead to, for one side, from
      - 0.5
      - gm/ID 23
      - 35 uA
-     - 156.9 (53 x 2.96)
+     - 156.8 (56 x 2.80), sized 53 x 2.96
    * - folding source
      - pfet_01v8_lvt
      - 1
      - gm/ID 10
      - 70 uA
-     - 97.5 (33 x 2.955)
+     - 97.6 (36 x 2.71), sized 33 x 2.955
    * - PMOS cascode M5
      - pfet_01v8_lvt
      - 0.5
@@ -78,7 +79,7 @@ Table 1 gives the choices and the sizes they lead to, for one side, from
      - 2
      - gm/ID 18
      - by role
-     - sink 93.0, tail 186.0
+     - sink 93.0 (32 x 2.905, sized 31 x 3.0), tail 186.0 (62 x 3.0)
    * - booster_n M3
      - nfet_01v8_lvt
      - 1

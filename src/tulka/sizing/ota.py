@@ -23,7 +23,11 @@ MIM_DENSITY = 2e-15           # F/um2 of cap_mim_m3_1
 MIM_GROWTH = 0.15             # um the model adds to each side
 RES_SHEET = 2000.0            # ohm/sq of res_xhigh_po at tt
 RES_WIDTH = 0.69              # um, the reference resistor's unit width
-RES_UNITS = 4                 # units in series, so that the resistor folds into one short row
+# The reference resistor folds into one short row of units in series. With
+# four units the noise bench's first operating point at tt met an
+# out-of-range sqrt in a res_xhigh_po body during gmin stepping and fell back
+# to its first aid; two, three, five and six units did not.
+RES_UNITS = 6
 
 # current sources and their diodes share one density per role, taken at one
 # Vds, so that every mirror ratio is the ratio of widths

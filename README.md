@@ -92,15 +92,15 @@ The gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt over L, corne
 
 ## OTA
 
-`make sizing` sizes the OTA, its four boosters and the CMFB from the gm/ID tables and the design choices of `sizing/design.toml`, and writes `build/sizing/ota.json` (every W, L and finger count), `margins.csv` (Vds - Vdsat of every device at every corner, at its own Vsb; a negative margin fails the target) and `predictions.csv`. The blocks `booster_n`, `booster_p`, `ota_core`, `cmfb` and `ota` (`src/tulka/blocks/`) write their schematics from the sizing into `build/spice`. The matched devices whose layout pattern exists are rounded to it (`[matched]` of `sizing/design.toml`): the CMFB pairs to a multiple of 4 fingers per side and the PMOS-side booster's mirror to a multiple of 2, each keeping its sized width. `make ota-bench` characterises the sized OTA in the integrator's network at every corner and crossing (`benches/ota_schematic.py`, outside CI). The datasheet is `doc/ota.rst`.
+`make sizing` sizes the OTA, its four boosters and the CMFB from the gm/ID tables and the design choices of `sizing/design.toml`, and writes `build/sizing/ota.json` (every W, L and finger count), `margins.csv` (Vds - Vdsat of every device at every corner, at its own Vsb; a negative margin fails the target) and `predictions.csv`. The blocks `booster_n`, `booster_p`, `ota_core`, `cmfb` and `ota` (`src/tulka/blocks/`) write their schematics from the sizing into `build/spice`. The matched devices are rounded to their layout pattern (`[matched]` of `sizing/design.toml`): the CMFB pairs and the folding sources to a multiple of 4 fingers per side, the input pair and the sinks, cross-coupled in two rows, to a multiple of 8, and the PMOS-side booster's mirror to a multiple of 2, each keeping its sized width. `make ota-bench` characterises the sized OTA in the integrator's network at every corner and crossing (`benches/ota_schematic.py`, outside CI). The datasheet is `doc/ota.rst`.
 
 Note that ngspice applies no temperature coefficient to the kit's res_xhigh_po body, so simulated resistances are the same at -40, 27 and 125 C. The `rd_mismatch` row is a ratio of two such resistors and does not depend on it, but the printed `rp_kohm` and `rn_kohm` do. Every deck that the tests run sets `enable_noisy_r`, without which ngspice treats that body as noiseless.
 
 ## Blocks
 
-A block is a `Composed` dataclass (`src/tulka/blocks/compose.py`) that names its instances in tiers: each instance is a primitive with its nets and an orientation (R0, MX, MY or R180). The planner computes every coordinate. Each tier is a row of instances at the least legal distance between their outer layers, and the tiers are stacked with a routing channel below, between and above them. Every pin leaves its instance by a met3 jog and a met2 riser to its net's met3 track in the nearer channel, nets of several channels are joined by met2 trunks at the left side, and every port is a labelled met3 shape at the left edge. Each route goes through the router of `src/tulka/routing.py`, which refuses a shape that overlaps another net or comes under the layer's spacing to it, or within 1.2 um of a MiM bottom plate, and names both nets. `spice()` writes each primitive's subcircuit and one line for each instance; `merged()` writes one line for each transistor, its fingers as `mult` and `m`, for the integrator's schematic benches.
+A block is a `Composed` dataclass (`src/tulka/blocks/compose.py`) that names its instances in tiers: each instance is a primitive or a smaller block with its nets and an orientation (R0, MX, MY or R180). The planner computes every coordinate. Each tier is a row of instances at the least legal distance between their outer layers (centred on the widest tier in a symmetric block), and the tiers are stacked with a routing channel below, between and above them. Every pin leaves its instance by a met3 jog and a met2 riser to its net's met3 track in the nearer channel, nets of several channels are joined by met2 trunks at the left side, and every port's trunk runs on to the bottom (or top) edge, where its labelled met2 pin is. A block placed in a bigger one is reached by a straight riser from each of those pins, and its shapes, with their nets, are kept clear by the bigger block's router. Each route goes through the router of `src/tulka/routing.py`, which refuses a shape that overlaps another net or comes under the layer's spacing to it, or within 1.2 um of a MiM bottom plate, and names both nets. `spice()` writes each primitive's subcircuit and one line for each instance; `merged()` writes one line for each transistor, its fingers as `mult` and `m` (a device drawn in two rows is one line), and one line for each block below, and `merged_all()` adds the blocks below, for the integrator's schematic benches.
 
-`booster_n`, `booster_p` and `cmfb` are drawn from the sizing (`src/tulka/blocks/booster.py`, `cmfb.py`) and are cells of `signoff/frontend.toml` with `parasitics = "rc"`, signed off in drc, lvs, pex and lef. Their LEF is committed in `lef/`. Each block's build also writes `build/gds/NAME.rings.json` for the ring check, and `make pictures` draws the pictures of `doc/ota.rst` (Section 6) with `src/tulka/views/picture.py`. The planted fault `booster_min_width` of `signoff/frontend.toml` makes every transistor of both boosters one finger of 0.42 um in both views, and the `dc_gain` row fails with it on the schematic.
+`booster_n`, `booster_p`, `cmfb`, `ota_core` and `ota` are drawn from the sizing (`src/tulka/blocks/booster.py`, `cmfb.py`, `ota.py`) and are cells of `signoff/frontend.toml` with `parasitics = "rc"`, signed off in drc, lvs, pex and lef. Their LEF is committed in `lef/`. Each block's build also writes `build/gds/NAME.rings.json` for the ring check, and `make pictures` draws the pictures of `doc/ota.rst` (Section 6) with `src/tulka/views/picture.py`. The planted fault `booster_min_width` of `signoff/frontend.toml` makes every transistor of both boosters one finger of 0.42 um in both views, and the `dc_gain` row fails with it on the schematic.
 
 ## Integrator
 
