@@ -1,22 +1,17 @@
 * ota_schematic.sp  sized OTA in the integrator's network, with loop probes
 *
-* benches/ota_schematic.py fills the @NAME@ fields and runs one copy per
-* corner. The network is the integrator's in the zero state: Rin from the
-* inputs, both Rd joined at their far ends, C from each summing node to the
-* opposite output, 0.25 pF on each output. A servo acting on the differential
-* input alone (unity gain near 0.16 Hz) holds the outputs at their operating
-* point. Each loop is broken by a probe (a series voltage source and a shunt
-* current source, both off unless their run turns them on): at the OTA inputs
-* (differential), at cmfb_ctl between the CMFB diode and the PMOS source
-* gates, and at the inputs of the booster_n on xp and the booster_p on yp.
+* benches/ota_schematic.py fills the @NAME@ fields, and the sign-off
+* command's header gives the models, temperature and vdd. The network is the
+* integrator's in the zero state: Rin from the inputs, both Rd joined at their
+* far ends, C from each summing node to the opposite output, 0.25 pF on each
+* output. A servo acting on the differential input alone (unity gain near
+* 0.16 Hz) holds the outputs at their operating point. The OTA is the flat
+* ota_probe, whose gates on cmfb_ctl, xp, xn, yp and yn sit on nets of their
+* own (g_NET), the driving side staying on the port (d_NET).
 
-@MODELS@
-.temp @TEMP@
-.include @NETLIST@
+.param vd=0 id=0 @PARAMS@
 
-.param vd=0 id=0 vc=0 ic=0 vb=0 ib=0 vy=0 iy=0
-
-vdd   vdd  0 @VDD@
+vdd   vdd  0 {vdd}
 vss   vss  0 0
 vocm  vocm 0 @VOCM@
 vcm   cm   0 @VCMI@
@@ -45,33 +40,19 @@ vdn inn  vxn dc 0 ac {-vd/2}
 idp 0 inp dc 0 ac {id/2}
 idn 0 inn dc 0 ac {-id/2}
 
-* probe at cmfb_ctl
-vcp ctl_core ctl_cmfb dc 0 ac {vc}
-icp 0 ctl_core dc 0 ac {ic}
+* probes on the broken nets
+@PROBES@
 
-* probes at the booster inputs on xp and yp
-vbp xpb xp dc 0 ac {vb}
-ibp 0 xpb dc 0 ac {ib}
-vyp ypb yp dc 0 ac {vy}
-iyp 0 ypb dc 0 ac {iy}
-
-xcore inp inn outp outn ctl_core xp xn yp yn ibias vdd vss xpb ypb ota_core_probe
-xcmfb outp outn vocm ctl_cmfb ibias vdd vss cmfb
+@DUT@
 
 .control
 set noaskquit
 op
 let idd = -i(vdd) * 1e6
 echo "idd_ua = $&idd"
-echo "y_v = $&v(yp)"
-echo "x_v = $&v(xp)"
-echo "gate_m1_v = $&v(xcore.gnp)"
-echo "drain_m3_v = $&v(xcore.xbnp.d3)"
-echo "gate_m5_v = $&v(xcore.gpp)"
-echo "tail_v = $&v(xcore.tail)"
-echo "cmfb_ctl_v = $&v(ctl_core)"
 echo "outp_v = $&v(outp)"
 echo "outn_v = $&v(outn)"
+@READINGS@
 
 * noise referred to the differential input, 1 kHz to 500 kHz
 noise v(outp, outn) vdiff dec 20 1k 500k
@@ -111,57 +92,7 @@ echo "ugbw_mhz = $&ugbw_mhz"
 echo "pm_diff_deg = $&pm_diff_deg"
 alterparam id=0
 
-alterparam vc=1
-reset
-ac dec 40 100 10g
-let tv = -v(ctl_cmfb) / v(ctl_core)
-alterparam vc=0
-alterparam ic=1
-reset
-ac dec 40 100 10g
-let iy = i(vcp)
-let ti = iy / (1 - iy)
-let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
-let lag = cph(t)
-meas ac cross_cm find frequency when vdb(t)=0 fall=LAST
-meas ac pm_cm_phase find lag at=cross_cm
-let pm_cm_deg = 180 + pm_cm_phase * 180 / pi
-echo "pm_cm_deg = $&pm_cm_deg"
-alterparam ic=0
-
-alterparam vb=1
-reset
-ac dec 40 100 10g
-let tv = -v(xp) / v(xpb)
-alterparam vb=0
-alterparam ib=1
-reset
-ac dec 40 100 10g
-let iy = i(vbp)
-let ti = iy / (1 - iy)
-let t = (ac5.tv * ti - 1) / (ac5.tv + ti + 2)
-let lag = cph(t)
-meas ac cross_b find frequency when vdb(t)=0 fall=LAST
-meas ac pm_b_phase find lag at=cross_b
-let pm_booster_n_deg = 180 + pm_b_phase * 180 / pi
-echo "pm_booster_n_deg = $&pm_booster_n_deg"
-alterparam ib=0
-
-alterparam vy=1
-reset
-ac dec 40 100 10g
-let tv = -v(yp) / v(ypb)
-alterparam vy=0
-alterparam iy=1
-reset
-ac dec 40 100 10g
-let iy = i(vyp)
-let ti = iy / (1 - iy)
-let t = (ac7.tv * ti - 1) / (ac7.tv + ti + 2)
-let lag = cph(t)
-meas ac cross_y find frequency when vdb(t)=0 fall=LAST
-meas ac pm_y_phase find lag at=cross_y
-let pm_booster_p_deg = 180 + pm_y_phase * 180 / pi
-echo "pm_booster_p_deg = $&pm_booster_p_deg"
+* common-mode and booster loops, each in two runs of its own
+@MARGINS@
 .endc
 .end
