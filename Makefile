@@ -8,7 +8,7 @@ PY      := PYTHONPATH=src $(VENV)/bin/python
 CONFIGS := primitives frontend
 WORKERS ?= $(shell nproc)
 
-.PHONY: all deps views lef pictures tables sizing schematics ota-bench plots gradient mc500 signoff test check-layout clean
+.PHONY: all deps views lef pictures tables sizing schematics ota-bench ota-extracted plots gradient mc500 signoff test check-layout clean
 
 all: signoff
 
@@ -88,6 +88,13 @@ schematics: $(SIZING) $(NETWORK)
 # characterisation of the sized OTA at every corner and crossing, outside CI
 ota-bench: $(SIZING)
 	$(PY) benches/ota_schematic.py --all --crossings --corner tt typical 27 1.4 --workers $(WORKERS)
+
+# the same bench on the OTA as signoff extract writes it, at tt and the four binding corners
+ota-extracted: views
+	signoff extract signoff/frontend.toml ota
+	$(PY) benches/ota_schematic.py --netlist build/extracted/ota.spice --out build/ota_extracted \
+	  --corner tt typical 27 1.4 --corner ss high -40 1.3 --corner ff low 125 1.3 \
+	  --corner ff high 125 1.3 --corner ss low 125 1.5 --workers $(WORKERS)
 
 # figures of doc/device_tables.rst, committed with their generator
 plots: $(TABLES)

@@ -13,6 +13,7 @@ make check-layout    # guard-ring and end-dummy checks on every built GDS
 make gradient        # Rd mismatch under a 1 %/mm gradient, interleaved and side by side
 make sizing          # OTA sizes, margins and predictions, then Rin, DAC switches and drivers, into build/sizing
 make ota-bench       # the sized OTA at every corner and crossing, outside CI
+make ota-extracted   # the same bench on the extracted OTA at five corner points, outside CI
 make pictures        # layout pictures of the drawn blocks into doc/figures
 make mc500           # the integrator's dac and op benches for 500 fixed-seed samples, outside CI
 make                 # every view from source, then signoff run on each configuration
