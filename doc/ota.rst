@@ -256,15 +256,40 @@ second case: 70.9 dB at its worst corner (ff, 125 C, 1.3 V), above the row.
 4 Characterisation
 ==================
 
-``benches/ota_schematic.sp`` holds the sized OTA in the integrator's network
-in the zero state: the Rd and Rin resistor arrays, the MiM array of C and
+``benches/ota_schematic.sp`` holds the OTA in the integrator's network in
+the zero state: the Rd and Rin resistor arrays, the MiM array of C and
 0.25 pF on each output. A servo on the differential input alone holds the
-operating point. The loop is broken by double injection (voltage and
-current) at the OTA inputs, at ``cmfb_ctl`` between the CMFB diode and the
-folding sources' gates, and at the inputs of the boosters on xp and yp. The
-noise is referred to the differential input from 1 kHz to 500 kHz with
+operating point. The OTA is read from any netlist that defines the
+subcircuit ``ota`` with its ports in the order of ``ota_core`` plus
+``vocm``. By default this is the merged schematic of the sizing, and
+``make ota-extracted`` gives it the flat netlist of ``signoff extract``.
+Both go through the netlist surgery of ``src/tulka/checks/surgery.py``: the
+OTA is flattened, and every gate on ``cmfb_ctl``, xp, xn, yp and yn, or on a
+piece of these nets, is moved to a net of its own. Diode-connected devices
+keep their gates, so the CMFB diode stays on ``cmfb_ctl``.
+
+Each loop is broken by double injection (voltage and current): at the OTA
+inputs (differential), at ``cmfb_ctl`` between the CMFB diode and the
+folding sources' gates, and at all four booster inputs. The noise is
+referred to the differential input from 1 kHz to 500 kHz with
 ``enable_noisy_r``. Each corner uses the kit's process, resistor and
 capacitor files as the sign-off command composes them.
+
+The bench prints the gate fingers moved on each broken net, and for each
+corner its figures, the wall time and the CPU time of its ngspice runs. The
+node voltages inside the OTA (M1 gate, M3 drain, M5 gate and the tail) are
+read by their flat schematic path (``xcore.gnp``) or by the name that
+``signoff extract`` gives the same net (``xcore_gnp``). Where a netlist has
+neither, the column reads ``not read`` and the reason is printed above the
+table.
+
+Every corner first solves its operating point alone, and each analysis then
+starts from it. On the way there, gmin stepping can drive a res_xhigh_po
+unit to a negative resistance, which ngspice reports as an error of the
+resistor body's noise source before it reaches the solution. Such errors
+are counted in the column ``seed_errors``. Any other error stops the
+corner, and so does any error in the analyses after the first operating
+point.
 
 Table 3 gives the run of ``make ota-bench`` on 2026-12-21, on the rounded
 sizing of Section 1, each point a
@@ -476,13 +501,181 @@ the outputs (design review A3).
      - 42.8
      - 234
 
-The booster column is the worse of the two booster loops. Every point meets
+Table 3 was run before the bench probed xn and yn, and its booster column
+is the worse of the xp and yp loops. Every point meets
 the rows of the gain (66 dB), the UGB (60 MHz), the three phase margins
 (55 degrees), the noise (60 uVrms) and the supply current (500 uA). The
 least margins are in the gain at 125 C and 1.3 V: 68.9 dB at ff with high R
 and C, a binding corner, and 67.5 dB at the fs crossing. The booster loops
 keep 59.8 to 71.4 degrees. These are schematic figures; the rows are judged on
 the extracted integrator.
+
+The rebuilt bench was run on the schematic on 2026-12-21 at every point of
+Table 3 and at ss with low R and C, 125 C and 1.5 V. At every point of
+Table 3 it gives the table's figures at the digits printed there. At tt,
+27 C, 1.4 V and at the extra point, the bench as it stood before, which
+probed the xp and yp loops only, was run beside it, and every figure that
+both print agrees to the six digits of the earlier one. The first operating
+point met 2 to 8 resistor-body errors at each point. The earlier bench met
+errors of the same kind at ss, 125 C, 1.5 V without reporting them, and
+none at tt, where its first Newton attempt converged.
+
+Table 4 gives the four booster loops. Where R and C are high, at ss and at
+ff, yn is the worst loop and lies up to 0.6 degrees below the booster
+column of Table 3. The least margin of any loop is 59.4 degrees (yp, ss
+with low R and C, 125 C, 1.5 V).
+
+.. list-table:: Table 4. Phase margins of the four booster loops (deg)
+   :header-rows: 1
+   :widths: 30 10 10 12 12 12 12
+
+   * - Corner
+     - T (C)
+     - vdd
+     - xp
+     - xn
+     - yp
+     - yn
+   * - tt
+     - 27
+     - 1.4
+     - 69.7
+     - 69.6
+     - 62.0
+     - 62.2
+   * - tt
+     - -40
+     - 1.3
+     - 71.7
+     - 71.6
+     - 63.5
+     - 63.6
+   * - tt
+     - -40
+     - 1.5
+     - 68.4
+     - 68.3
+     - 61.9
+     - 61.9
+   * - tt
+     - 125
+     - 1.3
+     - 70.6
+     - 70.5
+     - 64.4
+     - 64.7
+   * - tt
+     - 125
+     - 1.5
+     - 69.5
+     - 69.4
+     - 60.9
+     - 61.2
+   * - ss, high RC
+     - -40
+     - 1.3
+     - 78.7
+     - 78.6
+     - 65.9
+     - 65.7
+   * - ss, high RC
+     - -40
+     - 1.5
+     - 72.1
+     - 72.0
+     - 63.2
+     - 63.0
+   * - ss, high RC
+     - 125
+     - 1.3
+     - 73.7
+     - 73.5
+     - 67.7
+     - 67.4
+   * - ss, high RC
+     - 125
+     - 1.5
+     - 72.6
+     - 72.5
+     - 62.6
+     - 62.4
+   * - ff, low RC
+     - -40
+     - 1.3
+     - 66.7
+     - 66.5
+     - 61.6
+     - 62.2
+   * - ff, low RC
+     - -40
+     - 1.5
+     - 64.1
+     - 63.9
+     - 60.4
+     - 60.8
+   * - ff, low RC
+     - 125
+     - 1.3
+     - 66.9
+     - 66.6
+     - 62.4
+     - 63.4
+   * - ff, low RC
+     - 125
+     - 1.5
+     - 65.7
+     - 65.4
+     - 59.8
+     - 60.8
+   * - ss, low RC
+     - 125
+     - 1.3
+     - 68.9
+     - 68.7
+     - 61.2
+     - 62.4
+   * - ff, high RC
+     - 125
+     - 1.3
+     - 72.1
+     - 71.9
+     - 71.4
+     - 70.8
+   * - sf
+     - -40
+     - 1.3
+     - 69.9
+     - 69.8
+     - 63.8
+     - 64.0
+   * - sf
+     - 125
+     - 1.3
+     - 70.4
+     - 70.2
+     - 63.5
+     - 63.8
+   * - fs
+     - -40
+     - 1.3
+     - 82.4
+     - 82.2
+     - 63.8
+     - 63.9
+   * - fs
+     - 125
+     - 1.3
+     - 70.8
+     - 70.7
+     - 67.8
+     - 68.0
+   * - ss, low RC
+     - 125
+     - 1.5
+     - 67.6
+     - 67.4
+     - 59.4
+     - 60.6
 
 5 Predictions against the bench
 ===============================
