@@ -97,6 +97,19 @@ def test_rings_are_listed_with_their_nets(block):
     assert json.loads(block.rings_json("test"))["rings"] == rings
 
 
+def test_via2_cuts_keep_their_spacing(block):
+    # the router spaces only shapes of different nets; two risers of one net could still crowd their vias
+    from tulka.routing import gap
+    cuts = sorted({shape.box for shape in block.layout().shapes if shape.layer == tech.VIA2},
+                  key=lambda box: (box.x0, box.y0))
+    for index, first in enumerate(cuts):
+        for second in cuts[index + 1:]:
+            if second.x0 - first.x1 >= tech.VIA2_SPACE.nm:
+                break
+            distance = gap(first, second)
+            assert distance is None and first == second or distance >= tech.VIA2_SPACE.nm, (first, second)
+
+
 def test_every_coordinate_on_grid(tmp_path, block):
     import klayout.db as db
     path = tmp_path / f"{block.name}.gds"
@@ -349,5 +362,5 @@ def test_folded_device_shares_its_fingers_out_over_its_rows():
     slots = core.folded("tail", 2)
     assert [slot.unit.fingers for slot in slots] == [fingers // 2] * 2
     assert {slot.devices for slot in slots} == {("tail",)}
-    with pytest.raises(ValueError, match=f"has {fingers} fingers, which do not share out over 4 rows"):
-        core.folded("tail", 4)
+    with pytest.raises(ValueError, match=f"has {fingers} fingers, which do not share out over 3 rows"):
+        core.folded("tail", 3)

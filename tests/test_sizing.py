@@ -159,7 +159,7 @@ def test_unequal_counts_in_both_orders_take_the_larger():
 def test_sizing_rounds_the_named_groups():
     sizing = Sizing(load(), Tables(TABLES))
     groups = {rounding.group.name: rounding for rounding in sizing.roundings}
-    assert set(groups) == {"input_pair", "folding_sources", "sinks", "cmfb_pairs", "booster_p_mirror"}
+    assert set(groups) == {"input_pair", "folding_sources", "sinks", "tail", "cmfb_pairs", "booster_p_mirror"}
     for rounding in groups.values():
         counts = {device.fingers for device in rounding.rounded}
         assert len(counts) == 1 and counts.pop() % rounding.group.pattern == 0

@@ -116,7 +116,7 @@ class Sized(Composed):
 
 @dataclass(frozen=True)
 class BoosterN(Sized):
-    """M3 in a P+ ring, the follower M2 and its sink in another, and M3's PMOS load above beside C at M3's drain."""
+    """M3 in a P+ ring; above it the follower M2 and its sink in another, M3's PMOS load and C at M3's drain."""
 
     sizing: str
     name: str = "booster_n"
@@ -130,8 +130,9 @@ class BoosterN(Sized):
     def tiers(self) -> list[list[Slot]]:
         follower, nets = self.group("follower", ["sink", "m2"])
         # C is turned over (MX) so that its top plate meets the load's drain in the channel below
-        return [[self.single("m3")], [Slot("follower", follower, nets, "R0", ("sink", "m2"))],
-                [self.single("load", "MX"), self.compensation("comp", "MX")]]
+        return [[self.single("m3")],
+                [Slot("follower", follower, nets, "R0", ("sink", "m2")), self.single("load", "MX"),
+                 self.compensation("comp", "MX")]]
 
 
 @dataclass(frozen=True)

@@ -10,7 +10,8 @@ from .compose import Slot
 
 @dataclass(frozen=True)
 class Cmfb(Sized):
-    """The pairs' tails below, both sensing pairs as ABBA pairs beside the extra sink, the PMOS diodes above."""
+    """The pairs' tails and the extra sink below, the sensing pairs as ABBA pairs either side of the PMOS diodes
+    above."""
 
     sizing: str
     name: str = "cmfb"
@@ -25,7 +26,7 @@ class Cmfb(Sized):
         plus, (plus_nets,) = self.pair("pair_p", "senp", "refp")
         minus, (minus_nets,) = self.pair("pair_n", "senn", "refn")
         loads, load_nets = self.group("loads", ["load", "diode"])
-        return [[self.single("tailp"), self.single("tailn")],
+        return [[self.single("tailp"), self.single("extra"), self.single("tailn")],
                 [Slot("pair_p", plus, plus_nets, "MX", ("senp", "refp")),
-                 Slot("pair_n", minus, minus_nets, "MX", ("senn", "refn")), self.single("extra", "MX")],
-                [Slot("loads", loads, load_nets, "MX", ("load", "diode"))]]
+                 Slot("loads", loads, load_nets, "MX", ("load", "diode")),
+                 Slot("pair_n", minus, minus_nets, "MX", ("senn", "refn"))]]

@@ -614,9 +614,9 @@ class Wiring:
                 track = self.track_y(channel, net)
                 start = self.start(connection, pin, box)
                 low, high = min(start, track) - JOG_PITCH, max(start, track) + JOG_PITCH
-                # risers of other nets in this channel whose spans meet this one's, from either side
-                crossing = [x for x, bottom, top, other in spans.get(channel, [])
-                            if other != net and bottom < high and low < top]
+                # risers in this channel whose spans meet this one's, from either side: another net's would
+                # short, and the same net's via2 on the track would come under via2.2
+                crossing = [x for x, bottom, top, other in spans.get(channel, []) if bottom < high and low < top]
                 x = self.place(pin, REACH[connection.kind], taken + crossing)
                 require(x is not None, f"no room for the exit of net {connection.net} from instance "
                                        f"{instance.name} on its {side} side")

@@ -26,7 +26,8 @@ class OtaCore(Sized):
 
     From the bottom: the bias rows and the reference resistor, the sinks
     cross-coupled in two rows, the NMOS cascodes with the NMOS-side boosters
-    beside them, the tail in two rows, the input pair cross-coupled in two rows, the PMOS cascodes
+    beside them, the input pair cross-coupled in two rows with the tail's four
+    rows beside them, the PMOS cascodes
     with the PMOS-side boosters beside them, and the folding sources as one
     ABBA pair. The right half of each tier is the mirror of its left half.
     """
@@ -46,7 +47,7 @@ class OtaCore(Sized):
         bias_p, bias_p_nets = self.group("bias_p", ["pbias", "cascode_bias"])
         reference, reference_nets = self.resistor("ref")
         sinks, (sink_upper, sink_lower) = self.pair("sinks", "sinkn", "sinkp", rows=2)
-        tails = self.folded("tail", 2)
+        tails = self.folded("tail", 4)
         inputs, (upper, lower) = self.pair("inputs", "inp", "inn", rows=2)
         sources, (source_nets,) = self.pair("sources", "srcn", "srcp")
         booster_n, booster_p = BoosterN(self.sizing), BoosterP(self.sizing)
@@ -66,10 +67,8 @@ class OtaCore(Sized):
             [Slot("sinks_upper", sinks, sink_upper, "MX", ("sinkn", "sinkp"))],
             [Slot("bnn", booster_n, nmos_side("xn", "gnn")), self.single("cascnn"),
              self.single("cascnp", "MY"), Slot("bnp", booster_n, nmos_side("xp", "gnp"), "MY")],
-            [tails[0]],
-            [tails[1]],
-            [Slot("inputs_lower", inputs, lower, "R0", ("inn", "inp"))],
-            [Slot("inputs_upper", inputs, upper, "MX", ("inp", "inn"))],
+            [tails[0], Slot("inputs_lower", inputs, lower, "R0", ("inn", "inp")), tails[1]],
+            [tails[2], Slot("inputs_upper", inputs, upper, "MX", ("inp", "inn")), tails[3]],
             [Slot("bpn", booster_p, pmos_side("yn", "gpn")), self.single("cascpn", "MX"),
              self.single("cascpp", "R180"), Slot("bpp", booster_p, pmos_side("yp", "gpp"), "MY")],
             [Slot("sources", sources, source_nets, "MX", ("srcn", "srcp"))],
