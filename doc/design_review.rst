@@ -302,10 +302,12 @@ finding is built.
        ``ota_core`` and cannot run on the flat extracted ``ota``.
      - makes a work order impossible
      - The OTA bench is rebuilt on the netlist surgery.
-     - ``cells:ota``: the OTA bench on the surgery, with a test that the
-       schematic and the extracted ``ota`` move the same number of gate
-       fingers on each broken net
-     - not built yet
+     - ``benches/ota_schematic.py`` breaks the flattened schematic or the
+       extracted ``ota`` through the surgery and probes all four booster
+       inputs; ``tests/test_ota_extracted.py`` holds the moved gate fingers
+       of ``signoff extract`` equal to the schematic's on cmfb_ctl, xp, xn,
+       yp and yn
+     - built
 
 6 What is covered now
 =====================

@@ -74,8 +74,6 @@ def test_block_with_diodes_alone_is_refused_in_both(label):
 # OTA
 # ------------------------------------------------------------------------------
 
-@pytest.mark.xfail(raises=NoExtraction, strict=True,
-                   reason="the ota has no layout yet, so signoff extract signoff/frontend.toml ota fails")
 def test_ota_moves_the_same_gate_fingers_on_every_broken_net():
     schematic = ota_schematic.prepare(merged_ota(SIZING.read_text()))
     layout = ota_schematic.prepare(extracted("ota"))
