@@ -92,7 +92,7 @@ ota-bench: $(SIZING)
 # the same bench on the OTA as signoff extract writes it, at tt and the four binding corners
 ota-extracted: views
 	signoff extract signoff/frontend.toml ota
-	$(PY) benches/ota_schematic.py --netlist build/extracted/ota.spice --out build/ota_extracted \
+	$(PY) benches/ota_schematic.py --netlist build/extracted/ota.spice --out build/ota_extracted --cold \
 	  --corner tt typical 27 1.4 --corner ss high -40 1.3 --corner ff low 125 1.3 \
 	  --corner ff high 125 1.3 --corner ss low 125 1.5 --workers $(WORKERS)
 

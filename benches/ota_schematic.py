@@ -213,8 +213,23 @@ def seed_errors(output: str) -> int:
     return count
 
 
-def simulate(text: str, netlist: str, folder: pathlib.Path, corner: Corner, expect: tuple[str, ...]) -> dict:
+def simulate(text: str, netlist: str, folder: pathlib.Path, corner: Corner, expect: tuple[str, ...],
+             cold: bool = False) -> dict:
     header_path, netlist_path = prepare_files(netlist, folder, corner)
+
+    # On the extracted OTA the first operating point's nodesets slowed every later one: its gmin
+    # stepping ran past 5 minutes where a fresh one takes 40 s. A cold run finds each operating point
+    # afresh, and the resistor-body errors of each one's gmin stepping are counted, as the seed's are.
+    if cold:
+        output = run_deck.ngspice(run_deck.compose(text, header_path, netlist_path), folder, "bench")
+        errors = seed_errors(output)
+        values = run_deck.figures(output)
+        missing = [name for name in expect if name not in values]
+        if missing:
+            raise BenchError(f"the deck printed no {', '.join(missing)}; see {folder / 'bench.log'}")
+        values = {name: values[name] for name in expect}
+        values["seed_errors"] = errors
+        return values
 
     # compose drops ngspice's direct Newton attempt from a run without starting values; the seed keeps it, so
     # that the first operating point is found as a plain ngspice run finds it
@@ -239,7 +254,8 @@ def simulate(text: str, netlist: str, folder: pathlib.Path, corner: Corner, expe
     return values
 
 
-def run(dut: Dut, process: str, rescap: str, temp: float, vdd: float, folder: pathlib.Path) -> dict[str, float]:
+def run(dut: Dut, process: str, rescap: str, temp: float, vdd: float, folder: pathlib.Path,
+        cold: bool = False) -> dict[str, float]:
     """One corner. Its CPU time is that of every ngspice run reaped by this process meanwhile, so corners
     that run at once must run in processes of their own."""
     folder = folder.resolve()
@@ -250,7 +266,7 @@ def run(dut: Dut, process: str, rescap: str, temp: float, vdd: float, folder: pa
     started = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        values = simulate(text, netlist, folder, Corner(process, rescap, temp, vdd), expect)
+        values = simulate(text, netlist, folder, Corner(process, rescap, temp, vdd), expect, cold)
     except (BenchError, run_deck.BenchError) as error:
         raise BenchError(f"{process} {rescap} {temp:g} {vdd:g}: {error}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -290,8 +306,8 @@ def row(corner: tuple[str, str, float, float], values: dict[str, float]) -> str:
 
 
 def one(job: tuple) -> dict[str, float]:
-    dut, corner, folder = job
-    return run(dut, *corner, folder)
+    dut, corner, folder, cold = job
+    return run(dut, *corner, folder, cold)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -303,6 +319,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--crossings", action="store_true", help="the crossings outside the front end's corners")
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("build/ota_bench"))
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--cold", action="store_true", help="find every operating point afresh, without the "
+                        "first one's nodesets (the extracted OTA)")
     args = parser.parse_args(argv)
 
     corners = [(process, rescap, float(temp), float(vdd)) for process, rescap, temp, vdd in (args.corner or [])]
@@ -328,7 +346,7 @@ def main(argv: list[str] | None = None) -> int:
         return 1
 
     # a corner that fails is left out of the table and named on stderr
-    jobs = [(dut, corner, args.out / "{}_{}_{:g}_{:g}".format(*corner)) for corner in corners]
+    jobs = [(dut, corner, args.out / "{}_{}_{:g}_{:g}".format(*corner), args.cold) for corner in corners]
     results, failed = [], []
     with ProcessPoolExecutor(max_workers=max(1, min(args.workers, len(jobs)))) as pool:
         for corner, future in [(job[1], pool.submit(one, job)) for job in jobs]:

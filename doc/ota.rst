@@ -695,94 +695,130 @@ not compared; the bench measures them.
 6 Layout
 ========
 
-``booster_n``, ``booster_p`` and ``cmfb`` are drawn from the library's
-primitives with the sizes of ``build/sizing/ota.json``
-(``src/tulka/blocks/booster.py``, ``cmfb.py``). Each block names its
-instances in tiers, each tier a row, and the planner of
-``src/tulka/blocks/compose.py`` computes every coordinate: the instances of a
-tier stand left to right at the least distance that keeps every spacing rule
-between their outer layers, and the tiers are stacked with a routing channel
-below, between and above them. A mirrored instance (MX) turns its drains
-towards the tier below, so that the NMOS and PMOS drains of a booster meet
-in one channel. The compensation capacitor stands in the tier that leaves it
-the most room: beside the PMOS load of ``booster_n``, and beside the input
-devices of ``booster_p``, whose mirror takes the bottom tier alone. Every
-transistor instance has one dummy finger at each end. The compensation
-capacitor needs no matching, so it is one cap_mim_m3_1 unit without a dummy
-ring, its met3 bottom plate enclosing the capm by the 0.14 um of capm.3.
+Every block of the OTA is drawn from the library's primitives with the sizes
+of ``build/sizing/ota.json`` (``src/tulka/blocks/booster.py``, ``cmfb.py``
+and ``ota.py``). Each block names its instances in tiers, each tier a row,
+and the planner of ``src/tulka/blocks/compose.py`` computes every
+coordinate: the instances of a tier stand left to right at the least
+distance that keeps every spacing rule between their outer layers, and the
+tiers are stacked with a routing channel below, between and above them. An
+instance is a primitive or a smaller block. A mirrored instance (MX) turns
+its drains towards the tier below, so that the NMOS and PMOS drains of a
+booster meet in one channel. Every transistor instance has one dummy finger
+at each end. The compensation capacitor needs no matching, so it is one
+cap_mim_m3_1 unit without a dummy ring, its met3 bottom plate enclosing the
+capm by the 0.14 um of capm.3.
 
-The block's netlist (``spice()``) holds each primitive's subcircuit and one
-line for each instance, and its drawing comes from the same instances. The
-integrator's schematic, which the benches simulate, holds the drawn blocks
-merged (one line for each transistor, its fingers as mult and m, dummies
-left out), written from the same instances.
+The block's netlist (``spice()``) holds each primitive's and each smaller
+block's subcircuit and one line for each instance, and its drawing comes
+from the same instances. The integrator's schematic, which the benches
+simulate, holds the blocks merged (one line for each transistor, its
+fingers as mult and m, dummies left out), written from the same instances.
+A device drawn in several rows (the tail, the input pair and the sinks) is
+one merged line.
 
 Every pin leaves its instance by the nearer of its top and bottom edges: a
 via2 on the pin's met2 bus, a met3 jog across the instance's other buses, and
-a met2 riser to its net's met3 track in the channel. The capacitor's bottom
-plate leaves through a via2 and its top plate through a stack from met5, and
-each ring is tied by a via1 on the side that faces its net's channel. Nets
-that reach more than one channel are joined by met2 trunks at the block's
-left side, and every port is a labelled met3 shape at the left edge, with its
-LEF pin. Each shape goes through the router of ``src/tulka/routing.py``,
-which refuses a route that overlaps a shape of another net or comes closer to
-it than the layer's spacing, or closer than 1.2 um to a capacitor's bottom
-plate (capm.2b), and names both nets.
+a met2 riser to its net's met3 track in the channel. Risers that meet in a
+channel stand a jog pitch (0.7 um) apart, whatever their nets. The
+capacitor's bottom plate leaves through a via2 and its top plate through a
+stack from met5, and each ring is tied by a via1 on the side that faces its
+net's channel. Nets that reach more than one channel, and every port, have a
+met2 trunk at the block's left side. A port's trunk runs on to the block's
+bottom edge, where its labelled met2 pin and LEF pin are, so that a block
+placed in a bigger one is reached by a straight riser from each pin. A
+block stands at least 1.9 um (the MiM bottom-plate keep-out and a jog pitch)
+from its neighbour in a tier. Each shape goes through the router of
+``src/tulka/routing.py``, which refuses a route that overlaps a shape of
+another net or comes closer to it than the layer's spacing, or closer than
+1.2 um to a capacitor's bottom plate (capm.2b), and names both nets. The
+shapes of a smaller block are kept with their nets.
 
-Table 5 lists the three blocks. Sizes and areas are those of
-``signoff run signoff/frontend.toml --only drc,lvs,pex,lef`` (lvs figure
-``area_um2``), which passes drc, lvs, pex (R+C) and lef on all three. The
-committed LEF in ``lef/`` is held equal to the built one by
-``--only rebuilt``.
+``ota_core`` is symmetric about a vertical axis through the input pair, and
+each tier is centred on the widest. From the bottom, its tiers hold the bias
+diodes and sinks in one P+ ring, the reference resistor (six res_xhigh_po
+units of 0.69 x 7.72 um in series, with a dummy at each end) and the two
+PMOS diodes; the sinks, cross-coupled in two rows (ABBA above BAAB); the
+NMOS cascodes with a ``booster_n`` beside each, the right half mirrored
+(MY); the input pair, cross-coupled in two rows, with the tail folded into
+four rows of 16 fingers, two beside each row of the pair; the PMOS cascodes
+with a ``booster_p`` beside each; and the folding sources as one ABBA pair.
+Each booster stands next to the cascode whose source (X or Y) it senses.
+``ota`` holds the CMFB below ``ota_core``. The folding sources and the PMOS
+cascodes sit in N-well rings of their own, not in one ring: a ring holds
+rows of plain transistors only, and the sources are an ABBA pair.
+
+Table 5 lists the blocks. Sizes and areas are those of
+``signoff run signoff/frontend.toml --only drc,lvs,pex,lef,rebuilt`` (lvs
+figure ``area_um2``), which passes drc, lvs, pex (R+C) and lef on all five.
+The committed LEF in ``lef/`` is held equal to the built one by the
+``rebuilt`` check.
 
 .. list-table:: Table 5. Drawn blocks
    :header-rows: 1
-   :widths: 14 56 16 14
+   :widths: 14 52 16 9 9
 
    * - Block
      - Instances
      - Size (um)
      - Area (um2)
+     - Drawn devices (um2)
    * - ``booster_n``
-     - M3 in a P+ ring; the sink and the native follower M2 in one P+ ring,
-       M2 in its own hvi region; the PMOS load in an N-well ring beside the
-       150 fF capacitor, one 8.51 um cap_mim_m3_1 unit without dummies
-     - 29.54 x 40.40
-     - 1,193
+     - M3 in a P+ ring; above it the sink and the native follower M2 in one
+       P+ ring, M2 in its own hvi region, the PMOS load in an N-well ring and
+       the 150 fF capacitor, one 8.51 um cap_mim_m3_1 unit without dummies
+     - 39.06 x 31.68
+     - 1,237
+     - 503
    * - ``booster_p``
      - the 1:1 mirror in ROOR order in a P+ ring; both input devices and
        the tail in another beside the 50 fF capacitor, one 4.85 um unit
        without dummies; the PMOS sources and cascodes in one N-well ring
-     - 36.03 x 39.44
-     - 1,421
+     - 39.23 x 40.87
+     - 1,603
+     - 654
    * - ``cmfb``
-     - each tail in a P+ ring; both sensing pairs in ABBA order (4 fingers
-       of 1 um per side) and the extra sink; both PMOS diodes in one
-       N-well ring
-     - 81.38 x 35.47
-     - 2,887
+     - each tail and the extra sink in a P+ ring; both sensing pairs in ABBA
+       order (4 fingers of 1 um per side) either side of both PMOS diodes in
+       one N-well ring
+     - 131.98 x 25.36
+     - 3,348
+     - 1,310
+   * - ``ota_core``
+     - as above, with two of each booster
+     - 155.89 x 176.88
+     - 27,574
+     - 7,713
+   * - ``ota``
+     - ``cmfb`` below ``ota_core``
+     - 165.69 x 217.45
+     - 36,029
+     - 9,023
 
-The capacitors take 139 um2 of ``booster_n`` and 62 um2 of ``booster_p``,
-against 990 and 420 um2 with a dummy ring. Standing right of the tiers, they
-made the blocks 1,269 and 1,665 um2. The channels with the space beside the
-shorter tiers take 58 % of ``booster_n``, 54 % of ``booster_p`` and 55 % of
-``cmfb``. Two of each booster and the CMFB come to 8,110 um2, 1.35 times the
-6,000 um2 that the plan's area budget gives the whole OTA, before the core is
-drawn. The OTA's own floorplan will have to take this back.
+The last column adds up the bounding boxes of the primitives, rings and
+dummies included. The ``ota`` takes 36,029 um2, six times the 6,000 um2 of
+the plan's area budget for the OTA, the CMFB and the boosters, and its drawn
+devices alone come to 9,023 um2, 1.5 times the budget. The rest (75 %) is
+routing channels, the trunks at the left of each block and the space beside
+the shorter rows of a tier. The two booster tiers are 32 and 41 um tall
+around cascodes of 7 um, and the rows of the sinks, the tail and the input
+pair are 48 to 80 um wide in a block 156 um wide. A floorplan that fills
+that space needs instances that span several tiers, which the planner does
+not place.
 
 The booster's input pair and the sources and cascodes of ``booster_p`` are
 plain rows, not a common-centroid pair: their offset moves Y by a few
 millivolts only, and a pair of two-finger units of at least 1 um would have
-made each 1.755 um input device 4 um wide, so that the fault's figure and the booster loop's
-phase margin would no longer be the sized design's.
+made each 1.755 um input device 4 um wide, so that the fault's figure and the
+booster loop's phase margin would no longer be the sized design's.
 
-Figures 1 to 3 show the layouts (``make pictures``, from
+Figures 1 to 4 show the layouts (``make pictures``, from
 ``src/tulka/views/picture.py``).
 
 .. figure:: figures/booster_n.png
 
-   Figure 1. ``booster_n``: M3 (bottom), the sink and native follower, and
-   the PMOS load with the compensation capacitor (top).
+   Figure 1. ``booster_n``: M3 (bottom), and the sink and native follower,
+   the PMOS load and the compensation capacitor (top).
 
 .. figure:: figures/booster_p.png
 
@@ -791,9 +827,15 @@ Figures 1 to 3 show the layouts (``make pictures``, from
 
 .. figure:: figures/cmfb.png
 
-   Figure 3. ``cmfb``: the tails (bottom), both sensing pairs and the extra
-   sink, and the PMOS diodes (top).
+   Figure 3. ``cmfb``: the tails and the extra sink (bottom), and both
+   sensing pairs either side of the PMOS diodes (top).
+
+.. figure:: figures/ota.png
+
+   Figure 4. ``ota``: the CMFB (bottom left) below ``ota_core``, whose tiers
+   rise from the bias rows to the folding sources (top).
 
 ``make check-layout`` runs the ring check on each block's GDS with the net of
 every ring from ``build/gds/NAME.rings.json``, which the block's build
-writes. Every ring of the three blocks is closed and tied to its net.
+writes. Every ring of the five blocks is closed and tied to its net (28 in
+``ota_core``, 34 in ``ota``).
