@@ -293,8 +293,8 @@ corner, and so does any error in the analyses after the first operating
 point.
 
 Table 3 gives the run of ``make ota-bench`` on 2026-12-21, on the rounded
-sizing of Section 1, each point a
-separate ngspice run. The gain is read at 1 kHz with the whole network on
+sizing of Section 1 with the OTA core's groups rounded for its layout, each
+point a separate ngspice run. The gain is read at 1 kHz with the whole network on
 the outputs (design review A3).
 
 .. list-table:: Table 3. Schematic characterisation (make ota-bench)
@@ -314,122 +314,122 @@ the outputs (design review A3).
    * - tt
      - 27
      - 1.4
-     - 84.4
+     - 84.3
      - 183
-     - 85.1
-     - 85.9
+     - 85.2
+     - 84.9
      - 62.0
      - 34.4
-     - 230
+     - 229
    * - tt
      - -40
      - 1.3
-     - 83.4
-     - 230
-     - 84.9
-     - 94.7
-     - 63.5
+     - 83.1
+     - 228
+     - 85.0
+     - 93.2
+     - 63.6
      - 29.5
      - 224
    * - tt
      - -40
      - 1.5
      - 87.3
-     - 235
-     - 84.4
-     - 93.4
-     - 61.9
+     - 234
+     - 84.5
+     - 92.0
+     - 61.8
      - 29.4
      - 226
    * - tt
      - 125
      - 1.3
-     - 74.8
+     - 74.2
      - 129
-     - 89.8
-     - 82.5
-     - 64.4
-     - 42.5
+     - 90.1
+     - 81.9
+     - 64.8
+     - 42.4
      - 233
    * - tt
      - 125
      - 1.5
-     - 82.6
+     - 82.5
      - 132
      - 86.9
-     - 80.8
+     - 80.1
      - 60.9
      - 42.2
      - 234
    * - ss, high RC
      - -40
      - 1.3
-     - 81.5
-     - 227
-     - 85.0
-     - 105.5
-     - 65.9
+     - 81.0
+     - 226
+     - 85.2
+     - 104.4
+     - 65.8
      - 31.2
-     - 221
+     - 220
    * - ss, high RC
      - -40
      - 1.5
      - 87.0
-     - 232
-     - 84.3
-     - 104.4
-     - 63.2
+     - 231
+     - 84.4
+     - 103.3
+     - 62.9
      - 31.1
      - 223
    * - ss, high RC
      - 125
      - 1.3
-     - 74.2
+     - 73.4
      - 134
-     - 89.8
-     - 88.8
-     - 67.7
+     - 90.3
+     - 88.4
+     - 68.0
      - 43.8
      - 231
    * - ss, high RC
      - 125
      - 1.5
-     - 83.4
+     - 83.3
      - 137
-     - 86.2
-     - 86.9
-     - 62.6
+     - 86.3
+     - 86.3
+     - 62.4
      - 43.6
      - 232
    * - ff, low RC
      - -40
      - 1.3
-     - 83.2
-     - 227
-     - 85.2
-     - 86.2
+     - 83.0
+     - 226
+     - 85.3
+     - 84.4
      - 61.6
      - 27.9
-     - 227
+     - 226
    * - ff, low RC
      - -40
      - 1.5
      - 86.7
-     - 233
+     - 232
      - 84.7
-     - 84.8
-     - 60.4
+     - 83.3
+     - 60.3
      - 27.8
-     - 229
+     - 228
    * - ff, low RC
      - 125
      - 1.3
-     - 71.3
+     - 70.9
      - 118
-     - 91.1
-     - 78.0
-     - 62.4
-     - 42.4
+     - 91.3
+     - 77.2
+     - 62.6
+     - 42.3
      - 236
    * - ff, low RC
      - 125
@@ -437,83 +437,85 @@ the outputs (design review A3).
      - 78.0
      - 121
      - 88.5
-     - 76.0
+     - 75.3
      - 59.8
-     - 41.8
+     - 41.7
      - 237
    * - ss, low RC
      - 125
      - 1.3
-     - 77.1
+     - 76.8
      - 119
-     - 91.7
-     - 88.7
-     - 61.2
-     - 42.8
+     - 91.8
+     - 87.3
+     - 61.3
+     - 42.7
      - 231
    * - ff, high RC
      - 125
      - 1.3
-     - 68.9
+     - 67.8
      - 134
-     - 91.7
-     - 82.7
-     - 71.4
+     - 92.6
+     - 83.2
+     - 71.9
      - 43.4
      - 236
    * - sf
      - -40
      - 1.3
-     - 83.6
-     - 241
-     - 85.5
-     - 92.1
-     - 63.8
+     - 83.3
+     - 240
+     - 85.6
+     - 90.4
+     - 63.9
      - 29.5
      - 224
    * - sf
      - 125
      - 1.3
-     - 77.2
+     - 76.7
      - 135
-     - 89.5
-     - 82.6
-     - 63.5
+     - 89.8
+     - 81.8
+     - 63.8
      - 42.2
      - 233
    * - fs
      - -40
      - 1.3
-     - 81.2
-     - 216
-     - 84.3
-     - 102.9
-     - 63.8
+     - 80.8
+     - 215
+     - 84.5
+     - 101.7
+     - 63.9
      - 29.5
      - 223
    * - fs
      - 125
      - 1.3
-     - 67.5
+     - 66.8
      - 122
-     - 91.0
-     - 84.4
-     - 67.8
+     - 91.6
+     - 84.5
+     - 68.5
      - 42.8
      - 234
 
-Table 3 was run before the bench probed xn and yn, and its booster column
-is the worse of the xp and yp loops. Every point meets
-the rows of the gain (66 dB), the UGB (60 MHz), the three phase margins
+Its booster column is the worst of the four loops. Every point meets the
+rows of the gain (66 dB), the UGB (60 MHz), the three phase margins
 (55 degrees), the noise (60 uVrms) and the supply current (500 uA). The
-least margins are in the gain at 125 C and 1.3 V: 68.9 dB at ff with high R
-and C, a binding corner, and 67.5 dB at the fs crossing. The booster loops
-keep 59.8 to 71.4 degrees. These are schematic figures; the rows are judged on
+least margins are in the gain at 125 C and 1.3 V: 67.8 dB at ff with high R
+and C, a binding corner, and 66.8 dB at the fs crossing. Before the folding
+sources were rounded from 33 fingers of 2.955 um to 36 of 2.71 um for their
+ABBA pair, the same points read 68.9 and 67.5 dB. The booster loops keep
+59.8 to 72.0 degrees. These are schematic figures; the rows are judged on
 the extracted integrator.
 
-The rebuilt bench was run on the schematic on 2026-12-21 at every point of
-Table 3 and at ss with low R and C, 125 C and 1.5 V. At every point of
-Table 3 it gives the table's figures at the digits printed there. At tt,
+The bench as rebuilt on the surgery was run on the schematic on 2026-12-21,
+before the OTA core's rounding, at every point of Table 3 and at ss with low
+R and C, 125 C and 1.5 V, and gave the figures of the table then in place at
+the digits printed there. At tt,
 27 C, 1.4 V and at the extra point, the bench as it stood before, which
 probed the xp and yp loops only, was run beside it, and every figure that
 both print agrees to the six digits of the earlier one. The first operating
@@ -521,10 +523,10 @@ point met 2 to 8 resistor-body errors at each point. The earlier bench met
 errors of the same kind at ss, 125 C, 1.5 V without reporting them, and
 none at tt, where its first Newton attempt converged.
 
-Table 4 gives the four booster loops. Where R and C are high, at ss and at
-ff, yn is the worst loop and lies up to 0.6 degrees below the booster
-column of Table 3. The least margin of any loop is 59.4 degrees (yp, ss
-with low R and C, 125 C, 1.5 V).
+Table 4 gives the four booster loops of the same run. The PMOS-side loops
+(yp, yn) are the weaker, and the least margin is 59.8 degrees (yp, ff with
+low R and C, 125 C, 1.5 V). At ss with low R and C, 125 C and 1.5 V, which
+Table 3 does not hold, yp reads 59.3 degrees (Section 7).
 
 .. list-table:: Table 4. Phase margins of the four booster loops (deg)
    :header-rows: 1
@@ -549,50 +551,50 @@ with low R and C, 125 C, 1.5 V).
      - 1.3
      - 71.7
      - 71.6
-     - 63.5
+     - 63.6
      - 63.6
    * - tt
      - -40
      - 1.5
      - 68.4
      - 68.3
-     - 61.9
-     - 61.9
+     - 61.8
+     - 61.8
    * - tt
      - 125
      - 1.3
      - 70.6
      - 70.5
-     - 64.4
-     - 64.7
+     - 64.8
+     - 65.0
    * - tt
      - 125
      - 1.5
      - 69.5
      - 69.4
      - 60.9
-     - 61.2
+     - 61.1
    * - ss, high RC
      - -40
      - 1.3
      - 78.7
-     - 78.6
-     - 65.9
-     - 65.7
+     - 78.5
+     - 66.0
+     - 65.8
    * - ss, high RC
      - -40
      - 1.5
      - 72.1
      - 72.0
      - 63.2
-     - 63.0
+     - 62.9
    * - ss, high RC
      - 125
      - 1.3
      - 73.7
      - 73.5
-     - 67.7
-     - 67.4
+     - 68.3
+     - 68.0
    * - ss, high RC
      - 125
      - 1.5
@@ -603,24 +605,24 @@ with low R and C, 125 C, 1.5 V).
    * - ff, low RC
      - -40
      - 1.3
-     - 66.7
+     - 66.6
      - 66.5
      - 61.6
-     - 62.2
+     - 62.1
    * - ff, low RC
      - -40
      - 1.5
      - 64.1
      - 63.9
-     - 60.4
+     - 60.3
      - 60.8
    * - ff, low RC
      - 125
      - 1.3
      - 66.9
      - 66.6
-     - 62.4
-     - 63.4
+     - 62.6
+     - 63.5
    * - ff, low RC
      - 125
      - 1.5
@@ -633,50 +635,43 @@ with low R and C, 125 C, 1.5 V).
      - 1.3
      - 68.9
      - 68.7
-     - 61.2
-     - 62.4
+     - 61.3
+     - 62.5
    * - ff, high RC
      - 125
      - 1.3
      - 72.1
      - 71.9
-     - 71.4
-     - 70.8
+     - 72.7
+     - 72.0
    * - sf
      - -40
      - 1.3
      - 69.9
      - 69.8
-     - 63.8
+     - 63.9
      - 64.0
    * - sf
      - 125
      - 1.3
      - 70.4
      - 70.2
-     - 63.5
      - 63.8
+     - 64.0
    * - fs
      - -40
      - 1.3
-     - 82.4
+     - 82.3
      - 82.2
-     - 63.8
+     - 63.9
      - 63.9
    * - fs
      - 125
      - 1.3
      - 70.8
      - 70.7
-     - 67.8
-     - 68.0
-   * - ss, low RC
-     - 125
-     - 1.5
-     - 67.6
-     - 67.4
-     - 59.4
-     - 60.6
+     - 68.5
+     - 68.6
 
 5 Predictions against the bench
 ===============================
