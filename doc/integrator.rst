@@ -222,10 +222,10 @@ at tt, outside CI.
 =========
 
 Table 4 gives the run of ``signoff run signoff/frontend.toml`` in the
-clean-clone CI run of commit e4b837e on 2026-12-21, on the schematic
-described above, with the CMFB pairs and the PMOS-side booster's mirror
-rounded to their layout patterns (``doc/ota.rst``, Section 1). The spec check
-took 314 s on 8 cores. Every binding row is met at all 45 corner points, and
+clean-clone CI run of commit ea23b0f on 2026-12-21, on the schematic
+described above, with every matched group of the OTA rounded to its layout
+pattern (``doc/ota.rst``, Section 1). The spec check took 342 s on 8 cores,
+5 of them busy with other runs. Every binding row is met at all 45 corner points, and
 ``dac_mismatch`` over 40 fixed-seed mismatch samples at tt. The rows stay
 open in ``signoff/pending`` until the integrator is laid out and extracted.
 
@@ -239,55 +239,59 @@ open in ``signoff/pending`` until the integrator is laid out and extracted.
      - Where, and the range of the 45 points
    * - ``dc_gain``
      - >= 66 dB
-     - 69.0 dB
+     - 67.8 dB
      - ff_highrc, 125 C, 1.3 V; up to 87.3 dB
    * - ``ugbw``
      - >= 60 MHz
-     - 123.2 MHz
-     - ff, 125 C, 1.3 V; up to 262.4 MHz
+     - 123.5 MHz
+     - ff, 125 C, 1.3 V; up to 260.8 MHz
    * - ``pm_diff``
      - >= 55 deg
-     - 79.6 deg
-     - ff_highrc, 27 C, 1.5 V; up to 87.6 deg
+     - 79.7 deg
+     - ff_highrc, 27 C, 1.5 V; up to 88.5 deg
    * - ``pm_cm``
      - >= 55 deg
-     - 78.2 deg
-     - ff, 125 C, 1.5 V; up to 109.1 deg
+     - 77.5 deg
+     - ff, 125 C, 1.5 V; up to 107.4 deg
    * - ``pm_booster``
      - >= 55 deg
-     - 58.9 deg
-     - ss_lowrc, 125 C, 1.5 V, at the yp booster; up to 70.7 deg
+     - 58.8 deg
+     - ss_lowrc, 125 C, 1.5 V, at the yp booster; up to 71.9 deg
    * - ``noise``
      - <= 60 uVrms
      - 44.8 uVrms
      - ss, 125 C, 1.3 V, +1 state; down to 28.6 uVrms
    * - ``supply_current``
      - <= 500 uA
-     - 262.6 uA
-     - ff_highrc, 125 C, 1.5 V; down to 229.8 uA
+     - 262.5 uA
+     - ff_highrc, 125 C, 1.5 V; down to 229.7 uA
    * - ``dac_mismatch``
      - +/- 0.5 %
-     - 0.317 %
-     - 3 sigma of 40 samples at tt; samples from -0.256 to +0.308 %
+     - 0.286 %
+     - 3 sigma of 40 samples at tt (-0.286 to +0.279 % about the mean)
    * - ``dac_mismatch_corners``
      - +/- 0.5 %
      - 0 %
      - every point, the two halves of the schematic being alike
 
-The booster margin is the thinnest, 3.9 degrees at the yp booster. The
-stretch row ``offset`` is missed on the schematic, 11.8 mV at 3 sigma of the
-40 samples against 5 mV. The ``op`` bench reads the input that nulls the
+The thinnest margins are those of the gain, 1.8 dB, and of the booster
+loops, 3.8 degrees at the yp booster. The stretch row ``offset`` is missed
+on the schematic, 8.5 mV at 3 sigma of the 40 samples against 5 mV. The ``op`` bench reads the input that nulls the
 output in the zero state, where an offset at the OTA's input appears
 multiplied by (Rin + Rd) / Rd, about 2.0 (Section 5). The sizing's 4.8 mV at
 the OTA's input (``doc/ota.rst``) therefore corresponds to about 9.8 mV. The
 remaining quarter has not been traced yet.
 
-Against the run before the rounding, the wider CMFB pairs lower pm_cm from
-82.0 to 78.2 degrees, the least gain from 69.3 to 69.0 dB and the least UGB
-from 123.6 to 123.2 MHz, and raise the largest supply current from 262.4 to
-262.6 uA. The other worst figures are unchanged to the digits of Table 4.
+Against the run of commit e4b837e, whose OTA core was not rounded yet, the
+least gain falls from 69.0 to 67.8 dB. The folding sources cost most of it:
+on the OTA bench at ff with high R and C, 125 C and 1.3 V, their rounding
+from 33 fingers of 2.955 um to 36 of 2.71 um alone lowers the gain from 68.8
+to 67.8 dB (``doc/ota.rst``, Section 4). pm_cm falls from 78.2 to 77.5
+degrees, the 3 sigma of ``dac_mismatch`` from 0.317 to 0.286 % and that of
+``offset`` from 11.8 to 8.5 mV.
 
-The same run gives the figures below, which no row bounds.
+The run of commit e4b837e gave the figures below, which no row bounds. They
+were not read again from the run of Table 4.
 
 * The summing-node common mode stays within 1.9 mV of vcmi in every held
   state of every sample (``vxcm_*_mv`` of ``op``).
