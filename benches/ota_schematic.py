@@ -213,15 +213,24 @@ def seed_errors(output: str) -> int:
     return count
 
 
+def cold_deck(text: str, header: pathlib.Path, netlist: pathlib.Path) -> str:
+    """The deck with no starting values and with ngspice's direct Newton attempt kept."""
+    deck = run_deck.compose(text, header, netlist).replace(f"\n{run_deck.COLD}\n", "\n")
+    if run_deck.COLD in deck or ".nodeset" in deck.lower():
+        raise BenchError(f"the cold deck still holds {run_deck.COLD} or a .nodeset")
+    return deck
+
+
 def simulate(text: str, netlist: str, folder: pathlib.Path, corner: Corner, expect: tuple[str, ...],
              cold: bool = False) -> dict:
     header_path, netlist_path = prepare_files(netlist, folder, corner)
 
     # On the extracted OTA the first operating point's nodesets slowed every later one: its gmin
-    # stepping ran past 5 minutes where a fresh one takes 40 s. A cold run finds each operating point
+    # stepping ran past 5 minutes where a fresh one takes 2. A cold run finds each operating point
     # afresh, and the resistor-body errors of each one's gmin stepping are counted, as the seed's are.
+    # It keeps ngspice's direct Newton attempt: without it every aid failed on the extracted OTA.
     if cold:
-        output = run_deck.ngspice(run_deck.compose(text, header_path, netlist_path), folder, "bench")
+        output = run_deck.ngspice(cold_deck(text, header_path, netlist_path), folder, "bench")
         errors = seed_errors(output)
         values = run_deck.figures(output)
         missing = [name for name in expect if name not in values]

@@ -292,6 +292,16 @@ are counted in the column ``seed_errors``. Any other error stops the
 corner, and so does any error in the analyses after the first operating
 point.
 
+On the extracted OTA these starting values do not help. With the first
+operating point's node voltages preset, the next one was still in dynamic
+gmin stepping after 5 minutes, where a run from nothing converged in about
+2 minutes. ``--cold`` (used by ``make ota-extracted``) therefore presets
+nothing and solves every analysis's operating point from the start, keeping
+ngspice's direct Newton attempt: with that attempt dropped, gmin stepping,
+source stepping and the transient operating point all failed on the
+extracted OTA after 12 minutes. A cold run counts the resistor-body errors
+of every operating point in ``seed_errors`` and stops at any other error.
+
 Table 3 gives the run of ``make ota-bench`` on 2026-12-21, on the rounded
 sizing of Section 1 with the OTA core's groups rounded for its layout, each
 point a separate ngspice run. The gain is read at 1 kHz with the whole network on

@@ -184,3 +184,18 @@ def test_resistor_body_errors_are_counted():
 def test_other_errors_fail_the_first_operating_point(output):
     with pytest.raises(ota_schematic.BenchError, match="on the way to the first operating point"):
         ota_schematic.seed_errors(output)
+
+
+def test_cold_deck_keeps_the_direct_newton_attempt_and_presets_nothing(tmp_path):
+    # on the extracted OTA every aid failed once the direct attempt was dropped
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    sizing = (ROOT / "build" / "sizing" / "ota.json").read_text()
+    deck = ota_schematic.cold_deck(ota_schematic.deck(ota_schematic.prepare(merged_ota(sizing))), header, netlist)
+    assert ota_schematic.run_deck.COLD not in deck and ".nodeset" not in deck.lower()
+    assert f".include {netlist}" in deck
+
+
+def test_cold_deck_with_a_preset_of_its_own_refused(tmp_path):
+    text = "* bench\n.nodeset v(outp)=0.8\n.control\nop\n.endc\n"
+    with pytest.raises(ota_schematic.BenchError, match="cold deck still holds"):
+        ota_schematic.cold_deck(text, tmp_path / "header.spice", tmp_path / "cells.spice")
