@@ -93,7 +93,7 @@ The gm/ID tables of nfet_01v8_lvt, pfet_01v8_lvt and nfet_03v3_nvt over L, corne
 
 ## OTA
 
-`make sizing` sizes the OTA, its four boosters and the CMFB from the gm/ID tables and the design choices of `sizing/design.toml`, and writes `build/sizing/ota.json` (every W, L and finger count), `margins.csv` (Vds - Vdsat of every device at every corner, at its own Vsb; a negative margin fails the target) and `predictions.csv`. The blocks `booster_n`, `booster_p`, `ota_core`, `cmfb` and `ota` (`src/tulka/blocks/`) write their schematics from the sizing into `build/spice`. The matched devices are rounded to their layout pattern (`[matched]` of `sizing/design.toml`): the CMFB pairs and the folding sources to a multiple of 4 fingers per side, the input pair and the sinks, cross-coupled in two rows, to a multiple of 8, and the PMOS-side booster's mirror to a multiple of 2, each keeping its sized width. `make ota-bench` characterises the sized OTA in the integrator's network at every corner and crossing (`benches/ota_schematic.py`, outside CI). The datasheet is `doc/ota.rst`.
+`make sizing` sizes the OTA, its four boosters and the CMFB from the gm/ID tables and the design choices of `sizing/design.toml`, and writes `build/sizing/ota.json` (every W, L and finger count), `margins.csv` (Vds - Vdsat of every device at every corner, at its own Vsb; a negative margin fails the target) and `predictions.csv`. The blocks `booster_n`, `booster_p`, `ota_core`, `cmfb` and `ota` (`src/tulka/blocks/`) write their schematics from the sizing into `build/spice`. The matched devices are rounded to their layout pattern (`[matched]` of `sizing/design.toml`): the CMFB pairs and the folding sources to a multiple of 4 fingers per side, the input pair and the sinks, cross-coupled in two rows, to a multiple of 8, the tail, folded into four rows, to a multiple of 4, and the PMOS-side booster's mirror to a multiple of 2, each keeping its sized width. `make ota-bench` characterises the sized OTA in the integrator's network at every corner and crossing (`benches/ota_schematic.py`, outside CI), and `make ota-extracted` runs the same bench on the `ota` that `signoff extract` writes, at five corner points, solving every operating point from the start (about 2 minutes each on the extracted netlist). The datasheet is `doc/ota.rst`.
 
 Note that ngspice applies no temperature coefficient to the kit's res_xhigh_po body, so simulated resistances are the same at -40, 27 and 125 C. The `rd_mismatch` row is a ratio of two such resistors and does not depend on it, but the printed `rp_kohm` and `rn_kohm` do. Every deck that the tests run sets `enable_noisy_r`, without which ngspice treats that body as noiseless.
 
