@@ -364,3 +364,15 @@ def test_folded_device_shares_its_fingers_out_over_its_rows():
     assert {slot.devices for slot in slots} == {("tail",)}
     with pytest.raises(ValueError, match=f"has {fingers} fingers, which do not share out over 3 rows"):
         core.folded("tail", 3)
+
+
+def test_differential_partners_never_have_neighbouring_trunks():
+    from tulka.blocks.compose import JOG_PITCH
+    block = DRAWN["ota_core"](SIZING)
+    left = block.drawing().bbox().x0 + 25000
+    trunks = {}
+    for shape in block.layout().shapes:
+        if shape.layer == tech.MET2 and shape.net and shape.box.x1 < left and shape.box.height > 20000:
+            trunks.setdefault(shape.net, shape.box.x0)
+    for first, second in (("xp", "xn"), ("yp", "yn"), ("inp", "inn"), ("outp", "outn")):
+        assert abs(trunks[first] - trunks[second]) > JOG_PITCH, (first, second)

@@ -499,6 +499,9 @@ class Planner:
         # left margin: the ports' met3, then a met2 trunk for each net of more than one channel
         through = [net for net in dict.fromkeys(net for channel_nets in nets for net in channel_nets)
                    if sum(net in channel_nets for channel_nets in nets) > 1 or net in ports]
+        # the two halves of a symmetric block name their nets in pairs (xp, xn), so every other trunk goes
+        # to the far half of the margin, and no differential pair runs side by side along the block
+        through = through[0::2] + through[1::2]
         trunk_x = {net: EDGE_MARGIN + RISER_WIDTH // 2 + index * JOG_PITCH for index, net in enumerate(through)}
         left = snap_up(EDGE_MARGIN + len(through) * JOG_PITCH + LEFT_GAP)
 

@@ -42,6 +42,10 @@ class OtaCore(Sized):
     def summary(self) -> str:
         return "folded-cascode OTA core with four boosters, sized by make sizing"
 
+    def top_ports(self) -> set[str]:
+        # the folding nodes' tracks lie in the upper channels, so their trunks end at the top edge
+        return {"yp", "yn"}
+
     def tiers(self) -> list[list[Slot]]:
         bias_n, bias_n_nets = self.group("bias_n", ["bias", "pbias_sink", "ref_sink", "cascode_bias_sink"])
         bias_p, bias_p_nets = self.group("bias_p", ["pbias", "cascode_bias"])
@@ -87,6 +91,9 @@ class Ota(Sized):
 
     def summary(self) -> str:
         return "OTA core and CMFB, sized by make sizing"
+
+    def top_ports(self) -> set[str]:
+        return {"yp", "yn"}
 
     def tiers(self) -> list[list[Slot]]:
         core = OtaCore(self.sizing)
