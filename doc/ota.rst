@@ -730,8 +730,12 @@ capacitor's bottom plate leaves through a via2 and its top plate through a
 stack from met5, and each ring is tied by a via1 on the side that faces its
 net's channel. Nets that reach more than one channel, and every port, have a
 met2 trunk at the block's left side. A port's trunk runs on to the block's
-bottom edge, where its labelled met2 pin and LEF pin are, so that a block
-placed in a bigger one is reached by a straight riser from each pin. A
+bottom edge (the top edge for the folding nodes yp and yn of ``ota_core``
+and ``ota``, whose tracks lie in the upper channels), where its labelled
+met2 pin and LEF pin are, so that a block placed in a bigger one is reached
+by a straight riser from each pin. Every other trunk goes to the far half of
+the margin, because the two halves of a symmetric block name their nets in
+pairs, and partners such as xp and xn would otherwise run side by side. A
 block stands at least 1.9 um (the MiM bottom-plate keep-out and a jog pitch)
 from its neighbour in a tier. Each shape goes through the router of
 ``src/tulka/routing.py``, which refuses a route that overlaps a shape of
@@ -791,17 +795,17 @@ The committed LEF in ``lef/`` is held equal to the built one by the
      - 1,310
    * - ``ota_core``
      - as above, with two of each booster
-     - 155.89 x 176.88
-     - 27,574
+     - 155.89 x 177.18
+     - 27,621
      - 7,713
    * - ``ota``
      - ``cmfb`` below ``ota_core``
-     - 165.69 x 217.45
-     - 36,029
+     - 165.69 x 218.49
+     - 36,201
      - 9,023
 
 The last column adds up the bounding boxes of the primitives, rings and
-dummies included. The ``ota`` takes 36,029 um2, six times the 6,000 um2 of
+dummies included. The ``ota`` takes 36,201 um2, six times the 6,000 um2 of
 the plan's area budget for the OTA, the CMFB and the boosters, and its drawn
 devices alone come to 9,023 um2, 1.5 times the budget. The rest (75 %) is
 routing channels, the trunks at the left of each block and the space beside
@@ -844,3 +848,172 @@ Figures 1 to 4 show the layouts (``make pictures``, from
 every ring from ``build/gds/NAME.rings.json``, which the block's build
 writes. Every ring of the five blocks is closed and tied to its net (28 in
 ``ota_core``, 34 in ``ota``).
+
+7 Extracted OTA
+===============
+
+``make ota-extracted`` runs ``signoff extract signoff/frontend.toml ota``,
+which writes the ``ota`` with R and C (``parasitics = "rc"``) as one flat
+subcircuit of 745 transistors, 83,927 resistors and 1,185 capacitors, and
+then the bench of Section 4 on it in its cold mode, at the five corner
+points below. The surgery moves 72 gate fingers on ``cmfb_ctl``, 17 on each
+of xp and xn and 1 on each of yp and yn, as on the schematic
+(``tests/test_ota_extracted.py``). Every inner node reading is read from
+the extracted net of the same name.
+
+Table 6 compares the schematic with the extracted OTA. The schematic
+figures come from the bench on the merged schematic of the same sizing
+(warm, 2026-12-21), and the extracted ones from the run of 2026-12-21 on the
+layout of commit 195eefd, each corner in one ngspice run on one core while
+the five ran at once. The booster column gives the worst of the four loops.
+
+.. list-table:: Table 6. Schematic against extracted OTA
+   :header-rows: 1
+   :widths: 16 11 9 8 9 9 12 9 8 9
+
+   * - Corner
+     - Netlist
+     - gain 1 kHz (dB)
+     - UGB (MHz)
+     - PM diff (deg)
+     - PM cm (deg)
+     - PM boost. (deg)
+     - noise (uV)
+     - idd (uA)
+     - run (s)
+   * - tt, 27 C, 1.4 V
+     - schematic
+     - 84.3
+     - 183
+     - 85.2
+     - 84.9
+     - 62.0 (yp)
+     - 34.4
+     - 229
+     - 8
+   * - 
+     - extracted
+     - 84.5
+     - 106
+     - 77.2
+     - 100.2
+     - 60.5 (yn)
+     - 34.7
+     - 225
+     - 3147
+   * - ss, -40 C, 1.3 V
+     - schematic
+     - 81.0
+     - 226
+     - 85.2
+     - 104.4
+     - 65.8 (yn)
+     - 31.2
+     - 220
+     - 8
+   * - 
+     - extracted
+     - 82.7
+     - 130
+     - 76.8
+     - 108.0
+     - 63.2 (yn)
+     - 31.4
+     - 215
+     - 3201
+   * - ff, 125 C, 1.3 V
+     - schematic
+     - 70.9
+     - 118
+     - 91.3
+     - 77.2
+     - 62.6 (yp)
+     - 42.3
+     - 236
+     - 6
+   * - 
+     - extracted
+     - 72.0
+     - 72
+     - 86.3
+     - 93.4
+     - 61.8 (yn)
+     - 43.7
+     - 232
+     - 2783
+   * - ff_highrc, 125 C, 1.3 V
+     - schematic
+     - 67.8
+     - 134
+     - 92.6
+     - 83.2
+     - 71.9 (xn)
+     - 43.4
+     - 236
+     - 7
+   * - 
+     - extracted
+     - 71.2
+     - 80
+     - 83.3
+     - 89.2
+     - 65.7 (yn)
+     - 43.8
+     - 232
+     - 2690
+   * - ss_lowrc, 125 C, 1.5 V
+     - schematic
+     - 82.0
+     - 122
+     - 90.0
+     - 85.5
+     - 59.3 (yp)
+     - 42.1
+     - 232
+     - 7
+   * - 
+     - extracted
+     - 81.6
+     - 74
+     - 85.3
+     - 104.3
+     - 59.5 (yn)
+     - 43.3
+     - 228
+     - 3530
+
+Every figure meets its row at every point. The UGB falls the most, by 37
+to 46 % (183 to 106 MHz at tt, 118 to 72 MHz at ff, 125 C, 1.3 V), so its
+margin at ff, 125 C, 1.3 V shrinks from 58 to 12 MHz. The differential
+phase margin falls by 5 to 9 degrees, the common-mode margin rises by 4 to
+19 degrees, and the least booster margin is 59.5 degrees (yn at ss with low
+R and C, 125 C, 1.5 V) against 59.3 on the schematic. The gain at 1 kHz
+rises at 125 C (by 3.4 dB at ff with high R and C); this was not traced.
+The noise rises by 0.2 to 1.4 uVrms and the supply current falls by 4 to
+5 uA.
+
+The UGB loss was traced with the bench cut to its first operating point and
+the one AC analysis of the UGB, at tt, 27 C and 1.4 V, on copies of the same
+extracted netlist. With every extracted capacitor removed the UGB reads
+156 MHz, with every resistor divided by 1,000 it reads 111 MHz, and with
+only the capacitors on yp and yn removed it reads 146 MHz, against 106 MHz
+as extracted. The folding nodes therefore carry most of the loss: each has
+about 180 fF of wiring (47 fF of it between yp and yn) on a node whose pole,
+the PMOS cascode's gm over its capacitance, lies near the UGB. The rest,
+183 against 156 MHz, comes from what the merged schematic leaves out, above
+all the diffusion capacitance, because its device lines carry no drain and
+source areas.
+
+Two changes to the layout followed. Putting the pins of yp and yn of
+``ota_core`` and ``ota`` on the top edge shortened their port trunks from
+167 to 77 um and lowered the wiring on yp from 183 to 161 fF. On the cut
+bench the UGB rose from 106.0 to 110.0 MHz at tt and from 72.0 to 74.7 MHz
+at ff, 125 C, 1.3 V. Spreading the trunks so that no differential pair runs
+side by side then lowered the coupling between yp and yn from 37 to 30 fF.
+Putting every other track of a channel in its far half as well raised the
+wiring on yp to 175 fF and was dropped.
+
+A corner of the extracted OTA took 2,690 to 3,530 s of CPU against 6 to 8 s
+for the schematic. Each of its 14 analyses solves its operating point from
+the start, about 2 minutes on this netlist, because the first operating
+point's node voltages as nodesets did not converge (Section 4).
