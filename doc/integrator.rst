@@ -511,27 +511,50 @@ the same run has differed by up to a quarter in a bench's total.
      - 41.0
      -
 
-Table 8 gives the clean-clone CI runs of commit 210628b, which adds the
-drawn blocks' drc, lvs, pex and lef, the booster fault and their tests, as
-``time bash .ci/run``. The plan's Table 11 gives 90 core-minutes on the
-schematic.
+Table 8 gives the clean-clone CI runs of the OTA's layout landing, as
+``time bash .ci/run``. They add the drc, lvs, pex and lef of ``ota_core``
+and ``ota`` and the test that runs ``signoff extract`` on ``ota``. Both
+8-core runs shared the machine with the five ngspice runs of the extracted
+OTA bench (``doc/ota.rst``, Section 7), so their wall times are long; the
+pinned runs had cores 0 and 1 to themselves. Commits 195eefd and f37e7ae
+differ only in the layout of ``ota_core`` and ``ota``. The plan's Table 11
+gives 90 core-minutes on the schematic. The runs of commit 210628b, before
+the OTA was laid out, took 58.4 core-minutes on 8 cores (10 min 48 s) and
+52.0 pinned to 2 cores (28 min 1 s).
 
-.. list-table:: Table 8. CI runs of commit 210628b
+.. list-table:: Table 8. CI runs of the OTA's layout landing
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 30 14 14 18 14 10
 
    * - Run
+     - Commit
      - Wall
      - Core-minutes (user + system)
      - Front-end spec check
      - Booster fault
-   * - 8 cores
-     - 10 min 48 s
-     - 58.4 (56.5 + 1.9)
-     - 288 s
-     - 25 s
+   * - 8 cores, 5 of them busy
+     - ea23b0f
+     - 12 min 0 s
+     - 44.7 (43.0 + 1.7)
+     - 342 s
+     - 39 s
    * - pinned to 2 cores (``taskset -c 0,1``)
-     - 28 min 1 s
-     - 52.0 (50.2 + 1.8)
-     - 1039 s
-     - 84 s
+     - 195eefd
+     - 23 min 10 s
+     - 42.0 (40.3 + 1.7)
+     - 783 s
+     - 72 s
+   * - 8 cores, 5 of them busy
+     - f37e7ae
+     - 12 min 19 s
+     - 47.4 (45.5 + 1.9)
+     - 376 s
+     - 43 s
+
+The extracted OTA alone takes 45 to 59 core-minutes for one corner of its
+bench (``doc/ota.rst``, Section 7), where the schematic takes 0.1. Each
+operating point is solved from the start, about 2 minutes on its 85,857
+elements, because the first operating point's node voltages as nodesets
+sent the next one into gmin stepping for more than 5 minutes. The benches
+of the extracted integrator will meet the same netlist, so Table 11's
+factor of 1.5 for them cannot hold with these benches as they are.
