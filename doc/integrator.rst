@@ -516,7 +516,8 @@ Table 8 gives the clean-clone CI runs of the OTA's layout landing, as
 and ``ota`` and the test that runs ``signoff extract`` on ``ota``. Both
 8-core runs shared the machine with the five ngspice runs of the extracted
 OTA bench (``doc/ota.rst``, Section 7), so their wall times are long; the
-pinned runs had cores 0 and 1 to themselves. Commits 195eefd and f37e7ae
+pinned runs had cores 0 and 1 to themselves, with those five runs on the
+other six cores during the run of f37e7ae. Commits 195eefd and f37e7ae
 differ only in the layout of ``ota_core`` and ``ota``. The plan's Table 11
 gives 90 core-minutes on the schematic. The runs of commit 210628b, before
 the OTA was laid out, took 58.4 core-minutes on 8 cores (10 min 48 s) and
@@ -550,6 +551,12 @@ the OTA was laid out, took 58.4 core-minutes on 8 cores (10 min 48 s) and
      - 47.4 (45.5 + 1.9)
      - 376 s
      - 43 s
+   * - pinned to 2 cores (``taskset -c 0,1``)
+     - f37e7ae
+     - 27 min 33 s
+     - 50.6 (48.6 + 2.0)
+     - 1028 s
+     - 95 s
 
 The extracted OTA alone takes 45 to 59 core-minutes for one corner of its
 bench (``doc/ota.rst``, Section 7), where the schematic takes 0.1. Each
