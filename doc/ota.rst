@@ -1010,6 +1010,10 @@ Two changes to the layout followed. Putting the pins of yp and yn of
 bench the UGB rose from 106.0 to 110.0 MHz at tt and from 72.0 to 74.7 MHz
 at ff, 125 C, 1.3 V. Spreading the trunks so that no differential pair runs
 side by side then lowered the coupling between yp and yn from 37 to 30 fF.
+The five points were started again on the layout with both changes
+(commit f37e7ae) and stopped unfinished after 68 CPU-minutes per corner, so
+Table 6 holds the layout before them. The UGB margin at ff, 125 C, 1.3 V is
+therefore not restored to half of the schematic's.
 Putting every other track of a channel in its far half as well raised the
 wiring on yp to 175 fF and was dropped.
 
