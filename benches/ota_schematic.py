@@ -214,7 +214,8 @@ def seed_errors(output: str) -> int:
 
 
 def cold_deck(text: str, header: pathlib.Path, netlist: pathlib.Path) -> str:
-    """The deck with no starting values and with ngspice's direct Newton attempt kept."""
+    """The deck with no starting values and with ngspice's direct Newton attempt, which compose drops from
+    such a run, kept."""
     deck = run_deck.compose(text, header, netlist).replace(f"\n{run_deck.COLD}\n", "\n")
     if run_deck.COLD in deck or ".nodeset" in deck.lower():
         raise BenchError(f"the cold deck still holds {run_deck.COLD} or a .nodeset")
@@ -231,29 +232,23 @@ def simulate(text: str, netlist: str, folder: pathlib.Path, corner: Corner, expe
     # It keeps ngspice's direct Newton attempt: without it every aid failed on the extracted OTA.
     if cold:
         output = run_deck.ngspice(cold_deck(text, header_path, netlist_path), folder, "bench")
-        errors = seed_errors(output)
-        values = run_deck.figures(output)
-        missing = [name for name in expect if name not in values]
-        if missing:
-            raise BenchError(f"the deck printed no {', '.join(missing)}; see {folder / 'bench.log'}")
-        values = {name: values[name] for name in expect}
-        values["seed_errors"] = errors
-        return values
+        return readings(output, expect, seed_errors(output), folder)
 
-    # compose drops ngspice's direct Newton attempt from a run without starting values; the seed keeps it, so
-    # that the first operating point is found as a plain ngspice run finds it
+    # the seed keeps ngspice's direct Newton attempt, so that the first operating point is found as a plain
+    # ngspice run finds it
     (folder / run_deck.STARTS).unlink(missing_ok=True)
-    seed = run_deck.compose(run_deck.seed(text), header_path, netlist_path)
-    seed = seed.replace(f"\n{run_deck.COLD}\n", "\n")
-    if run_deck.COLD in seed:
-        raise BenchError(f"the seed deck still holds {run_deck.COLD}")
-    errors = seed_errors(run_deck.ngspice(seed, folder, "seed"))
+    errors = seed_errors(run_deck.ngspice(cold_deck(run_deck.seed(text), header_path, netlist_path), folder, "seed"))
     starts = run_deck.nodesets(folder / run_deck.STARTS, run_deck.EVERY)
 
     output = run_deck.ngspice(run_deck.compose(text, header_path, netlist_path, starts=starts), folder, "bench")
     found = run_deck.errors(output)
     if found:
         raise BenchError(f"ngspice reported {found[0]}; see {folder / 'bench.log'}")
+    return readings(output, expect, errors, folder)
+
+
+def readings(output: str, expect: tuple[str, ...], errors: int, folder: pathlib.Path) -> dict:
+    """The figures a run printed, each one expected, with the count of resistor-body errors."""
     values = run_deck.figures(output)
     missing = [name for name in expect if name not in values]
     if missing:

@@ -496,7 +496,7 @@ class Planner:
         stray = sorted(net for net, count in counts.items() if count < 2 and net not in ports)
         require(not stray, f"nets {', '.join(stray)} of {block.name} reach one pin only")
 
-        # left margin: the ports' met3, then a met2 trunk for each net of more than one channel
+        # left margin: a met2 trunk for each port and each net of more than one channel
         through = [net for net in dict.fromkeys(net for channel_nets in nets for net in channel_nets)
                    if sum(net in channel_nets for channel_nets in nets) > 1 or net in ports]
         # the two halves of a symmetric block name their nets in pairs (xp, xn), so every other trunk goes

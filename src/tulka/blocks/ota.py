@@ -93,7 +93,8 @@ class Ota(Sized):
         return "OTA core and CMFB, sized by make sizing"
 
     def top_ports(self) -> set[str]:
-        return {"yp", "yn"}
+        # the core is the top tier, so its top-edge pins are nearest the top edge here too
+        return OtaCore(self.sizing).top_ports()
 
     def tiers(self) -> list[list[Slot]]:
         core = OtaCore(self.sizing)
