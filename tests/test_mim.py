@@ -184,3 +184,27 @@ def test_outer_units_are_dummies_on_bottom_plates(tmp_path, array):
     for net, x, y in units:
         outer = round(x, 3) in (xs[0], xs[-1]) or round(y, 3) in (ys[0], ys[-1])
         assert net.startswith("bot") if outer else net.startswith("top")
+
+
+# ------------------------------------------------------------------------------
+# Buses
+# ------------------------------------------------------------------------------
+
+def test_stack_onto_a_met5_bus_clears_the_other_bottom_plate():
+    # a via stack at the met5 bus's centre line has a met3 pad that must keep capm.2b from the met3 bus
+    from tulka.primitives.mim_array import STACK_PAD_NM
+    for array in (C_ARRAY, SMALL_MIM):
+        drawing = array.drawing()
+        plates = {pin.net: pin.box for pin in drawing.pins}
+        for top, bottom in (("top1", "bot0"), ("top0", "bot1")):
+            bus, plate = plates[top], plates[bottom]
+            centre = (bus.y0 + bus.y1) // 2
+            gap = plate.y0 - (centre + STACK_PAD_NM) if plate.y0 > centre else (centre - STACK_PAD_NM) - plate.y1
+            assert gap >= tech.BOTTOM_PLATE_SPACE.nm, (array.name, top)
+            assert gap < tech.BOTTOM_PLATE_SPACE.nm + tech.GRID_NM * 20, (array.name, top)
+
+
+def test_single_capacitor_keeps_its_met5_gap():
+    from tulka.primitives.mim_array import MET5_BUS_GAP_NM
+    assert LONE.met5_gap() == MET5_BUS_GAP_NM
+    assert C_ARRAY.met5_gap() > MET5_BUS_GAP_NM

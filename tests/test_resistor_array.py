@@ -179,3 +179,28 @@ def test_gradient_bench_runs_as_a_script():
                             env={"PYTHONPATH": str(ROOT / "src"), "PATH": __import__("os").environ["PATH"]})
     assert result.returncode == 0, result.stderr
     assert "resistor_array_side_by_side_mismatch_pct" in result.stdout
+
+
+# ------------------------------------------------------------------------------
+# Terminal pins
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("array", [RD_ARRAY, THREE, SMALL_ARRAY])
+def test_terminals_on_one_side_end_a_stagger_apart(array):
+    from tulka.primitives.resistor_array import PIN_STAGGER_NM
+    drawing = array.drawing()
+    box = drawing.bbox()
+    for side, edge in (("left", lambda pin: pin.box.x0), ("right", lambda pin: pin.box.x1)):
+        pins = sorted((pin for pin in drawing.pins if pin.layer == tech.MET2
+                       and pin.net[0] == ("a" if side == "left" else "b")), key=lambda pin: pin.box.y0)
+        assert len(pins) == array.resistors
+        outer = [abs(edge(pin) - (box.x0 if side == "left" else box.x1)) for pin in pins]
+        # the lowest track ends innermost; each track above ends one stagger further out
+        assert outer == [(len(pins) - 1 - index) * PIN_STAGGER_NM for index in range(len(pins))], side
+
+
+def test_lone_terminal_is_not_staggered():
+    from tulka.primitives.resistor_array import PIN_LENGTH_NM
+    lone = ResistorArray(unit_w=2.85, unit_l=5.0, series=2, name="lone")
+    pins = [pin for pin in lone.drawing().pins if pin.layer == tech.MET2]
+    assert all(pin.box.width == PIN_LENGTH_NM for pin in pins)

@@ -12,6 +12,7 @@ from .base import Primitive, check_count, check_grid, check_kit, require
 BUS_GAP_NM = 1700             # capm edge to the near edge of a met3 bus
 MET3_BUS_NM = 1000
 MET5_BUS_GAP_NM = 3000        # capm edge to the near edge of a met5 bus
+STACK_PAD_NM = 250            # half a least-area met3 pad of a via stack up to a met5 bus
 MET4_INSET_NM = tech.CAPM_VIA3_ENCLOSURE.nm - tech.MET4_VIA3_ENCLOSURE.nm
 MET5_INSET_NM = 100           # per side of a column, so neighbouring met5 strips keep m5.2
 MET5_OVERHANG_NM = 200        # met5 past the met4 landing of its vias
@@ -165,6 +166,14 @@ class MimArray(Primitive):
     # Layout
     # ------------------------------------------------------------------------------
 
+    def met5_gap(self) -> int:
+        """capm edge to a met5 bus. Where the other capacitor's met3 bus shares the side, a via stack
+        reaching the met5 bus from below keeps its met3 pad capm.2b from that bus."""
+        if self.capacitors == 1:
+            return MET5_BUS_GAP_NM
+        shared = BUS_GAP_NM + MET3_BUS_NM + tech.BOTTOM_PLATE_SPACE.nm + STACK_PAD_NM - tech.MET5_WIDTH.nm // 2
+        return max(MET5_BUS_GAP_NM, shared)
+
     def drawing(self) -> Drawing:
         drawing = Drawing()
         order = self.order()
@@ -176,8 +185,9 @@ class MimArray(Primitive):
         first_active, last_active = self.margin, self.margin + self.rows - 1
         bottom_bus = Box(0, -BUS_GAP_NM - MET3_BUS_NM, 0, -BUS_GAP_NM)
         top_bus = Box(0, self.top + BUS_GAP_NM, 0, self.top + BUS_GAP_NM + MET3_BUS_NM)
-        met5_low = Box(0, -MET5_BUS_GAP_NM - tech.MET5_WIDTH.nm, 0, -MET5_BUS_GAP_NM)
-        met5_high = Box(0, self.top + MET5_BUS_GAP_NM, 0, self.top + MET5_BUS_GAP_NM + tech.MET5_WIDTH.nm)
+        met5_gap = self.met5_gap()
+        met5_low = Box(0, -met5_gap - tech.MET5_WIDTH.nm, 0, -met5_gap)
+        met5_high = Box(0, self.top + met5_gap, 0, self.top + met5_gap + tech.MET5_WIDTH.nm)
         bus_columns: dict[tuple[str, str, str], list[Box]] = {}
 
         for column, letter in enumerate(order):

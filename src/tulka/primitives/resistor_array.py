@@ -14,6 +14,7 @@ TRACK_WIDTH_NM = 400
 TRACK_PITCH_NM = 700
 CHANNEL_MARGIN_NM = 300       # head bar to the first track, last track to the next row's heads
 PIN_LENGTH_NM = 500
+PIN_STAGGER_NM = 700          # each further terminal on one side ends this much further out
 LETTERS = "ABCDEFGH"
 
 
@@ -327,8 +328,9 @@ class ResistorArray(Primitive):
             cut_array(drawing, tech.MCON, box, tech.MCON_SIZE, tech.MCON_SPACE,
                       tech.MET1_MCON_ENCLOSURE.nm, tech.MET1_MCON_ENCLOSURE.nm)
 
-    def _track(self, drawing: Drawing, link: Link, level: int, ring: GuardRing) -> None:
-        """Stubs from the heads into the channel, and the met2 track that joins them."""
+    def _track(self, drawing: Drawing, link: Link, level: int, ring: GuardRing, rank: int = 0) -> None:
+        """Stubs from the heads into the channel, and the met2 track that joins them; a terminal of rank k
+        on its side runs k staggers further out, so that every terminal pin can be left from below."""
         low, _ = self.channel_box(link.channel)
         y0 = low + CHANNEL_MARGIN_NM + level * TRACK_PITCH_NM
         y1 = y0 + TRACK_WIDTH_NM
@@ -352,11 +354,12 @@ class ResistorArray(Primitive):
 
         # terminal: out across the ring, pin at the far end
         outer = ring.outer_box.grow(tech.PSDM_TAP_ENCLOSURE.nm)
+        reach = PIN_LENGTH_NM + rank * PIN_STAGGER_NM
         if link.side == "left":
-            track = Box(outer.x0 - PIN_LENGTH_NM, y0, x1, y1)
+            track = Box(outer.x0 - reach, y0, x1, y1)
             pin = Box(track.x0, y0, track.x0 + PIN_LENGTH_NM, y1)
         else:
-            track = Box(x0, y0, outer.x1 + PIN_LENGTH_NM, y1)
+            track = Box(x0, y0, outer.x1 + reach, y1)
             pin = Box(track.x1 - PIN_LENGTH_NM, y0, track.x1, y1)
         drawing.add(tech.MET2, track)
         drawing.pin(link.net, tech.MET2, pin)
@@ -387,6 +390,8 @@ class ResistorArray(Primitive):
 
         # series jumpers and terminals, a track each
         for channel in range(self.rows + 1):
-            for link, level in self.tracks(channel):
-                self._track(drawing, link, level, ring)
+            tracks = self.tracks(channel)
+            for link, level in tracks:
+                rank = sum(1 for other, below in tracks if other.side and other.side == link.side and below < level)
+                self._track(drawing, link, level, ring, rank)
         return drawing
