@@ -456,7 +456,7 @@ class Planner:
             row, previous = [], None
             for instance in tier:
                 x = 0 if previous is None else least_offset(previous.drawing, instance.shape, SPACINGS)
-                if previous is not None and Composed in (type(previous.unit).__mro__ + type(instance.unit).__mro__):
+                if previous is not None and plate_beside(previous, instance):
                     # a block's edge may be a MiM bottom plate, whose keep-out the neighbour's jogs must clear
                     x = snap_up(max(x, previous.bbox.x1 + SIDE_GAP))
                 row.append(instance.moved((x, 0)))
@@ -534,6 +534,27 @@ class Planner:
             instances += [instance.moved((instance.origin[0] + left, tier_base[tier])) for instance in row]
         instances += [instance.moved((instance.origin[0] + left, tier_base[0])) for instance in sides]
         return Wiring(self.block, instances, connections, nets, track_base, trunk_x, ports, y).route()
+
+
+def plate_beside(left: Instance, right: Instance) -> bool:
+    """A MiM bottom plate may face the other's jogs: beside a block, or a MiM array within capm.2b of the
+    first exit that the other's pins would take (the leftmost place on each pin)."""
+    if isinstance(left.unit, Composed) or isinstance(right.unit, Composed):
+        return True
+    for mim, other, facing in ((left, right, "left"), (right, left, "right")):
+        if not isinstance(mim.unit, MimArray):
+            continue
+        box = other.shape.bbox()
+        for pin in other.shape.pins:
+            kind = KINDS.get(pin.layer)
+            if kind is None:
+                continue
+            low, high = pin.box.x0 + REACH[kind], pin.box.x1 - REACH[kind]
+            x = low if low <= high else (pin.box.x0 + pin.box.x1) // 2
+            distance = x - JOG_PAD - box.x0 if facing == "left" else box.x1 - (x + JOG_PAD)
+            if distance < tech.BOTTOM_PLATE_SPACE.nm:
+                return True
+    return False
 
 
 def merge(instances: list[Instance]) -> Drawing:
