@@ -8,7 +8,7 @@ PY      := PYTHONPATH=src $(VENV)/bin/python
 CONFIGS := primitives frontend
 WORKERS ?= $(shell nproc)
 
-.PHONY: all deps views lef pictures tables sizing schematics ota-bench ota-extracted plots gradient mc500 signoff test check-layout clean
+.PHONY: all deps views lef pictures tables sizing schematics ota-bench ota-extracted network-extracted plots gradient mc500 signoff test check-layout clean
 
 all: signoff
 
@@ -44,8 +44,8 @@ lef: views
 	mkdir -p lef
 	cp build/lef/*.lef lef/
 
-# layout pictures of the drawn blocks in doc/ota.rst, committed with their generator
-PICTURED := booster_n booster_p cmfb ota
+# layout pictures of the drawn blocks in doc/ota.rst and doc/integrator.rst, committed with their generator
+PICTURED := booster_n booster_p cmfb ota network
 
 pictures: views
 	@for cell in $(PICTURED); do \
@@ -95,6 +95,12 @@ ota-extracted: views
 	$(PY) benches/ota_schematic.py --netlist build/extracted/ota.spice --out build/ota_extracted --cold \
 	  --corner tt typical 27 1.4 --corner ss high -40 1.3 --corner ff low 125 1.3 \
 	  --corner ff high 125 1.3 --corner ss low 125 1.5 --workers $(WORKERS)
+
+# the dac bench at tt on the integrator with its network as signoff extract writes it, against the schematic
+network-extracted: views
+	signoff extract signoff/frontend.toml network
+	$(PY) benches/network_extracted.py --extracted build/extracted/network.spice --out build/network_extracted \
+	  --samples 40 --workers $(WORKERS)
 
 # figures of doc/device_tables.rst, committed with their generator
 plots: $(TABLES)

@@ -10,16 +10,26 @@ import pytest
 
 from conftest import ROOT
 from tulka import tech
-from tulka.blocks import DRAWN
+from tulka.blocks import DRAWN, Network
 from tulka.blocks.compose import Composed, Instance, Slot, oriented
 from tulka.layout import write_gds
-from tulka.primitives import DiffPair, MosRow
+from tulka.primitives import DiffPair, MimArray, MosRow, ResistorArray
 
 SIZING = (ROOT / "build" / "sizing" / "ota.json").read_text()
+NETWORK = (ROOT / "build" / "sizing" / "network.json").read_text()
+
+
+def drawn(name: str) -> Composed:
+    return Network(NETWORK) if name == "network" else DRAWN[name](SIZING)
+
+
+@pytest.fixture(scope="module", params=sorted(DRAWN) + ["network"])
+def block(request):
+    return drawn(request.param)
 
 
 @pytest.fixture(scope="module", params=sorted(DRAWN))
-def block(request):
+def sized(request):
     return DRAWN[request.param](SIZING)
 
 
@@ -62,7 +72,8 @@ def test_netlist_instantiates_every_slot_with_its_nets(block):
         assert f".subckt {slot.unit.name} " in text
 
 
-def test_merged_netlist_holds_every_sized_device_once(block):
+def test_merged_netlist_holds_every_sized_device_once(sized):
+    block = sized
     cell = json.loads(SIZING)["cells"].get(block.name, {"devices": []})
     lines = [line.split() for line in block.merged().splitlines() if line.startswith(("XM", "XC"))]
     names = [line[0][2:] for line in lines]
@@ -92,8 +103,11 @@ def count_rings(block) -> int:
 def test_rings_are_listed_with_their_nets(block):
     rings = block.rings()
     assert len(rings) == count_rings(block)
+    # the well of S1 and S3 is the one ring tied to vrefp
+    wells = {"network": 1}.get(block.name, 0)
+    assert sum(ring["net"] == "vrefp" and ring["kind"] == "n" for ring in rings) == wells
     for ring in rings:
-        assert ring["net"] == {"p": "vss", "n": "vdd"}[ring["kind"]]
+        assert ring["net"] in ({"p": "vss", "n": "vdd"}[ring["kind"]], "vrefp")
     assert json.loads(block.rings_json("test"))["rings"] == rings
 
 
@@ -376,3 +390,71 @@ def test_differential_partners_never_have_neighbouring_trunks():
             trunks.setdefault(shape.net, shape.box.x0)
     for first, second in (("xp", "xn"), ("yp", "yn"), ("inp", "inn"), ("outp", "outn")):
         assert abs(trunks[first] - trunks[second]) > JOG_PITCH, (first, second)
+
+
+# ------------------------------------------------------------------------------
+# MiM arrays beside pins on an edge
+# ------------------------------------------------------------------------------
+
+SMALL_RESISTORS = ResistorArray(unit_w=2.85, unit_l=5.0, series=2, parallel=1, resistors=2, name="small_resistors")
+SMALL_CAPS = MimArray(unit=4.0, units=2, capacitors=2, columns=2, name="small_caps")
+
+
+@dataclass(frozen=True)
+class Beside(Composed):
+    """A MiM array and another unit side by side, in the order given."""
+
+    other: object
+    nets: tuple
+    mim_first: bool
+    name: str = "beside_block"
+
+    def ports(self):
+        return ["a", "b", "c", "d", "vss"]
+
+    def tiers(self):
+        caps = Slot("caps", SMALL_CAPS, {"top0": "a", "bot0": "b", "top1": "c", "bot1": "d"})
+        other = Slot("other", self.other, dict(self.nets))
+        return [[caps, other] if self.mim_first else [other, caps]]
+
+
+RESISTOR_NETS = (("a0", "a"), ("b0", "b"), ("a1", "c"), ("b1", "d"), ("vss", "vss"))
+ROW_NETS = (("d", "a"), ("g", "b"), ("s", "c"), ("vss", "vss"))
+
+
+@pytest.mark.parametrize("mim_first", [True, False])
+def test_mim_array_beside_edge_pins_keeps_the_bottom_plate_gap(mim_first):
+    from tulka.blocks.compose import SIDE_GAP
+    block = Beside(SMALL_RESISTORS, RESISTOR_NETS, mim_first)
+    first, second = block.layout().instances
+    assert second.bbox.x0 - first.bbox.x1 >= SIDE_GAP
+
+
+def test_mim_array_gap_beside_a_ringed_row_follows_its_first_exits():
+    # exits take the leftmost place on each pin: a MiM array on the row's left faces them, on its right not
+    from tulka.blocks.compose import SIDE_GAP
+    row = MosRow(device="nfet_01v8_lvt", w=1.0, l=0.5, fingers=2, dummies=1, name="small_row")
+    first, second = Beside(row, ROW_NETS, mim_first=True).layout().instances
+    assert second.bbox.x0 - first.bbox.x1 >= SIDE_GAP
+    first, second = Beside(row, ROW_NETS, mim_first=False).layout().instances
+    assert second.bbox.x0 - first.bbox.x1 < SIDE_GAP
+
+
+# ------------------------------------------------------------------------------
+# Network
+# ------------------------------------------------------------------------------
+
+def test_s1_and_s3_share_one_well_on_vrefp():
+    network = Network(NETWORK)
+    layout = network.layout()
+    pair = next(instance for instance in layout.instances if instance.name == "s13")
+    wells = [box for kind, net, box in layout.rings if net == "vrefp"]
+    assert len(wells) == 1 and wells[0] == pair.ring()
+    assert [row.name for row in pair.unit.rows] == ["switch_p", "switch_p"]
+    assert dict(pair.nets)[pair.unit.body] == "vrefp"
+
+
+def test_network_ports_include_the_dac_ends():
+    network = Network(NETWORK)
+    pins = {pin.net for pin in network.drawing().pins}
+    assert {"n1", "n2", "vxp", "vxn"} <= pins

@@ -150,6 +150,9 @@ def test_switches_sit_where_the_states_need_them():
     channels = {}
     for device in flat.devices:
         switch, finger = device.name.split("_", 1)
+        if switch == "xs13":
+            # S1 and S3 are rows 0 and 1 of one row group in the vrefp well
+            switch = {"0": "xs1", "1": "xs3"}[finger[1]]
         if device.mos and switch.startswith("xs") and finger.startswith("m"):
             drain, gate, source, body = device.nodes
             channels.setdefault(switch, set()).add((frozenset((drain, source)), gate, body))

@@ -12,11 +12,13 @@ GENERATOR = "python -m tulka.build"
 
 
 def frontend() -> dict:
-    """The drawn blocks of the front end, from the OTA's sizing."""
-    from .blocks import DRAWN, load
+    """The drawn blocks of the front end, from the OTA's and the network's sizing."""
+    from .blocks import DRAWN, Network, load, load_network
     import json
     sizing = json.dumps(load())
-    return {name: block(sizing) for name, block in DRAWN.items()}
+    cells = {name: block(sizing) for name, block in DRAWN.items()}
+    cells["network"] = Network(load_network())
+    return cells
 
 
 def build(configuration: str, out: pathlib.Path, only: list[str] | None = None) -> list[str]:

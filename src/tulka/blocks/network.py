@@ -7,7 +7,8 @@ import pathlib
 from dataclasses import dataclass
 
 from ..cells import C_ARRAY, RD_ARRAY
-from ..primitives import MosRow, ResistorArray
+from ..primitives import MosRow, ResistorArray, RowGroup
+from .compose import Composed, Slot
 from .ota import merged_ota
 
 NETWORK_SIZING = pathlib.Path("build/sizing/network.json")
@@ -33,35 +34,52 @@ def row(entry: dict, name: str) -> MosRow:
 
 
 @dataclass(frozen=True)
-class Driver:
-    """Buffers of one control: hi follows the control and drives NMOS gates, lo drives PMOS gates."""
+class Driver(Composed):
+    """Buffers of one control: hi follows the control and drives NMOS gates, lo drives PMOS gates.
+
+    The NMOS halves of the four inverters share one P+ ring, the PMOS halves
+    one N-well ring above it.
+    """
 
     sizing: dict
     name: str
     l: float
 
+    def ports(self) -> list[str]:
+        return DRIVER_PORTS.split()
+
+    def summary(self) -> str:
+        return "inverter chain of one DAC control, sized by make sizing"
+
     def rows(self) -> list[tuple[str, MosRow, MosRow, str, str]]:
+        # a row of one finger has its source and drain buses 0.63 um apart, under the router's jog pitch,
+        # so every row gets a dummy finger at each end
         rows = []
         for stage in self.sizing["stages"]:
             gate, out = STAGES[stage["name"]]
             n = MosRow(device="nfet_01v8_lvt", w=stage["n_w"], l=self.l, fingers=stage["n_fingers"],
-                       name=f"{self.name}_{stage['name']}_n")
+                       dummies=1, name=f"{self.name}_{stage['name']}_n")
             p = MosRow(device="pfet_01v8_lvt", w=stage["p_w"], l=self.l, fingers=stage["p_fingers"],
-                       name=f"{self.name}_{stage['name']}_p")
+                       dummies=1, name=f"{self.name}_{stage['name']}_p")
             rows.append((stage["name"], n, p, gate, out))
         return rows
 
-    def spice(self) -> str:
-        lines, body = [], [f".subckt {self.name} {DRIVER_PORTS}"]
-        for stage, n, p, gate, out in self.rows():
-            lines += [n.spice(), p.spice()]
-            body.append(f"X{stage}_n {out} {gate} vss vss {n.name}")
-            body.append(f"X{stage}_p {out} {gate} vdd vdd {p.name}")
-        return "\n".join(lines + body + [f".ends {self.name}", ""])
+    def half(self, kind: str) -> Slot:
+        stages = self.rows()
+        index = 1 if kind == "n" else 2
+        group = RowGroup(tuple(stage[index] for stage in stages), name=f"{self.name}_{kind}mos")
+        rail = group.body
+        nets = {rail: rail}
+        for number, (_, _, _, gate, out) in enumerate(stages):
+            nets |= {f"d{number}": out, f"g{number}": gate, f"s{number}": rail}
+        return Slot(f"{kind}mos", group, nets, "R0" if kind == "n" else "R180")
+
+    def tiers(self) -> list[list[Slot]]:
+        return [[self.half("n")], [self.half("p")]]
 
 
 @dataclass(frozen=True)
-class Network:
+class Network(Composed):
     """Rin and Rd arrays, the integrating capacitors, the DAC switches S1 to S5 and their drivers.
 
     C runs from each summing node to the opposite output. S1 and S3 connect
@@ -72,10 +90,20 @@ class Network:
     vdd, the kit's model (rbodymod = 1) sends a decaying current of about
     twice the level current from vrefp into the well for ten nanoseconds
     after each turn-on, and the vrefp current would no longer be the state's.
+
+    The switches, the drivers and the Rin array sit in the lower tier, the
+    switches below the n1 and n2 ends of the Rd array; above them stand the Rd
+    and C arrays side by side.
     """
 
     sizing: str
     name: str = "network"
+
+    def ports(self) -> list[str]:
+        return NETWORK_PORTS.split()
+
+    def summary(self) -> str:
+        return "Rin, Rd and C arrays, DAC switches and drivers, sized by make sizing"
 
     def data(self) -> dict:
         return json.loads(self.sizing)
@@ -98,28 +126,35 @@ class Network:
         length = data["switches"]["s1"]["l"]
         return {name: Driver(entry, name, length) for name, entry in data["drivers"].items()}
 
-    def spice(self) -> str:
+    def tiers(self) -> list[list[Slot]]:
         switches = self.switches()
         drivers = self.drivers()
-        parts = [self.rin().spice(), RD_ARRAY.spice(), C_ARRAY.spice()]
-        parts += [switch.spice() for switch in switches.values()]
-        parts += [driver.spice() for driver in drivers.values()]
-        parts += ["* network: sized by make sizing from sizing/design.toml",
-                  f".subckt {self.name} {NETWORK_PORTS}",
-                  "Xrin vinp vxp vinn vxn vss rin_array",
-                  f"Xrd n1 vxp n2 vxn vss {RD_ARRAY.name}",
-                  f"Xc vxp outn vxn outp {C_ARRAY.name}",
-                  f"Xs1 n1 up_lo vrefp vrefp {switches['p'].name}",
-                  f"Xs3 n2 dn_lo vrefp vrefp {switches['p'].name}",
-                  f"Xs2 n1 dn_hi vrefn vss {switches['n'].name}",
-                  f"Xs4 n2 up_hi vrefn vss {switches['n'].name}",
-                  f"Xs5n n1 rz_hi n2 vss {switches['tn'].name}",
-                  f"Xs5p n1 rz_lo n2 vdd {switches['tp'].name}",
-                  "Xdrive_up up up_hi up_lo vdd vss dac_driver",
-                  "Xdrive_dn dn dn_hi dn_lo vdd vss dac_driver",
-                  "Xdrive_rz rz rz_hi rz_lo vdd vss rz_driver",
-                  f".ends {self.name}", ""]
-        return "\n".join(parts)
+
+        # S1 and S3 in one ring, its well on vrefp
+        pmos = RowGroup((switches["p"], switches["p"]), name="switch_p_pair")
+        to_vrefp = Slot("s13", pmos, {"d0": "n1", "g0": "up_lo", "s0": "vrefp",
+                                      "d1": "n2", "g1": "dn_lo", "s1": "vrefp", pmos.body: "vrefp"})
+
+        def switch(name: str, unit: MosRow, drain: str, gate: str, source: str) -> Slot:
+            return Slot(name, unit, {"d": drain, "g": gate, "s": source, unit.body: unit.body})
+
+        def driver(name: str, unit: Driver, control: str) -> Slot:
+            return Slot(f"drive_{control}", unit, {"in": control, "hi": f"{control}_hi", "lo": f"{control}_lo",
+                                                   "vdd": "vdd", "vss": "vss"})
+
+        return [
+            [to_vrefp,
+             switch("s2", switches["n"], "n1", "dn_hi", "vrefn"),
+             switch("s4", switches["n"], "n2", "up_hi", "vrefn"),
+             switch("s5n", switches["tn"], "n1", "rz_hi", "n2"),
+             switch("s5p", switches["tp"], "n1", "rz_lo", "n2"),
+             driver("up", drivers["dac_driver"], "up"),
+             driver("dn", drivers["dac_driver"], "dn"),
+             driver("rz", drivers["rz_driver"], "rz"),
+             Slot("rin", self.rin(), {"a0": "vinp", "b0": "vxp", "a1": "vinn", "b1": "vxn", "vss": "vss"})],
+            [Slot("rd", RD_ARRAY, {"a0": "n1", "b0": "vxp", "a1": "n2", "b1": "vxn", "vss": "vss"}),
+             Slot("c", C_ARRAY, {"top0": "vxp", "bot0": "outn", "top1": "vxn", "bot1": "outp"})],
+        ]
 
 
 @dataclass(frozen=True)
