@@ -565,3 +565,155 @@ elements, because the first operating point's node voltages as nodesets
 sent the next one into gmin stepping for more than 5 minutes. The benches
 of the extracted integrator will meet the same netlist, so Table 11's
 factor of 1.5 for them cannot hold with these benches as they are.
+
+7 Network layout
+================
+
+``network`` is drawn from the primitives in two tiers (Figure 1). The upper
+tier holds the Rd array, both Rd interleaved in five rows of ABBA groups, and
+the C array, both capacitors in mirrored columns inside a dummy ring, with
+the top plates on the summing nodes. The lower tier holds S1 and S3 in one
+N-well ring tied to vrefp, S2, S4, the two halves of S5, the three drivers and
+the Rin array. The switches stand below the n1 and n2 ends of the Rd array.
+Each driver is a small block of its own, its four NMOS halves in one P+ ring
+and its four PMOS halves, turned over, in an N-well ring above. Every port,
+n1 and n2 included, is a labelled met2 pin on the bottom edge, and the LEF is
+committed as ``lef/network.lef``.
+
+.. figure:: figures/network.png
+
+   Figure 1. ``network``: Rd array (left) and C array (right) above the
+   switches, the drivers and the Rin array.
+
+The drawn network differs from the sized one in one point. Every driver row
+has a dummy finger at each end, because the source and drain buses of a row
+of one finger lie 0.63 um apart, under the router's jog pitch of 0.7 um.
+Three changes below the block made it routable. The terminal pins of a
+resistor array that share a side end 0.7 um apart, so each is reached from
+below. Where a MiM array's met5 bus shares its side with the other
+capacitor's met3 bus, it stands 3.35 um from the capm instead of 3 um, so
+that the met3 pad of a via stack onto it keeps capm.2b from that bus. A MiM
+array stands 1.9 um from a neighbour whose first exits would lie within
+capm.2b of it. None of the three moves a shape of the OTA's blocks, whose
+LEFs are unchanged.
+
+Table 9 gives the size of each part against the plan's area budget.
+
+.. list-table:: Table 9. Size of the network (``signoff lvs``, run of 2026-12-21)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Part
+     - Drawn
+     - um2
+     - Budget um2
+   * - Rd array, ring and dummies
+     - 83.64 x 129.41 um
+     - 10,824
+     - 10,000
+   * - Rin array
+     - 46.92 x 14.53 um
+     - 682
+     - 5,000
+   * - C array with dummy ring
+     - 66.78 x 137.34 um
+     - 9,172
+     - 8,600
+   * - switches and drivers
+     - eight instances
+     - 1,735
+     - 1,000
+   * - ``network``
+     - 174.10 x 180.09 um
+     - 31,354
+     -
+
+The rest of the cell, 8,944 um2, is the routing channels, the trunks at the
+left edge and the space beside the lower tier's shorter instances.
+
+7.1 Checks
+----------
+
+``signoff run signoff/frontend.toml --only drc,lvs,pex,lef,rebuilt`` passes
+on ``network`` with ``parasitics = "rc"``. ``make check-layout`` finds 13
+closed and tied rings, the N-well of S1 and S3 on vrefp among them, and both
+resistor arrays with a dummy at both ends of every row. Both layout faults of
+the network are caught by lvs (``signoff run signoff/frontend.toml --only
+faults``, run of 2026-12-21 on the first floorplan of this layout, and in the
+CI run of this landing):
+
+- ``cap_open`` stops the via stack onto the met5 bus of the capacitor on vxp
+  at met4. lvs reports that port vxp lacks one cap_mim_m3_1 top plate.
+- ``rd_finger_removed_lvs`` leaves out the first unit of the p-side Rd. lvs
+  reports 5 res_xhigh_po in the layout against 4 in the schematic (parallel
+  units counted as one) and one net more.
+
+The same patch of one Rd unit must also fail ``dac_mismatch_corners`` on the
+extracted integrator. That twin waits for the integrator's layout and is
+listed in ``signoff/pending``.
+
+The DC path of each level current is drawn alike on both sides: S1 and S3
+share one row group, n1 and n2 reach the Rd array in the same channel, and
+both Rd end on tracks of the channel below the arrays. The capacitor's top
+plates are not alike. The top plate on vxp leaves the C array from its upper
+side, so vxp climbs the left edge to the channel above the arrays, while vxn
+meets its plate in the channel below. Summed over the pieces of each net, the
+extraction gives 327 fF on vxp and 284 fF on vxn, and 57 and 58 fF on n1 and
+n2.
+
+7.2 Level currents after extraction
+-----------------------------------
+
+``make network-extracted`` runs ``signoff extract`` on ``network`` (354
+devices, 6,968 resistors and 1,105 capacitors) and then
+``benches/network_extracted.py``, which runs the ``dac`` bench at tt, 27 C
+and 1.4 V on the schematic integrator and on the same integrator with its
+``network`` replaced by the extracted one. The OTA stays the merged
+schematic in both, so the difference is the network's layout alone. Table 10
+gives the run of 2026-12-21 (2 min 22 s on 4 workers, 9.3 core-minutes for
+the 82 runs). The samples are seeds 1 to 40; the extracted network draws its
+mismatch finger by finger, so a seed of one netlist is not the same draw as
+that seed of the other.
+
+.. list-table:: Table 10. ``dac`` at tt, 27 C, 1.4 V, schematic and extracted network
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Schematic
+     - Extracted network
+   * - level_plus_ua
+     - 16.608
+     - 16.489
+   * - level_minus_ua
+     - 16.608
+     - 16.487
+   * - mismatch_pct, no mismatch
+     - 0.000
+     - 0.010
+   * - raw_mismatch_pct, no mismatch
+     - 0.000
+     - 0.005
+   * - inl_pct
+     - 0.000
+     - -0.005
+   * - zero_na
+     - 1.2e-7
+     - -7.6e-7
+   * - mismatch_pct, 3 sigma of 40 samples
+     - 0.335
+     - 0.353
+   * - mismatch_pct, worst of 40 samples
+     - 0.328
+     - -0.334
+
+Both level currents fall by 0.72 %, and their difference stays at 0.01 %.
+A second simulation places most of the fall in the Rd array's own wiring:
+with the switches open, 0.3 V across each Rd of the network reads 23,929 Ohm
+on the schematic and 24,054 Ohm on the extracted network (0.52 % more), on
+both sides within 0.2 Ohm. The rest is the switches drawn finger by finger
+and the wiring from vrefp to the switches. ngspice applies no temperature
+coefficient to the res_xhigh_po body, so the figures hold for 27 C only as
+far as the kit's resistance does. The 3 sigma mismatch of the extracted
+network, 0.353 %, meets the row's 0.5 % and misses the plan's design target
+of 0.35 % by 0.003 %; the schematic's reading with these seeds is 0.335 %.

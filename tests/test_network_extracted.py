@@ -1,0 +1,81 @@
+# ==============================================================================
+# test_network_extracted.py  extracted network spliced into the integrator
+# ==============================================================================
+
+import math
+
+import pytest
+
+from conftest import ROOT
+from tulka.decks import bench_module
+
+bench = bench_module("network_extracted")
+CASES = ROOT / "tests" / "cases" / "splice"
+
+
+def case(name: str) -> str:
+    return (CASES / name).read_text()
+
+
+# ------------------------------------------------------------------------------
+# Splice
+# ------------------------------------------------------------------------------
+
+def test_instance_follows_the_extracted_port_order():
+    text = bench.splice(case("schematic.spice"), case("reordered.spice"))
+    assert "Xnetwork inner p q network" in text
+    assert "Xfirst in mid leaf" not in text
+    assert "R0 in in__1 0.5" in text
+    assert text.count(".subckt network") == 1
+
+
+def test_schematic_leaf_stays_unless_the_extraction_brings_its_own():
+    kept = bench.splice(case("schematic.spice"), case("reordered.spice"))
+    assert "R1 a b 1k" in kept
+    replaced = bench.splice(case("schematic.spice"), case("with_leaf.spice"))
+    assert "R1 a b 1k" not in replaced and "R1 a b 2k" in replaced
+    assert replaced.count(".subckt leaf") == 1
+
+
+def test_other_ports_fail():
+    with pytest.raises(bench.SpliceError, match="ports"):
+        bench.splice(case("schematic.spice"), case("other_ports.spice"))
+
+
+def test_missing_network_fails():
+    with pytest.raises(bench.SpliceError, match="extracted netlist has no subcircuit network"):
+        bench.splice(case("schematic.spice"), case("no_network.spice"))
+    with pytest.raises(bench.SpliceError, match="schematic has no subcircuit network"):
+        bench.splice(case("no_network.spice"), case("reordered.spice"))
+
+
+def test_garbled_extraction_fails():
+    with pytest.raises(bench.SpliceError):
+        bench.splice(case("schematic.spice"), case("garbled.spice"))
+
+
+def test_instance_with_a_net_too_few_fails():
+    schematic = case("schematic.spice").replace("Xnetwork p q inner network", "Xnetwork p q network")
+    with pytest.raises(bench.SpliceError, match="2 nets for 3 ports"):
+        bench.splice(schematic, case("reordered.spice"))
+
+
+def test_missing_extraction_file_fails(tmp_path, capsys):
+    assert bench.main(["--extracted", str(tmp_path / "none.spice"), "--out", str(tmp_path)]) == 1
+    assert "no extracted netlist" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Spread
+# ------------------------------------------------------------------------------
+
+def test_three_sigma_is_the_sample_deviation():
+    # mean 0, sample deviation sqrt(2)
+    assert bench.three_sigma([1.0, -1.0]) == pytest.approx(3 * math.sqrt(2))
+    assert bench.three_sigma([5.0, 5.0, 5.0]) == 0.0
+
+
+def test_worst_is_farthest_from_zero_in_either_order():
+    assert bench.worst([0.1, -0.3]) == -0.3
+    assert bench.worst([-0.3, 0.1]) == -0.3
+    assert bench.worst([0.3, -0.1]) == 0.3
