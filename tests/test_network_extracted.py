@@ -6,8 +6,10 @@ import math
 
 import pytest
 
-from conftest import ROOT
-from tulka.decks import bench_module
+from conftest import ROOT, printed, run_ngspice
+from test_ota_extracted import extracted
+from tulka.blocks import Network, load_network
+from tulka.decks import Corner, bench_module, header
 
 bench = bench_module("network_extracted")
 CASES = ROOT / "tests" / "cases" / "splice"
@@ -79,3 +81,57 @@ def test_worst_is_farthest_from_zero_in_either_order():
     assert bench.worst([0.1, -0.3]) == -0.3
     assert bench.worst([-0.3, 0.1]) == -0.3
     assert bench.worst([0.3, -0.1]) == 0.3
+
+
+# ------------------------------------------------------------------------------
+# Rd of the extracted network
+# ------------------------------------------------------------------------------
+
+RD_DECK = """* Rd of each side with every switch open
+.include header.spice
+.include network.spice
+vdd vdd 0 1.4
+vss vss 0 0
+vrp vrefp 0 1.2
+vrn vrefn 0 0.2
+vup up 0 0
+vdn dn 0 0
+vrz rz 0 0
+vn1 n1 0 1.0
+vn2 n2 0 1.0
+vxp vxp 0 0.7
+vxn vxn 0 0.7
+vip vinp 0 0.7
+vin vinn 0 0.7
+x1 vinp vinn vxp vxn outp outn n1 n2 vrefp vrefn up dn rz vdd vss network
+rop outp 0 1g
+ron outn 0 1g
+.control
+op
+let rd_p = -0.3 / i(vn1)
+let rd_n = -0.3 / i(vn2)
+echo "rd_p = $&rd_p"
+echo "rd_n = $&rd_n"
+.endc
+.end
+"""
+
+
+def rd_sides(folder, netlist: str) -> tuple[float, float]:
+    folder.mkdir()
+    (folder / "header.spice").write_text(header(Corner()))
+    (folder / "network.spice").write_text(netlist)
+    (folder / "rd.sp").write_text(RD_DECK)
+    output = run_ngspice(folder / "rd.sp")
+    return printed(output, "rd_p"), printed(output, "rd_n")
+
+
+def test_extracted_rd_sides_alike_and_wiring_under_1_pct(tmp_path):
+    # a second reading of the level currents' fall in Table 10: the Rd array's own wiring
+    schematic = rd_sides(tmp_path / "schematic", Network(load_network(ROOT / "build" / "sizing" /
+                                                                      "network.json")).spice())
+    layout = rd_sides(tmp_path / "extracted", extracted("network"))
+    assert schematic[0] == pytest.approx(schematic[1], rel=1e-6)
+    assert layout[0] == pytest.approx(layout[1], rel=1e-4)
+    rise = layout[0] / schematic[0] - 1
+    assert 0.001 < rise < 0.01
