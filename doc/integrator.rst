@@ -274,6 +274,13 @@ open in ``signoff/pending`` until the integrator is laid out and extracted.
      - 0 %
      - every point, the two halves of the schematic being alike
 
+The CI run of commit c77a0d5, after the network was laid out (Section 7),
+reads the same worst figures except three. ``supply_current`` reads 263.0 uA,
+because every driver row now has a dummy finger at each end.
+``dac_mismatch`` reads 0.341 % and ``offset`` 8.6 mV at 3 sigma, because S1
+and S3 now form one row group and the network's instances come in another
+order, so the 40 samples draw their mismatch in another order.
+
 The thinnest margins are those of the gain, 1.8 dB, and of the booster
 loops, 3.8 degrees at the yp booster. The stretch row ``offset`` is missed
 on the schematic, 8.5 mV at 3 sigma of the 40 samples against 5 mV. The ``op`` bench reads the input that nulls the
