@@ -10,7 +10,7 @@ import pytest
 
 from conftest import ROOT
 from tulka import tech
-from tulka.blocks import DRAWN, Network
+from tulka.blocks import DRAWN, Integrator, Network
 from tulka.blocks.compose import Composed, Instance, Slot, oriented
 from tulka.layout import write_gds
 from tulka.primitives import DiffPair, MimArray, MosRow, ResistorArray
@@ -20,10 +20,12 @@ NETWORK = (ROOT / "build" / "sizing" / "network.json").read_text()
 
 
 def drawn(name: str) -> Composed:
+    if name == "integrator":
+        return Integrator(SIZING, NETWORK)
     return Network(NETWORK) if name == "network" else DRAWN[name](SIZING)
 
 
-@pytest.fixture(scope="module", params=sorted(DRAWN) + ["network"])
+@pytest.fixture(scope="module", params=sorted(DRAWN) + ["network", "integrator"])
 def block(request):
     return drawn(request.param)
 
@@ -104,7 +106,7 @@ def test_rings_are_listed_with_their_nets(block):
     rings = block.rings()
     assert len(rings) == count_rings(block)
     # the well of S1 and S3 is the one ring tied to vrefp
-    wells = {"network": 1}.get(block.name, 0)
+    wells = {"network": 1, "integrator": 1}.get(block.name, 0)
     assert sum(ring["net"] == "vrefp" and ring["kind"] == "n" for ring in rings) == wells
     for ring in rings:
         assert ring["net"] in ({"p": "vss", "n": "vdd"}[ring["kind"]], "vrefp")
@@ -458,3 +460,31 @@ def test_network_ports_include_the_dac_ends():
     network = Network(NETWORK)
     pins = {pin.net for pin in network.drawing().pins}
     assert {"n1", "n2", "vxp", "vxn"} <= pins
+
+
+# ------------------------------------------------------------------------------
+# Integrator
+# ------------------------------------------------------------------------------
+
+def test_probed_nets_on_one_pin_stay_inside_their_block():
+    # the integrator adds no shape to a probed net of one pin, and routes the nets its blocks share
+    integrator = Integrator(SIZING, NETWORK)
+    ota, network = (instance.unit for instance in integrator.layout().instances)
+
+    def count(block, net):
+        return sum(shape.net == net for shape in block.layout().shapes)
+
+    for net in ("cmfb_ctl", "xp", "yn"):
+        assert count(integrator, net) == count(ota, net) > 0
+    for net in ("n1", "n2"):
+        assert count(integrator, net) == count(network, net) > 0
+    assert count(integrator, "vxp") > count(ota, "vxp") + count(network, "vxp")
+
+
+def test_integrator_lvs_netlist_holds_the_drawn_hierarchy_and_the_benches_the_merged_one():
+    integrator = Integrator(SIZING, NETWORK)
+    drawn = integrator.drawn_spice()
+    assert ".subckt ota_core " in drawn and ".subckt booster_n_m3 " in drawn
+    assert "Xota vxp vxn voutp voutn vocm cmfb_ctl xp xn yp yn ibias vdd vss ota" in drawn.splitlines()
+    merged = integrator.spice()
+    assert "mult=" in merged and ".subckt booster_n_m3 " not in merged

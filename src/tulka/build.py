@@ -13,11 +13,12 @@ GENERATOR = "python -m tulka.build"
 
 def frontend() -> dict:
     """The drawn blocks of the front end, from the OTA's and the network's sizing."""
-    from .blocks import DRAWN, Network, load, load_network
+    from .blocks import DRAWN, Integrator, Network, load, load_network
     import json
     sizing = json.dumps(load())
     cells = {name: block(sizing) for name, block in DRAWN.items()}
     cells["network"] = Network(load_network())
+    cells["integrator"] = Integrator(sizing, load_network())
     return cells
 
 

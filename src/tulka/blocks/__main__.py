@@ -32,6 +32,11 @@ def main() -> None:
         path.write_text(block.spice())
         print(f"built {path}")
 
+    # the drawn integrator's hierarchy, which make integrator-layout compares with its layout
+    path = args.out / "integrator_drawn.spice"
+    path.write_text(Integrator(sizing, network).drawn_spice())
+    print(f"built {path}")
+
 
 if __name__ == "__main__":
     main()

@@ -271,6 +271,10 @@ class Composed(Primitive):
     def summary(self) -> str:
         return ""
 
+    def probed(self) -> set[str]:
+        """Nets that benches read or preset, which may reach one pin of an instance below."""
+        return set()
+
     # ------------------------------------------------------------------------------
     # Netlists
     # ------------------------------------------------------------------------------
@@ -483,6 +487,13 @@ class Planner:
         for number, (tier, instance) in enumerate(placed):
             for connection in self.connections(number, instance):
                 connections.append((self.channel(tier, connection.side), connection))
+
+        # a probed net on one pin stays inside its instance, unrouted here
+        pins: dict[str, int] = {}
+        for _, connection in connections:
+            pins[connection.net] = pins.get(connection.net, 0) + 1
+        connections = [(channel, c) for channel, c in connections
+                       if not (c.net in block.probed() and pins[c.net] == 1 and c.net not in block.ports())]
         nets = [list(dict.fromkeys(c.net for channel, c in connections if channel == index))
                 for index in range(self.top + 1)]
 

@@ -9,13 +9,15 @@ from dataclasses import dataclass
 from ..cells import C_ARRAY, RD_ARRAY
 from ..primitives import MosRow, ResistorArray, RowGroup
 from .compose import Composed, Slot
-from .ota import merged_ota
+from .ota import Ota, merged_ota
 
 NETWORK_SIZING = pathlib.Path("build/sizing/network.json")
 
 NETWORK_PORTS = "vinp vinn vxp vxn outp outn n1 n2 vrefp vrefn up dn rz vdd vss"
 INTEGRATOR_PORTS = "vinp vinn voutp voutn vrefp vrefn vocm up dn rz ibias vdd vss"
 DRIVER_PORTS = "in hi lo vdd vss"
+OTA_NETS = "vxp vxn voutp voutn vocm cmfb_ctl xp xn yp yn ibias vdd vss"
+NETWORK_NETS = "vinp vinn vxp vxn voutp voutn n1 n2 vrefp vrefn up dn rz vdd vss"
 
 # driver stages: gate net, output net
 STAGES = {"first": ("in", "mid"), "n_out": ("mid", "hi"), "p_mid": ("mid", "back"), "p_out": ("back", "lo")}
@@ -158,23 +160,46 @@ class Network(Composed):
 
 
 @dataclass(frozen=True)
-class Integrator:
+class Integrator(Composed):
     """The OTA and the network; the summing nodes vxp and vxn are the OTA's inputs.
 
     n1, n2, cmfb_ctl and the booster inputs xp, xn, yp and yn are brought up as
     nets of the integrator, because the benches preset and probe them, and the
     extracted netlist names an inner net by its path (xota_cmfb_ctl) where the
     schematic names it xota.cmfb_ctl.
+
+    The schematic keeps the OTA merged (one line per device, its fingers as
+    mult and m), as the benches run it; the layout draws the OTA and the
+    network blocks one above the other.
     """
 
     ota_sizing: str
     network_sizing: str
     name: str = "integrator"
 
+    def ports(self) -> list[str]:
+        return INTEGRATOR_PORTS.split()
+
+    def summary(self) -> str:
+        return "the OTA and its network"
+
+    def probed(self) -> set[str]:
+        return {"n1", "n2", "cmfb_ctl", "xp", "xn", "yp", "yn"}
+
+    def tiers(self) -> list[list[Slot]]:
+        ota = Ota(self.ota_sizing)
+        network = Network(self.network_sizing)
+        return [[Slot("ota", ota, dict(zip(ota.ports(), OTA_NETS.split())))],
+                [Slot("network", network, dict(zip(network.ports(), NETWORK_NETS.split())))]]
+
+    def drawn_spice(self) -> str:
+        """The hierarchy as drawn, dummies included, which lvs compares with the layout."""
+        return Composed.spice(self)
+
     def spice(self) -> str:
         return "\n".join([merged_ota(self.ota_sizing), Network(self.network_sizing).spice(),
                           "* integrator: the OTA and its network",
                           f".subckt {self.name} {INTEGRATOR_PORTS}",
-                          "Xota vxp vxn voutp voutn vocm cmfb_ctl xp xn yp yn ibias vdd vss ota",
-                          "Xnetwork vinp vinn vxp vxn voutp voutn n1 n2 vrefp vrefn up dn rz vdd vss network",
+                          f"Xota {OTA_NETS} ota",
+                          f"Xnetwork {NETWORK_NETS} network",
                           f".ends {self.name}", ""])
