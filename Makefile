@@ -8,7 +8,7 @@ PY      := PYTHONPATH=src $(VENV)/bin/python
 CONFIGS := primitives frontend
 WORKERS ?= $(shell nproc)
 
-.PHONY: all deps views lef pictures tables sizing schematics ota-bench ota-extracted network-extracted plots gradient mc500 signoff test check-layout clean
+.PHONY: all deps views lef pictures tables sizing schematics ota-bench ota-extracted network-extracted integrator-layout plots gradient mc500 signoff test check-layout clean
 
 all: signoff
 
@@ -45,7 +45,7 @@ lef: views
 	cp build/lef/*.lef lef/
 
 # layout pictures of the drawn blocks in doc/ota.rst and doc/integrator.rst, committed with their generator
-PICTURED := booster_n booster_p cmfb ota network
+PICTURED := booster_n booster_p cmfb ota network integrator
 
 pictures: views
 	@for cell in $(PICTURED); do \
@@ -101,6 +101,13 @@ network-extracted: views
 	signoff extract signoff/frontend.toml network
 	$(PY) benches/network_extracted.py --extracted build/extracted/network.spice --out build/network_extracted \
 	  --samples 40 --workers $(WORKERS)
+
+# drc, lvs, pex and lef of the drawn integrator, outside CI: signoff/frontend.toml does not give the integrator
+# its layout yet, because every row would then run on its extraction (doc/integrator.rst, Section 8)
+integrator-layout: views
+	sed -e '/^name = "integrator"$$/a layout     = "build/gds/{cell}.gds"\nparasitics = "rc"\nschematic  = "build/spice/integrator_drawn.spice"' \
+	  signoff/frontend.toml > build/integrator_layout.toml
+	signoff run build/integrator_layout.toml --only drc,lvs,pex,lef
 
 # figures of doc/device_tables.rst, committed with their generator
 plots: $(TABLES)

@@ -724,3 +724,90 @@ coefficient to the res_xhigh_po body, so the figures hold for 27 C only as
 far as the kit's resistance does. The 3 sigma mismatch of the extracted
 network, 0.353 %, meets the row's 0.5 % and misses the plan's design target
 of 0.35 % by 0.003 %; the schematic's reading with these seeds is 0.335 %.
+
+8 Integrator layout
+===================
+
+``Integrator`` draws the OTA below the network as one cell (Figure 2),
+185.30 x 415.18 um or 76,933 um2, against the 40,000 um2 of the stretch row
+``area``. The two blocks are joined in the channel between them and by trunks
+at the left edge, where vxp and vxn run side by side on the same layers. The
+floorplan with the OTA between the Rd and Rin arrays and the C array above
+it is not drawn, because ``network`` is one block. The nets that the benches
+preset or probe (n1, n2, cmfb_ctl, xp, xn, yp and yn) each reach one pin of
+one block, so the integrator leaves them inside that block; the extraction
+names each of them by its plain name.
+
+.. figure:: figures/integrator.png
+
+   Figure 2. ``integrator``: ``ota`` below, ``network`` above.
+
+``make integrator-layout`` runs ``signoff`` on a copy of
+``signoff/frontend.toml`` in which the integrator has its layout, compared
+with ``build/spice/integrator_drawn.spice``, the drawn hierarchy with its
+dummies. The benches keep the merged OTA of ``build/spice/integrator.spice``.
+In the run of 2026-12-21, drc, lvs, pex and lef pass on the integrator.
+``signoff extract`` writes 1,099 devices, 101,221 resistors and 2,265
+capacitors for it. Summed over each net's pieces, the extraction gives
+473 fF on vxp and 425 fF on vxn (the network's 43 fF of Section 7 and the
+rest from the OTA), 138 and 114 fF on xp and xn, and 159 and 154 fF on yp and
+yn.
+
+``signoff/frontend.toml`` does not give the integrator its layout yet. With
+the layout, every row of the specification would run on the extraction, and
+the run time below puts that far outside the CI budget.
+
+8.1 Run time after extraction
+-----------------------------
+
+Table 11 gives the cost of each bench at tt, 27 C and 1.4 V on the
+integrator with its ``ota`` and ``network`` replaced by the netlists that
+``signoff extract`` writes for them (about 93,000 elements, against 103,000
+for the extracted integrator). The runs of 2026-12-21 went through
+``benches/run_deck.py`` and ``benches/loop_probe.py`` with ``.option klu``
+added to the header, seven at once on 8 cores, one ngspice thread each, and
+were stopped after 45 minutes.
+
+.. list-table:: Table 11. Benches at tt on the extracted OTA and network
+   :header-rows: 1
+   :widths: 16 20 64
+
+   * - Bench
+     - CPU time
+     - Result
+   * - ``op``
+     - 4.4 min
+     - vos 0.041 mV, idd 225.1 uA, summing-node common mode within 0.22 mV
+       of vcmi in every state
+   * - ``dac``
+     - 5.2 min
+     - levels 16.489 and 16.487 uA, mismatch 0.011 %
+   * - ``noise``
+     - 2.6 min
+     - no figure: ngspice refuses a noise analysis with KLU
+   * - ``loop``
+     - 40.4 min
+     - no figure: the first operating point failed in each of the first
+       three aids (a res_xhigh_po unit's square root out of range during
+       gmin stepping, then a time step too small)
+   * - ``dcgain``, ``supply``, ``dac_tran``
+     - over 45 min
+     - not finished
+
+One operating point of the extracted integrator took 312 Newton iterations
+and 129 s even from the node voltages of a solved one, about 0.4 s an
+iteration, half of it loading the devices and half factorising 10,850
+equations that fill in to 1.08 million non-zeros. Each ``reset`` reloads the
+5 MB netlist, 16 s. The same ``op`` run with ngspice's default solver
+(SPARSE 1.3) took 965 s against 317 s with KLU, for the same figures within
+0.2 uV. On the schematic, KLU made ``signoff sim signoff/frontend.toml op
+--corner tt --schematic`` slower (4.3 against 2.6 CPU-minutes, both runs
+sharing the machine with the runs of Table 11).
+
+At these costs the spec check on the extracted integrator would take at
+least 85 ``op`` and 85 ``dac`` runs of about 5 minutes and 45 runs each of
+``dcgain``, ``loop``, ``supply`` and ``noise`` of more than 45 minutes,
+over 8,900 core-minutes against the 150 of the plan's budget for the whole
+CI run. Bringing it within reach needs an extracted netlist with far fewer
+elements or benches that need far fewer operating points; neither is done
+here.

@@ -15,6 +15,7 @@ make sizing          # OTA sizes, margins and predictions, then Rin, DAC switche
 make ota-bench       # the sized OTA at every corner and crossing, outside CI
 make ota-extracted   # the same bench on the extracted OTA at five corner points, outside CI
 make network-extracted  # the dac bench at tt with the extracted network in the schematic integrator, outside CI
+make integrator-layout  # drc, lvs, pex and lef of the drawn integrator, outside CI
 make pictures        # layout pictures of the drawn blocks into doc/figures
 make mc500           # the integrator's dac and op benches for 500 fixed-seed samples, outside CI
 make                 # every view from source, then signoff run on each configuration
@@ -102,7 +103,7 @@ Note that ngspice applies no temperature coefficient to the kit's res_xhigh_po b
 
 A block is a `Composed` dataclass (`src/tulka/blocks/compose.py`) that names its instances in tiers: each instance is a primitive or a smaller block with its nets and an orientation (R0, MX, MY or R180). The planner computes every coordinate. Each tier is a row of instances at the least legal distance between their outer layers (centred on the widest tier in a symmetric block), and the tiers are stacked with a routing channel below, between and above them. Every pin leaves its instance by a met3 jog and a met2 riser to its net's met3 track in the nearer channel, nets of several channels are joined by met2 trunks at the left side, and every port's trunk runs on to the bottom (or top) edge, where its labelled met2 pin is. A block placed in a bigger one is reached by a straight riser from each of those pins, and its shapes, with their nets, are kept clear by the bigger block's router. Each route goes through the router of `src/tulka/routing.py`, which refuses a shape that overlaps another net or comes under the layer's spacing to it, or within 1.2 um of a MiM bottom plate, and names both nets. `spice()` writes each primitive's subcircuit and one line for each instance; `merged()` writes one line for each transistor, its fingers as `mult` and `m` (a device drawn in two rows is one line), and one line for each block below, and `merged_all()` adds the blocks below, for the integrator's schematic benches.
 
-`booster_n`, `booster_p`, `cmfb`, `ota_core` and `ota` are drawn from the sizing (`src/tulka/blocks/booster.py`, `cmfb.py`, `ota.py`) and are cells of `signoff/frontend.toml` with `parasitics = "rc"`, signed off in drc, lvs, pex and lef. Their LEF is committed in `lef/`. Each block's build also writes `build/gds/NAME.rings.json` for the ring check, and `make pictures` draws the pictures of `doc/ota.rst` (Section 6) with `src/tulka/views/picture.py`. `network` (`src/tulka/blocks/network.py`) is drawn the same way and signed off the same way: the Rd and C arrays above, and below them S1 and S3 in one N-well ring tied to vrefp, S2, S4, S5, the three drivers and the Rin array. Its planted faults `cap_open` (the via onto the C array's plate on vxp left out) and `rd_finger_removed_lvs` (one p-side Rd unit left out of the layout) must fail lvs. `make network-extracted` runs the `dac` bench at tt on the integrator with the network that `signoff extract` writes, against the schematic (`doc/integrator.rst`, Section 7). The planted fault `booster_min_width` of `signoff/frontend.toml` makes every transistor of both boosters one finger of 0.42 um in both views, and the `dc_gain` row fails with it on the schematic.
+`booster_n`, `booster_p`, `cmfb`, `ota_core` and `ota` are drawn from the sizing (`src/tulka/blocks/booster.py`, `cmfb.py`, `ota.py`) and are cells of `signoff/frontend.toml` with `parasitics = "rc"`, signed off in drc, lvs, pex and lef. Their LEF is committed in `lef/`. Each block's build also writes `build/gds/NAME.rings.json` for the ring check, and `make pictures` draws the pictures of `doc/ota.rst` (Section 6) with `src/tulka/views/picture.py`. `network` (`src/tulka/blocks/network.py`) is drawn the same way and signed off the same way: the Rd and C arrays above, and below them S1 and S3 in one N-well ring tied to vrefp, S2, S4, S5, the three drivers and the Rin array. Its planted faults `cap_open` (the via onto the C array's plate on vxp left out) and `rd_finger_removed_lvs` (one p-side Rd unit left out of the layout) must fail lvs. `make network-extracted` runs the `dac` bench at tt on the integrator with the network that `signoff extract` writes, against the schematic (`doc/integrator.rst`, Section 7). `integrator` is drawn too, `ota` below `network`, and `make integrator-layout` signs off its drc, lvs, pex and lef on a copy of `signoff/frontend.toml` in which it has its layout; the configuration itself does not give it one yet, because every row would then run on the extracted integrator, whose benches take far longer than the CI budget (`doc/integrator.rst`, Section 8). The planted fault `booster_min_width` of `signoff/frontend.toml` makes every transistor of both boosters one finger of 0.42 um in both views, and the `dc_gain` row fails with it on the schematic.
 
 ## Integrator
 
