@@ -192,6 +192,26 @@ def test_net_with_one_pin_refused():
         block.drawing()
 
 
+@dataclass(frozen=True)
+class ProbedPair(Pair):
+    """A pair whose net lonely is read by a bench."""
+
+    def probed(self):
+        return {"lonely"}
+
+
+def test_probed_net_with_one_pin_is_left_unrouted():
+    lonely = dict(NETS) | {"d": "lonely"}
+    block = ProbedPair(tuple(NETS.items()), tuple(lonely.items()))
+    assert not any(shape.net == "lonely" for shape in block.layout().shapes if shape.layer == tech.MET3)
+
+
+def test_probed_net_with_two_pins_is_routed():
+    both = dict(NETS) | {"d": "lonely"}
+    block = ProbedPair(tuple(both.items()), tuple(both.items()), port_list="in vss")
+    assert any(shape.net == "lonely" for shape in block.layout().shapes if shape.layer == tech.MET3)
+
+
 def test_slot_that_leaves_a_port_open_refused():
     with pytest.raises(ValueError, match="has the ports d, g, s, vss"):
         Instance("a", ROW, (("d", "out"), ("g", "in"), ("s", "vss")))
