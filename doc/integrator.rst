@@ -746,7 +746,8 @@ names each of them by its plain name.
 ``signoff/frontend.toml`` in which the integrator has its layout, compared
 with ``build/spice/integrator_drawn.spice``, the drawn hierarchy with its
 dummies. The benches keep the merged OTA of ``build/spice/integrator.spice``.
-In the run of 2026-12-21, drc, lvs, pex and lef pass on the integrator.
+In the run of 2026-12-21, drc, lvs, pex and lef pass on the integrator, and its LEF is
+committed as ``lef/integrator.lef``.
 ``signoff extract`` writes 1,099 devices, 101,221 resistors and 2,265
 capacitors for it. Summed over each net's pieces, the extraction gives
 473 fF on vxp and 425 fF on vxn (the network's 43 fF of Section 7 and the
