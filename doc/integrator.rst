@@ -812,3 +812,10 @@ over 8,900 core-minutes against the 150 of the plan's budget for the whole
 CI run. Bringing it within reach needs an extracted netlist with far fewer
 elements or benches that need far fewer operating points; neither is done
 here.
+
+The CI runs of the network's and the integrator's layout landing, which
+still judge every row on the schematic, stay inside the schematic budget of
+90 core-minutes. The clean-clone run of commit 5fadc6e took 12 min 56 s and
+55.9 core-minutes (53.6 + 2.3) on 8 cores, and 28 min 20 s and 49.9
+core-minutes (47.8 + 2.1) pinned to 2 cores (``taskset -c 0,1``), with the
+front end's spec check at 268 and 932 s.
