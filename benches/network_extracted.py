@@ -21,17 +21,16 @@ import concurrent.futures
 import json
 import math
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
 from tulka.blocks import Integrator, load, load_network  # noqa: E402
+from tulka.checks import surgery  # noqa: E402
 from tulka.decks import Corner, bench_module, run  # noqa: E402
 
 FIGURES = ("level_plus_ua", "level_minus_ua", "mismatch_pct", "raw_mismatch_pct", "inl_pct", "zero_na")
-SUBCIRCUIT = re.compile(r"(?ims)^\.subckt\s+(\S+)([^\n]*(?:\n\+[^\n]*)*)\n.*?^\.ends\b[^\n]*\n?")
 
 
 class SpliceError(Exception):
@@ -42,48 +41,56 @@ class SpliceError(Exception):
 # Netlists
 # ------------------------------------------------------------------------------
 
-def subcircuits(text: str) -> dict[str, tuple[list[str], str]]:
-    """Ports and text of every subcircuit, by lower-case name."""
-    found = {}
-    for match in SUBCIRCUIT.finditer(text):
-        ports = match.group(2).replace("\n+", " ").split()
-        ports = [port for port in ports if "=" not in port]
-        found[match.group(1).lower()] = (ports, match.group(0))
-    return found
+def written(netlist: surgery.Netlist) -> str:
+    """A parsed netlist as text again, cards first, then every subcircuit."""
+    lines = list(netlist.cards)
+    for cell in netlist.subckts.values():
+        keyed = [param for param in cell.params if not param.lower().startswith(".param")]
+        lines.append(" ".join([".subckt", cell.name, *cell.ports, *keyed]))
+        lines += [param for param in cell.params if param.lower().startswith(".param")]
+        lines += [element.line() for element in cell.elements]
+        lines.append(f".ends {cell.name}")
+    lines += [element.line() for element in netlist.elements]
+    return "\n".join(lines) + "\n"
 
 
 def splice(schematic: str, extracted: str, cell: str = "network") -> str:
     """The schematic with cell's subcircuit replaced by the extracted one, its instances rewired by port
-    name."""
-    ours, theirs = subcircuits(schematic), subcircuits(extracted)
-    if cell not in ours:
+    name. Both are read by the surgery's parser, so an unread line of either is an error."""
+    try:
+        ours = surgery.parse(schematic)
+    except surgery.SurgeryError as error:
+        raise SpliceError(f"the schematic: {error}") from None
+    try:
+        theirs = surgery.parse(extracted)
+    except surgery.SurgeryError as error:
+        raise SpliceError(f"the extracted netlist: {error}") from None
+    if cell not in ours.subckts:
         raise SpliceError(f"the schematic has no subcircuit {cell}")
-    if cell not in theirs:
+    if cell not in theirs.subckts:
         raise SpliceError(f"the extracted netlist has no subcircuit {cell}")
-    old_ports, new_ports = ours[cell][0], theirs[cell][0]
+    old_ports, new_ports = ours.subckts[cell].ports, theirs.subckts[cell].ports
     if sorted(old_ports) != sorted(new_ports):
         raise SpliceError(f"the extracted {cell} has the ports {' '.join(new_ports)}, the schematic's "
                           f"{' '.join(old_ports)}")
 
-    # drop the schematic's copy of every subcircuit that the extraction defines
-    text = schematic
-    for name in theirs:
-        if name in ours:
-            text = text.replace(ours[name][1], "")
-
-    def rewire(match):
-        nets = match.group(2).split()
-        if len(nets) != len(old_ports):
-            raise SpliceError(f"instance {match.group(1)} of {cell} has {len(nets)} nets for "
-                              f"{len(old_ports)} ports")
-        by_port = dict(zip(old_ports, nets))
-        return f"{match.group(1)} {' '.join(by_port[port] for port in new_ports)} {cell}"
-
-    instance = re.compile(rf"(?im)^(x\S+)[ \t]+((?:\S+[ \t]+)*?)({cell})[ \t]*$")
-    text, count = instance.subn(lambda match: rewire(match), text)
+    # the extraction's subcircuits replace the schematic's of the same name
+    ours.subckts.update(theirs.subckts)
+    count = 0
+    for parent in ours.subckts.values():
+        for element in parent.elements:
+            if element.kind != "x" or element.model != cell:
+                continue
+            if len(element.nodes) != len(old_ports):
+                raise SpliceError(f"instance {element.name} of {cell} has {len(element.nodes)} nets for "
+                                  f"{len(old_ports)} ports")
+            by_port = dict(zip(old_ports, element.nodes))
+            element.nodes = [by_port[port] for port in new_ports]
+            count += 1
     if count == 0:
         raise SpliceError(f"the schematic holds no instance of {cell}")
-    return text.rstrip("\n") + "\n" + extracted.rstrip("\n") + "\n"
+    ours.cards += [card for card in theirs.cards if card not in ours.cards]
+    return written(ours)
 
 
 # ------------------------------------------------------------------------------

@@ -24,18 +24,19 @@ def case(name: str) -> str:
 # ------------------------------------------------------------------------------
 
 def test_instance_follows_the_extracted_port_order():
+    # the parser writes names in lower case, as ngspice reads them
     text = bench.splice(case("schematic.spice"), case("reordered.spice"))
-    assert "Xnetwork inner p q network" in text
-    assert "Xfirst in mid leaf" not in text
-    assert "R0 in in__1 0.5" in text
+    assert "xnetwork inner p q network" in text.splitlines()
+    assert "xfirst in mid leaf" not in text
+    assert "r0 in in__1 0.5" in text.splitlines()
     assert text.count(".subckt network") == 1
 
 
 def test_schematic_leaf_stays_unless_the_extraction_brings_its_own():
     kept = bench.splice(case("schematic.spice"), case("reordered.spice"))
-    assert "R1 a b 1k" in kept
+    assert "r1 a b 1k" in kept.splitlines()
     replaced = bench.splice(case("schematic.spice"), case("with_leaf.spice"))
-    assert "R1 a b 1k" not in replaced and "R1 a b 2k" in replaced
+    assert "r1 a b 1k" not in replaced and "r1 a b 2k" in replaced.splitlines()
     assert replaced.count(".subckt leaf") == 1
 
 
@@ -52,7 +53,7 @@ def test_missing_network_fails():
 
 
 def test_garbled_extraction_fails():
-    with pytest.raises(bench.SpliceError):
+    with pytest.raises(bench.SpliceError, match="the extracted netlist: line"):
         bench.splice(case("schematic.spice"), case("garbled.spice"))
 
 

@@ -16,9 +16,10 @@ def frontend() -> dict:
     from .blocks import DRAWN, Integrator, Network, load, load_network
     import json
     sizing = json.dumps(load())
+    network = load_network()
     cells = {name: block(sizing) for name, block in DRAWN.items()}
-    cells["network"] = Network(load_network())
-    cells["integrator"] = Integrator(sizing, load_network())
+    cells["network"] = Network(network)
+    cells["integrator"] = Integrator(sizing, network)
     return cells
 
 

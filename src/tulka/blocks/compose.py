@@ -489,22 +489,19 @@ class Planner:
                 connections.append((self.channel(tier, connection.side), connection))
 
         # a probed net on one pin stays inside its instance, unrouted here
-        pins: dict[str, int] = {}
-        for _, connection in connections:
-            pins[connection.net] = pins.get(connection.net, 0) + 1
-        connections = [(channel, c) for channel, c in connections
-                       if not (c.net in block.probed() and pins[c.net] == 1 and c.net not in block.ports())]
-        nets = [list(dict.fromkeys(c.net for channel, c in connections if channel == index))
-                for index in range(self.top + 1)]
-
         ports = block.ports()
-        reached = {net for channel_nets in nets for net in channel_nets}
-        missing = [port for port in ports if port not in reached]
-        require(not missing, f"ports {', '.join(missing)} of {block.name} reach no instance")
         counts: dict[str, int] = {}
         for _, connection in connections:
             counts[connection.net] = counts.get(connection.net, 0) + 1
-        stray = sorted(net for net, count in counts.items() if count < 2 and net not in ports)
+        lone = {net for net, count in counts.items() if count < 2 and net not in ports}
+        connections = [(channel, c) for channel, c in connections if c.net not in lone & block.probed()]
+        nets = [list(dict.fromkeys(c.net for channel, c in connections if channel == index))
+                for index in range(self.top + 1)]
+
+        reached = {net for channel_nets in nets for net in channel_nets}
+        missing = [port for port in ports if port not in reached]
+        require(not missing, f"ports {', '.join(missing)} of {block.name} reach no instance")
+        stray = sorted(lone - block.probed())
         require(not stray, f"nets {', '.join(stray)} of {block.name} reach one pin only")
 
         # left margin: a met2 trunk for each port and each net of more than one channel
@@ -560,8 +557,10 @@ def plate_beside(left: Instance, right: Instance) -> bool:
             kind = KINDS.get(pin.layer)
             if kind is None:
                 continue
-            low, high = pin.box.x0 + REACH[kind], pin.box.x1 - REACH[kind]
-            x = low if low <= high else (pin.box.x0 + pin.box.x1) // 2
+            x = Wiring.place(pin.box, REACH[kind], [])
+            if x is None:
+                # no exit fits the pin, which the router refuses later; keep the gap meanwhile
+                return True
             distance = x - JOG_PAD - box.x0 if facing == "left" else box.x1 - (x + JOG_PAD)
             if distance < tech.BOTTOM_PLATE_SPACE.nm:
                 return True
