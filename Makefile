@@ -8,7 +8,7 @@ PY      := PYTHONPATH=src $(VENV)/bin/python
 CONFIGS := primitives frontend
 WORKERS ?= $(shell nproc)
 
-.PHONY: all deps views lef pictures tables sizing schematics ota-bench ota-extracted network-extracted integrator-layout plots gradient mc500 signoff test check-layout clean
+.PHONY: all deps views lef pictures tables sizing schematics ota-bench ota-extracted network-extracted integrator-layout supply-drops plots gradient mc500 signoff test check-layout clean
 
 all: signoff
 
@@ -102,12 +102,28 @@ network-extracted: views
 	$(PY) benches/network_extracted.py --extracted build/extracted/network.spice --out build/network_extracted \
 	  --samples 40 --workers $(WORKERS)
 
-# drc, lvs, pex and lef of the drawn integrator, outside CI: signoff/frontend.toml does not give the integrator
-# its layout yet, because every row would then run on its extraction (doc/integrator.rst, Section 8)
-integrator-layout: views
+# signoff/frontend.toml does not give the integrator its layout yet, because every row would then run on its
+# extraction (doc/integrator.rst, Section 8); this copy does, for the runs outside CI
+TRIAL := build/integrator_layout.toml
+
+$(TRIAL): signoff/frontend.toml
+	mkdir -p build
 	sed -e '/^name = "integrator"$$/a layout     = "build/gds/{cell}.gds"\nparasitics = "rc"\nschematic  = "build/spice/integrator_drawn.spice"' \
-	  signoff/frontend.toml > build/integrator_layout.toml
-	signoff run build/integrator_layout.toml --only drc,lvs,pex,lef
+	  signoff/frontend.toml > $@
+
+# drc, lvs, pex and lef of the drawn integrator, outside CI
+integrator-layout: views $(TRIAL)
+	signoff run $(TRIAL) --only drc,lvs,pex,lef
+
+# supply drops at tt of the extracted ota, network and integrator, outside CI; the network's operating
+# points converge under ngspice's default solver only, and the OTA's cold
+supply-drops: views $(TRIAL)
+	signoff extract $(TRIAL) ota network integrator
+	$(PY) benches/supply_drop.py --cell ota --cold --extracted build/extracted/ota.spice --out build/supply_drop/ota
+	$(PY) benches/supply_drop.py --cell network --solver sparse --extracted build/extracted/network.spice \
+	  --out build/supply_drop/network
+	$(PY) benches/supply_drop.py --cell integrator --extracted build/extracted/integrator.spice \
+	  --out build/supply_drop/integrator
 
 # figures of doc/device_tables.rst, committed with their generator
 plots: $(TABLES)

@@ -39,13 +39,18 @@ def sized(request):
 # Drawn blocks
 # ------------------------------------------------------------------------------
 
-def test_every_port_is_a_labelled_met2_shape_on_the_bottom_or_top_edge(block):
+def test_every_port_is_a_labelled_shape_on_an_edge(block):
     drawing = block.drawing()
     box = drawing.bbox()
     assert sorted(pin.net for pin in drawing.pins) == sorted(block.ports())
     for pin in drawing.pins:
-        edge = pin.box.y1 == box.y1 if pin.net in block.top_ports() else pin.box.y0 == box.y0
-        assert pin.layer == tech.MET2 and edge, pin
+        if pin.net in block.side_ports():
+            assert pin.layer == tech.MET4 and pin.box.x0 == box.x0, pin
+        elif pin.net in block.supplies():
+            assert pin.layer == tech.MET5 and pin.box.y0 == box.y0, pin
+        else:
+            edge = pin.box.y1 == box.y1 if pin.net in block.top_ports() else pin.box.y0 == box.y0
+            assert pin.layer == tech.MET2 and edge, pin
 
 
 def test_lef_pins_are_the_ports(block):
@@ -287,7 +292,8 @@ def test_block_below_is_reached_by_straight_risers_from_its_edge_pins():
         block = Stack(inner, mirrored=mirrored)
         drawing = block.drawing()
         assert sorted(pin.net for pin in drawing.pins) == sorted(block.ports())
-        assert all(pin.layer == tech.MET2 and pin.box.y0 == drawing.bbox().y0 for pin in drawing.pins)
+        assert all(pin.layer == (tech.MET5 if pin.net == "vss" else tech.MET2) and pin.box.y0 == drawing.bbox().y0
+                   for pin in drawing.pins)
 
 
 def test_blocks_side_by_side_keep_the_bottom_plate_gap():

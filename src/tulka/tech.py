@@ -159,6 +159,8 @@ MET4_VIA4_ENCLOSURE            = Rule("via4.4",              0.19)
 MET5_VIA4_ENCLOSURE            = Rule("m5.3",                0.31)
 MET5_WIDTH                     = Rule("m5.1",                1.60)
 MET5_SPACE                     = Rule("m5.2",                1.60)
+MET5_MIN_AREA_UM2              = Rule("m5.4",                4.00)
+WIDE_MET4_SPACE                = Rule("m4.5ab",              0.40)
 
 # threshold, well and thick-oxide markers
 LVTN_GATE_ENCLOSURE            = Rule("lvtn.4b",             0.18)
@@ -179,6 +181,15 @@ HVNTM_PTAP_SPACE               = Rule("hvntm.6a",            0.185)
 HVNTM_SPACE                    = Rule("hvntm.2",             0.70)
 MV_DIFF_SPACE                  = Rule("hvdifftap.15a",       0.30)
 LV_MV_DIFF_SPACE               = Rule("difftap.22 + difftap.23", 0.36)
+
+# ------------------------------------------------------------------------------
+# Resistance of the metals and cuts, ohm per square and per cut
+# ------------------------------------------------------------------------------
+# Typical values of the kit's Magic technology file (sky130A.tech, extract
+# section), which the sign-off command's extraction uses.
+
+SHEET_OHMS = {MET1: 0.125, MET2: 0.125, MET3: 0.047, MET4: 0.047, MET5: 0.029}
+CUT_OHMS   = {VIA1: 4.5, VIA2: 3.41, VIA3: 3.41, VIA4: 0.38}
 
 # ------------------------------------------------------------------------------
 # Devices

@@ -5,6 +5,8 @@
 import json
 from dataclasses import dataclass
 
+import dataclasses
+
 from ..primitives import DiffPair, MimArray, Mirror, MosRow, ResistorArray, RowGroup
 from ..primitives.base import require
 from .compose import Composed, Slot
@@ -28,6 +30,50 @@ class Sized(Composed):
             if device["name"] == name:
                 return device
         raise ValueError(f"the sizing of {self.name} has no device {name}")
+
+    def net_current(self, net: str) -> float:
+        """The sized current into one net from the drains and sources on it."""
+        return sum(device["current"] for device in self.cell()["devices"] if net in (device["drain"], device["source"]))
+
+    def flows(self, slot: Slot, share: float) -> dict[str, float]:
+        """The sized current through each port of a slot's primitive, a device drawn in n slots giving each
+        its nth part."""
+        def current(name: str) -> float:
+            return self.device(name)["current"] * share
+
+        unit, names = slot.unit, slot.devices
+        if isinstance(unit, MosRow):
+            return {"d": current(names[0]), "s": current(names[0])}
+        if isinstance(unit, RowGroup):
+            flows = {}
+            for index, name in enumerate(names):
+                flows |= {f"d{index}": current(name), f"s{index}": current(name)}
+            return flows
+        if isinstance(unit, DiffPair):
+            by_drain = {self.device(name)["drain"]: current(name) for name in names}
+            return {"da": by_drain[slot.nets["da"]], "db": by_drain[slot.nets["db"]],
+                    "s": sum(current(name) for name in names)}
+        if isinstance(unit, Mirror):
+            return {"ref": current(names[0]), "out": current(names[1]), "s": current(names[0]) + current(names[1])}
+        if isinstance(unit, ResistorArray):
+            # the reference resistor carries what the devices on its lower end sink
+            flow = self.net_current(slot.nets["b0"])
+            return {"a0": flow, "b0": flow}
+        return {}
+
+    def powered(self, slots: list[Slot]) -> list[Slot]:
+        counts: dict[str, int] = {}
+        for slot in slots:
+            for name in slot.devices:
+                counts[name] = counts.get(name, 0) + 1
+        result = []
+        for slot in slots:
+            if isinstance(slot.unit, Composed) or not slot.devices and not isinstance(slot.unit, ResistorArray):
+                result.append(slot)
+                continue
+            share = 1 / max((counts[name] for name in slot.devices), default=1)
+            result.append(dataclasses.replace(slot, currents=self.flows(slot, share)))
+        return result
 
     def row(self, name: str) -> MosRow:
         device = self.device(name)

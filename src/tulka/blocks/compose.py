@@ -7,12 +7,15 @@ import json
 from dataclasses import dataclass, field
 
 from .. import tech
-from ..layout import Box, Drawing, Pin, snap_up
+from ..layout import Box, Drawing, Pin, cut_positions, snap_down, snap_up
 from ..primitives import DiffPair, MimArray, Mirror, MosRow, ResistorArray, RowGroup
 from ..primitives.base import Primitive, require
+from ..tech import Layer, Rule
 from ..primitives.row_group import least_offset
 from ..primitives.sheet import SPACINGS
 from ..routing import Router
+from . import supply
+from .supply import SUPPLIES
 
 ORIENTATIONS = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}
 
@@ -93,6 +96,7 @@ class Instance:
     nets: tuple[tuple[str, str], ...]
     orientation: str = "R0"
     origin: tuple[int, int] = (0, 0)
+    currents: tuple[tuple[str, float], ...] = ()   # A through each port of a primitive
 
     def __post_init__(self):
         ports = self.unit.ports()
@@ -109,8 +113,14 @@ class Instance:
                 return net
         raise ValueError(f"instance {self.name} ({self.unit.name}) has no port {port}")
 
+    def current(self, port: str) -> float:
+        """The current through one port: a block's from its own instances, a primitive's as given."""
+        if isinstance(self.unit, Composed):
+            return self.unit.port_currents().get(port, 0.0)
+        return dict(self.currents).get(port, 0.0)
+
     def moved(self, origin: tuple[int, int]) -> "Instance":
-        placed = Instance(self.name, self.unit, self.nets, self.orientation, origin)
+        placed = Instance(self.name, self.unit, self.nets, self.orientation, origin, self.currents)
         if "shape" in self.__dict__:
             placed.__dict__["shape"] = self.shape
         return placed
@@ -209,12 +219,14 @@ class Slot:
     nets: dict
     orientation: str = "R0"
     devices: tuple[str, ...] = ()      # names of its devices in the merged netlist
+    currents: dict | None = None       # A through each port of a primitive, where known
 
     def device(self, index: int, suffix: str) -> str:
         return self.devices[index] if index < len(self.devices) else f"{self.name}{suffix}"
 
     def instance(self) -> Instance:
-        return Instance(self.name, self.unit, tuple(self.nets.items()), self.orientation)
+        return Instance(self.name, self.unit, tuple(self.nets.items()), self.orientation,
+                        currents=tuple((self.currents or {}).items()))
 
 
 
@@ -226,9 +238,10 @@ class Connection:
     net: str
     side: str                 # "top" or "bottom"
     kind: str                 # "jog" (met2 bus), "met3" or "met5" (a plate's bus), "ring" (ring met1),
-                              # "edge" (a block's met2 pin on its edge)
+                              # "edge" (a block's met2 pin on its edge), "spine" (a block's met5 supply pin)
     box: Box                  # the pin, or the ring's outer tap box, in the instance's own place
     width: int = 0            # a ring's width
+    current: float = 0.0      # A through the pin
 
 
 @dataclass
@@ -237,6 +250,10 @@ class Layout:
     drawing: Drawing
     rings: list[tuple[str, str, Box]] = field(default_factory=list)
     shapes: list = field(default_factory=list)     # the router's shapes, with their nets where known
+    tracks: list[tuple[int, str]] = field(default_factory=list)      # channel and net of every met3 track
+    trunks: list[str] = field(default_factory=list)                  # nets of the met2 trunks
+    bands: dict[tuple[int, str], Box] = field(default_factory=dict)  # met4 supply band of a channel and net
+    spines: dict[str, Box] = field(default_factory=dict)             # met5 spine of each supply
 
 
 class Composed(Primitive):
@@ -250,6 +267,13 @@ class Composed(Primitive):
     block's bottom (or top) edge, where its pin is, so that a block placed in
     a bigger one is reached by a straight riser. Side instances stand right of
     the tiers and reach only the bottom and the top channel.
+
+    Supplies keep off the tracks. Each channel that a supply's pins reach
+    holds a met3 and met4 band of it, and a met5 spine joins the bands from
+    the block's bottom edge, where the supply's pin is at the spine's foot. A
+    supply pin leaves by as many exits as its current needs, and a smaller
+    block's supply pin reaches its band on met5. Bands, spines and exits are
+    sized from the currents, each for its share of the supply's drop limit.
     """
 
     name: str
@@ -268,6 +292,10 @@ class Composed(Primitive):
         """Ports whose pins sit on the top edge; every other port's pin sits on the bottom edge."""
         return set()
 
+    def side_ports(self) -> set[str]:
+        """Supply ports whose pins sit on the left edge, at the end of their one band, with no spine."""
+        return set()
+
     def summary(self) -> str:
         return ""
 
@@ -279,8 +307,39 @@ class Composed(Primitive):
     # Netlists
     # ------------------------------------------------------------------------------
 
+    def powered(self, slots: list[Slot]) -> list[Slot]:
+        """The slots with the current through each port of their primitives, where the block knows it."""
+        return slots
+
+    def placed_tiers(self) -> list[list[Slot]]:
+        """The tiers as the planner places them, with their currents."""
+        tiers = self.tiers()
+        flat = self.powered([slot for tier in tiers for slot in tier] + self.side())
+        result, start = [], 0
+        for tier in tiers:
+            result.append(flat[start:start + len(tier)])
+            start += len(tier)
+        return result + [flat[start:]]
+
     def slots(self) -> list[Slot]:
-        return [slot for tier in self.tiers() for slot in tier] + self.side()
+        return [slot for tier in self.placed_tiers() for slot in tier]
+
+    def supplies(self) -> list[str]:
+        """Ports on supply straps instead of signal tracks."""
+        return [port for port in self.ports() if port in SUPPLIES]
+
+    def port_currents(self) -> dict[str, float]:
+        """Current through each port, summed over the instances' pins on its net."""
+        cached = self.__dict__.get("_port_currents")
+        if cached is None:
+            cached = {port: 0.0 for port in self.ports()}
+            for slot in self.slots():
+                instance = slot.instance()
+                for port, net in slot.nets.items():
+                    if net in cached:
+                        cached[net] += instance.current(port)
+            object.__setattr__(self, "_port_currents", cached)
+        return cached
 
     def spice_parts(self) -> dict[str, str]:
         """Subcircuit of this block and of every unit below it, lowest first, each once."""
@@ -396,8 +455,9 @@ class Planner:
 
     def __init__(self, block: Composed):
         self.block = block
-        self.tiers = [[slot.instance() for slot in tier] for tier in block.tiers()]
-        self.sides = [slot.instance() for slot in block.side()]
+        *tiers, sides = block.placed_tiers()
+        self.tiers = [[slot.instance() for slot in tier] for tier in tiers]
+        self.sides = [slot.instance() for slot in sides]
         self.top = len(self.tiers)
         require(self.top >= 1 and all(self.tiers), f"{block.name} needs one tier or more, none of them empty")
 
@@ -417,7 +477,9 @@ class Planner:
                 require(pin.box.y0 == box.y0 or pin.box.y1 == box.y1,
                         f"pin {pin.net} of block {instance.name} is on neither its bottom nor its top edge")
                 side = "bottom" if pin.box.y0 == box.y0 else "top"
-                found.append(Connection(number, instance.net(pin.net), side, "edge", pin.box))
+                kind = "spine" if pin.layer == tech.MET5 else "edge"
+                found.append(Connection(number, instance.net(pin.net), side, kind, pin.box,
+                                        current=instance.current(pin.net)))
             return found
         for pin in shape.pins:
             if body is not None and pin.net == body and pin.layer == tech.MET1:
@@ -427,7 +489,8 @@ class Planner:
                                       f"which no exit leaves from")
             centre = (pin.box.y0 + pin.box.y1) // 2
             side = "top" if box.y1 - centre < centre - box.y0 else "bottom"
-            found.append(Connection(number, instance.net(pin.net), side, kind, pin.box))
+            found.append(Connection(number, instance.net(pin.net), side, kind, pin.box,
+                                    current=instance.current(pin.net)))
         if body is not None:
             net = instance.net(body)
             top_only = any(c.net == net and c.side == "top" for c in found) and \
@@ -480,13 +543,16 @@ class Planner:
             sides.append(instance.moved((x, 0)))
             previous = sides[-1].drawing
 
-        # connections and the nets of every channel
+        # connections and the nets of every channel; supplies go on bands instead of tracks
         placed = [(tier, instance) for tier, row in enumerate(rows) for instance in row] + \
             [(None, instance) for instance in sides]
         connections = []
         for number, (tier, instance) in enumerate(placed):
             for connection in self.connections(number, instance):
                 connections.append((self.channel(tier, connection.side), connection))
+        supplies = block.supplies()
+        power = [(channel, c) for channel, c in connections if c.net in supplies]
+        connections = [(channel, c) for channel, c in connections if c.net not in supplies]
 
         # a probed net on one pin stays inside its instance, unrouted here
         ports = block.ports()
@@ -498,7 +564,7 @@ class Planner:
         nets = [list(dict.fromkeys(c.net for channel, c in connections if channel == index))
                 for index in range(self.top + 1)]
 
-        reached = {net for channel_nets in nets for net in channel_nets}
+        reached = {net for channel_nets in nets for net in channel_nets} | {c.net for _, c in power}
         missing = [port for port in ports if port not in reached]
         require(not missing, f"ports {', '.join(missing)} of {block.name} reach no instance")
         stray = sorted(lone - block.probed())
@@ -511,11 +577,123 @@ class Planner:
         # to the far half of the margin, and no differential pair runs side by side along the block
         through = through[0::2] + through[1::2]
         trunk_x = {net: EDGE_MARGIN + RISER_WIDTH // 2 + index * JOG_PITCH for index, net in enumerate(through)}
-        left = snap_up(EDGE_MARGIN + len(through) * JOG_PITCH + LEFT_GAP)
+        trunk_left = snap_up(EDGE_MARGIN + len(through) * JOG_PITCH + LEFT_GAP)
 
-        # heights: a channel holds its tracks between the via rows of its jogs, and tiers keep their rules
+        # a band in each channel that a supply's pins reach, beside the tier that draws more of its current
+        left = trunk_left
+        bands: list[list[tuple[str, list, bool]]] = []
+        for index in range(self.top + 1):
+            found = []
+            for net in supplies:
+                members = [(c.current, placed[c.instance][1].origin[0] + c.box.x0,
+                            placed[c.instance][1].origin[0] + c.box.x1)
+                           for channel, c in power if channel == index and c.net == net]
+                if not members:
+                    continue
+                # weighed by current, and by count where no current is known
+                pins = [c for channel, c in power if channel == index and c.net == net]
+                below = (sum(c.current for c in pins if c.side == "top"), sum(c.side == "top" for c in pins))
+                above = (sum(c.current for c in pins if c.side == "bottom"), sum(c.side == "bottom" for c in pins))
+                found.append((net, members, below >= above))
+            bands.append(found)
+
+        # each spine runs up from the bottom edge near the middle of its net's current, clear of other nets'
+        # met5; a spine's width follows from its bands' heights, and a band's from its reach on both sides of
+        # the spine
+        widths = {net: tech.MET5_WIDTH.nm for net in supplies}
+        heights: dict[tuple[int, str], int] = {}
+        blocked = self.met5(placed)
+        sided = block.side_ports()
+        for net in sided:
+            channels = [index for index, found in enumerate(bands) if any(other == net for other, _, _ in found)]
+            require(len(channels) == 1, f"side port {net} of {block.name} reaches {len(channels)} channels, "
+                                        f"not one")
+        spine_x: dict[str, tuple[int, int]] = {}
+        for _ in range(3):
+            spine_x = {}
+            for net in supplies:
+                if net in sided:
+                    # the band runs to the left edge, where its pin is
+                    spine_x[net] = (-left, -left)
+                    continue
+                members = [member for found in bands for other, group, _ in found if other == net
+                           for member in group]
+                # a spine crosses the tiers below its highest band, and only their met5 stands in its way
+                highest = max(index for index, found in enumerate(bands) for other, _, _ in found if other == net)
+                taken = [(x0, x1, other) for other, (x0, x1) in spine_x.items() if other not in sided]
+                walls = [(x0, x1, other) for x0, x1, other, tier in blocked if tier is None or tier < highest]
+                spine_x[net] = self.spine_place(net, members, widths[net], walls + taken)
+            for index, found in enumerate(bands):
+                for net, members, _ in found:
+                    heights[(index, net)] = supply.band_width(net, supply.band_moment(members, *spine_x[net]))
+            track_base, tier_base, band_y, y = self.heights(rows, sides, nets, bands, heights)
+            moments = {net: 0.0 for net in supplies}
+            for index, found in enumerate(bands):
+                for net, members, _ in found:
+                    y0, y1 = band_y[(index, net)]
+                    moments[net] += sum(member[0] for member in members) * (y0 + y1) / 2
+            widths = {net: 0 if net in sided else max(widths[net], supply.spine_width(net, moments[net]))
+                      for net in supplies}
+        spine_x = {net: (x0 + left, x1 + left) for net, (x0, x1) in spine_x.items()}
+
+        instances = []
+        for tier, row in enumerate(rows):
+            instances += [instance.moved((instance.origin[0] + left, tier_base[tier])) for instance in row]
+        instances += [instance.moved((instance.origin[0] + left, tier_base[0])) for instance in sides]
+        straps = Straps(power, band_y, spine_x)
+        return Wiring(self.block, instances, connections, nets, track_base, trunk_x, ports, y, straps).route()
+
+    @staticmethod
+    def met5(placed: list[tuple[int | None, Instance]]) -> list[tuple[int, int, str | None, int | None]]:
+        """x spans of the instances' met5 in tier coordinates, with their nets where known and their tiers
+        (None beside the tiers)."""
+        found = []
+        for tier, instance in placed:
+            if isinstance(instance.unit, Composed):
+                move = placement(instance.unit, instance.orientation, (instance.origin[0], 0))
+                for shape in instance.unit.layout().shapes:
+                    if shape.layer == tech.MET5:
+                        box = move(shape.box)
+                        found.append((box.x0, box.x1, Wiring.inner(instance, shape.net), tier))
+                continue
+            pins = {(pin.layer, pin.box): instance.net(pin.net) for pin in instance.shape.pins}
+            for box in instance.shape.boxes(tech.MET5):
+                found.append((box.x0 + instance.origin[0], box.x1 + instance.origin[0],
+                              pins.get((tech.MET5, box)), tier))
+        return found
+
+    @staticmethod
+    def spine_place(net: str, members: list[tuple[float, int, int]], width: int,
+                    blocked: list[tuple[int, int, str | None]]) -> tuple[int, int]:
+        """The x span of a spine: centred as near the weighted median of its pins' currents as the met5 of
+        other nets allows, in tier coordinates and never left of them."""
+        require(members, f"supply {net} has no pin")
+        total = sum(current for current, _, _ in members)
+        centres = sorted(((a + b) // 2, current) for current, a, b in members)
+        if total > 0:
+            running, middle = 0.0, centres[-1][0]
+            for x, current in centres:
+                running += current
+                if 2 * running >= total:
+                    middle = x
+                    break
+        else:
+            middle = centres[0][0]
+        space = tech.MET5_SPACE.nm
+        walls = [(x0 - space - width, x1 + space) for x0, x1, other in blocked if other != net]
+        wanted = max(snap_down(middle - width // 2), 0)
+        candidates = {wanted} | {snap_up(high) for _, high in walls} | {snap_down(low) for low, _ in walls}
+        for x in sorted((x for x in candidates if x >= 0), key=lambda x: (abs(x - wanted), x)):
+            if all(x <= low or x >= high for low, high in walls):
+                return (x, x + width)
+        raise ValueError(f"no column is free of other nets' met5 for the {net} spine")
+
+    def heights(self, rows, sides, nets, bands, widths):
+        """Tracks' bases, tiers' bases, bands' spans and the block's height: a channel holds its bands and
+        tracks between the via rows of its jogs, and tiers keep their rules."""
         y = 0
-        track_base, tier_base = [], []
+        track_base, tier_base, band_y = [], [], {}
+        wide = supply.BAND_SPACE.nm - tech.MET3_SPACE.nm
         for index in range(self.top + 1):
             lower = rows[index - 1] if index > 0 else []
             upper = rows[index] if index < self.top else []
@@ -523,10 +701,24 @@ class Planner:
             above = FIRST_TRACK if upper else EDGE_MARGIN
             if index == 0 and sides:
                 above = max(above, tech.BOTTOM_PLATE_SPACE.nm)
-            height = below + max(len(nets[index]), 1) * TRACK_PITCH - tech.MET3_SPACE.nm + above
+            low = [net for net, _, near_below in bands[index] if near_below]
+            high = [net for net, _, near_below in bands[index] if not near_below]
+            tracks = len(nets[index]) if nets[index] or low or high else 1
+
+            # a band may be wider than 3 um, which m3.3cd and m4.5ab keep 0.4 um from other metal
+            cursor = y + below + (wide if low else 0)
+            for net in low:
+                band_y[(index, net)] = (cursor, cursor + widths[(index, net)])
+                cursor += widths[(index, net)] + supply.BAND_SPACE.nm
+            track_base.append(cursor)
+            cursor += tracks * TRACK_PITCH
+            for net in high:
+                band_y[(index, net)] = (cursor, cursor + widths[(index, net)])
+                cursor += widths[(index, net)] + supply.BAND_SPACE.nm
+            trailing = supply.BAND_SPACE.nm - wide if high else tech.MET3_SPACE.nm
+            height = cursor - trailing + above - y
             if lower and upper:
                 height = max(height, least_rise(merge(lower), merge(upper), SPACINGS))
-            track_base.append(y + below)
             y += height
             if index < self.top:
                 tier_base.append(y)
@@ -536,12 +728,16 @@ class Planner:
                     if side_top > tier_top:
                         tier_top = side_top
                 y = tier_top
+        return track_base, tier_base, band_y, y
 
-        instances = []
-        for tier, row in enumerate(rows):
-            instances += [instance.moved((instance.origin[0] + left, tier_base[tier])) for instance in row]
-        instances += [instance.moved((instance.origin[0] + left, tier_base[0])) for instance in sides]
-        return Wiring(self.block, instances, connections, nets, track_base, trunk_x, ports, y).route()
+
+@dataclass
+class Straps:
+    """The supplies' pins, and the places of their bands and spines."""
+
+    power: list                                    # (channel, connection) of every supply pin
+    band_y: dict[tuple[int, str], tuple[int, int]]
+    spine_x: dict[str, tuple[int, int]]
 
 
 def plate_beside(left: Instance, right: Instance) -> bool:
@@ -583,10 +779,11 @@ class Wiring:
     """Exits, tracks, trunks and ports of placed instances, drawn through the checking router."""
 
     def __init__(self, block: Composed, instances: list[Instance], connections, nets, track_base, trunk_x, ports,
-                 height):
+                 height, straps: Straps | None = None):
         self.block, self.instances, self.connections = block, instances, connections
         self.nets, self.track_base, self.trunk_x, self.ports = nets, track_base, trunk_x, ports
         self.height = height
+        self.straps = straps or Straps([], {}, {})
         self.router = Router()
 
     @staticmethod
@@ -625,42 +822,68 @@ class Wiring:
                     net = inside.pop() if len(inside) == 1 else None
                 self.router.keep(layer, box, net, f"a shape of instance {instance.name}", keepout)
 
+    def band_centre(self, channel: int, net: str) -> int:
+        y0, y1 = self.straps.band_y[(channel, net)]
+        return snap_down((y0 + y1) // 2)
+
     def exits(self) -> dict[tuple[int, str], list[int]]:
-        """Draws every exit up to its track; returns the riser xs of each channel and net."""
+        """Draws every exit up to its track or band; returns the riser xs of each channel and net."""
         risers: dict[tuple[int, str], list[int]] = {}
-        groups: dict[tuple[int, str], list[tuple[int, Connection]]] = {}
         spans: dict[int, list[tuple[int, int, int, str]]] = {}
-        for channel, connection in self.connections:
+
+        def span(item):
+            pin = item[1].box
+            return (pin.x1 - pin.x0, pin.x0)
+
+        # the narrowest pins first; a supply's exits spread along its pin in the room that is left
+        power = [(channel, c) for channel, c in self.straps.power if c.kind != "spine"]
+        groups: dict[tuple[int, str], list[tuple[int, Connection]]] = {}
+        for channel, connection in self.connections + power:
             groups.setdefault((connection.instance, connection.side), []).append((channel, connection))
-        for (number, side), members in groups.items():
+        for (number, side), group in groups.items():
             instance = self.instances[number]
             dx, dy = instance.origin
             box = instance.bbox
-            taken: list[int] = []
-
-            def span(item):
-                pin = item[1].box
-                return (pin.x1 - pin.x0, pin.x0)
-
-            for channel, connection in sorted(members, key=span):
+            used: list[int] = []
+            for channel, connection in sorted(group, key=span):
                 pin = connection.box.shift(dx, dy)
                 net = connection.net
-                track = self.track_y(channel, net)
                 start = self.start(connection, pin, box)
-                low, high = min(start, track) - JOG_PITCH, max(start, track) + JOG_PITCH
-                # risers in this channel whose spans meet this one's, from either side: another net's would
-                # short, and the same net's via2 on the track would come under via2.2
-                crossing = [x for x, bottom, top, other in spans.get(channel, []) if bottom < high and low < top]
-                x = self.place(pin, REACH[connection.kind], taken + crossing)
-                require(x is not None, f"no room for the exit of net {connection.net} from instance "
-                                       f"{instance.name} on its {side} side")
-                taken.append(x)
-                spans.setdefault(channel, []).append((x, min(start, track), max(start, track), net))
-                self.leave(net, connection, x, pin, box)
-                self.riser(net, x, start, track)
-                self.router.via(net, tech.MET2, x, track, pads=(False, False))
-                risers.setdefault((channel, net), []).append(x)
+                if (channel, net) in self.straps.band_y:
+                    end = self.band_centre(channel, net)
+                    targets = self.targets(connection, pin, start, end)
+                else:
+                    end, targets = self.track_y(channel, net), [None]
+                low, high = min(start, end) - JOG_PITCH, max(start, end) + JOG_PITCH
+                count = 0
+                for target in targets:
+                    # risers in this channel whose spans meet this one's, from either side: another net's
+                    # would short, and the same net's via2 on the track would come under via2.2
+                    crossing = [x for x, bottom, top, other in spans.get(channel, [])
+                                if bottom < high and low < top]
+                    x = self.place(pin, REACH[connection.kind], used + crossing, target)
+                    if x is None and count:
+                        # a supply pin keeps the exits that found room
+                        break
+                    require(x is not None, f"no room for the exit of net {connection.net} from instance "
+                                           f"{instance.name} on its {side} side")
+                    used.append(x)
+                    spans.setdefault(channel, []).append((x, min(start, end), max(start, end), net))
+                    self.leave(net, connection, x, pin, box)
+                    self.riser(net, x, start, end)
+                    self.router.via(net, tech.MET2, x, end, pads=(False, False))
+                    risers.setdefault((channel, net), []).append(x)
+                    count += 1
         return risers
+
+    @staticmethod
+    def targets(connection: Connection, pin: Box, start: int, end: int) -> list[int]:
+        """Where the exits of a supply pin should go: as many as keep its share of the drop, spread evenly."""
+        reach = REACH[connection.kind]
+        room = max(pin.width - 2 * reach, 0)
+        ohms = supply.EXIT_CUTS + supply.riser_ohms(abs(end - start), RISER_WIDTH)
+        count = min(supply.exit_count(connection.net, connection.current, ohms), room // JOG_PITCH + 1)
+        return [pin.x0 + reach + room * (2 * index + 1) // (2 * count) for index in range(count)]
 
     @staticmethod
     def start(connection: Connection, pin: Box, box: Box) -> int:
@@ -676,14 +899,18 @@ class Wiring:
         return pin.y0 + half if side == "bottom" else pin.y1 - half
 
     @staticmethod
-    def place(pin: Box, reach: int, taken: list[int]) -> int | None:
-        """The leftmost x on a pin, inside its ends by reach (its middle if it is too short), a jog pitch
-        from every exit already placed on the same side."""
+    def place(pin: Box, reach: int, taken: list[int], target: int | None = None) -> int | None:
+        """The leftmost x on a pin (the nearest to target, if given), inside its ends by reach (its middle if
+        it is too short), a jog pitch from every exit already placed on the same side."""
         low, high = pin.x0 + reach, pin.x1 - reach
         if high < low:
             low = high = (pin.x0 + pin.x1) // 2
         low, high = snap_up(low), high - high % tech.GRID_NM
         candidates = sorted({low} | {snap_up(x + JOG_PITCH) for x in taken})
+        if target is not None:
+            candidates = sorted(set(candidates) | {high, snap_down(min(max(target, low), high))} |
+                                {snap_down(x - JOG_PITCH) for x in taken},
+                                key=lambda x: (abs(x - target), x))
         for x in candidates:
             if low <= x <= high and all(abs(x - other) >= JOG_PITCH for other in taken):
                 return x
@@ -751,6 +978,8 @@ class Wiring:
             for y in ys:
                 self.router.via(net, tech.MET2, x, y, pads=(False, False))
 
+        self.supplies(drawing, risers)
+
         # instances without their own labels, then the routes
         for instance in self.instances:
             drawing.extend(instance.drawing)
@@ -767,5 +996,119 @@ class Wiring:
                 continue
             kind = "n" if instance.drawing.boxes(tech.NWELL) else "p"
             rings.append((kind, instance.net(body), instance.ring()))
-        return Layout(self.instances, drawing, rings, self.router.shapes)
+        tracks = [(channel, net) for channel, nets in enumerate(self.nets) for net in nets]
+        return Layout(self.instances, drawing, rings, self.router.shapes, tracks, list(self.trunk_x),
+                      self.bands, self.spines)
+
+    # ------------------------------------------------------------------------------
+    # Supplies
+    # ------------------------------------------------------------------------------
+
+    def cuts(self, net: str, cut: Layer, size: Rule, space: Rule, area: Box, enclosure_x: int,
+             enclosure_y: int) -> int:
+        """An array of cuts of one net filling an area inside the enclosures; returns how many."""
+        xs = cut_positions(area.x0, area.x1, size.nm, space.nm, enclosure_x)
+        ys = cut_positions(area.y0, area.y1, size.nm, space.nm, enclosure_y)
+        for x in xs:
+            for y in ys:
+                self.router.trunk(net, cut, Box(x, y, x + size.nm, y + size.nm))
+        return len(xs) * len(ys)
+
+    def band_cuts(self, net: str, band: Box, wanted: list[tuple[int, int]]) -> None:
+        """via3 between a band's met3 and met4, on one grid from the band's left end, wherever wanted."""
+        size, pitch = tech.VIA3_SIZE.nm, tech.VIA3_SIZE.nm + tech.VIA3_SPACE.nm
+        enclosure = max(tech.MET3_VIA3_ENCLOSURE.nm, tech.MET4_VIA3_ENCLOSURE.nm)
+        ys = cut_positions(band.y0, band.y1, size, tech.VIA3_SPACE.nm, enclosure)
+        first, last = band.x0 + enclosure, band.x1 - enclosure - size
+        columns = set()
+        for low, high in wanted:
+            start = max(first, first + -(-(low - first) // pitch) * pitch)
+            for x in range(start, min(high, last) + 1, pitch):
+                if x + size <= high or x == start:
+                    columns.add(x)
+        for x in sorted(columns):
+            if x > last:
+                continue
+            for y in ys:
+                self.router.trunk(net, tech.VIA3, Box(x, y, x + size, y + size))
+
+    def supplies(self, drawing: Drawing, risers: dict[tuple[int, str], list[int]]) -> None:
+        """Bands, spines and pins of the supplies, and the met5 down from every block's supply pin."""
+        straps = self.straps
+        via4 = (tech.VIA4, tech.VIA4_SIZE, tech.VIA4_SPACE)
+        spans: dict[tuple[int, str], tuple[int, int]] = {key: (min(xs) - JOG_PAD, max(xs) + JOG_PAD)
+                                                         for key, xs in risers.items() if key in straps.band_y}
+
+        # met5 stands past a band's edge so that it keeps m5.3 around the via4s, which keep via4.4 inside it
+        past = tech.MET5_VIA4_ENCLOSURE.nm - tech.MET4_VIA4_ENCLOSURE.nm
+
+        # a block's supply pin reaches its band on met5
+        drops = []
+        for channel, connection in straps.power:
+            if connection.kind != "spine":
+                continue
+            instance = self.instances[connection.instance]
+            pin = connection.box.shift(*instance.origin)
+            y0, y1 = straps.band_y[(channel, connection.net)]
+            if connection.side == "bottom":
+                down = Box(pin.x0, y0 - past, pin.x1, pin.y1)
+            else:
+                down = Box(pin.x0, pin.y0, pin.x1, y1 + past)
+            self.router.trunk(connection.net, tech.MET5, down)
+            drops.append(((channel, connection.net), Box(pin.x0, y0, pin.x1, y1)))
+            key = (channel, connection.net)
+            low, high = spans.get(key, (pin.x0, pin.x1))
+            spans[key] = (min(low, pin.x0), max(high, pin.x1))
+
+        # bands: met3 and met4 across the spine and every exit, via3 beside each exit
+        self.bands = {}
+        for (channel, net), (y0, y1) in straps.band_y.items():
+            spine = straps.spine_x[net]
+            low, high = spans.get((channel, net), spine)
+            x0, x1 = snap_down(min(low, spine[0])), snap_up(max(high, spine[1]))
+            band = Box(x0, y0, x1, y1)
+            self.router.trunk(net, tech.MET3, band)
+            self.router.trunk(net, tech.MET4, band)
+            self.bands[(channel, net)] = band
+            # via3 on one grid along the band, beside each exit and across the spine
+            wanted = [(x - JOG_PITCH // 2, x + JOG_PITCH // 2) for x in risers.get((channel, net), [])]
+            if net in straps.spine_x:
+                wanted.append(straps.spine_x[net])
+            self.band_cuts(net, band, wanted)
+
+        # via4 under each met5 that meets a band, the met5 spans of one net merged first
+        met5: dict[tuple[int, str], list[tuple[int, int]]] = {}
+        for (channel, net), band in self.bands.items():
+            if net in straps.spine_x and net not in self.block.side_ports():
+                met5.setdefault((channel, net), []).append(straps.spine_x[net])
+        for (channel, net), meet in drops:
+            met5.setdefault((channel, net), []).append((meet.x0, meet.x1))
+        for (channel, net), spans_x in met5.items():
+            band = self.bands[(channel, net)]
+            merged: list[list[int]] = []
+            for low, high in sorted(spans_x):
+                if merged and low <= merged[-1][1]:
+                    merged[-1][1] = max(merged[-1][1], high)
+                else:
+                    merged.append([low, high])
+            for low, high in merged:
+                placed = self.cuts(net, *via4, Box(low, band.y0, high, band.y1), tech.MET5_VIA4_ENCLOSURE.nm,
+                                   tech.MET4_VIA4_ENCLOSURE.nm)
+                require(placed > 0, f"no via4 fits where {net}'s met5 meets its band in {self.block.name}")
+
+        # spines: met5 from the bottom edge to the highest band, via3 and via4 where each band meets it
+        self.spines = {}
+        for net, (x0, x1) in straps.spine_x.items():
+            own = [band for (_, other), band in self.bands.items() if other == net]
+            require(own, f"supply {net} of {self.block.name} reaches no band")
+            if net in self.block.side_ports():
+                band = own[0]
+                use = {"vdd": "POWER", "vss": "GROUND"}.get(net, "SIGNAL")
+                drawing.add_pin(Pin(net, tech.MET4, Box(band.x0, band.y0, band.x0 + PORT_PIN, band.y1), use))
+                continue
+            spine = Box(x0, 0, x1, max(band.y1 for band in own) + past)
+            self.router.trunk(net, tech.MET5, spine)
+            self.spines[net] = spine
+            use = {"vdd": "POWER", "vss": "GROUND"}.get(net, "SIGNAL")
+            drawing.add_pin(Pin(net, tech.MET5, Box(x0, 0, x1, PORT_PIN), use))
 

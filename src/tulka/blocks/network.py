@@ -2,6 +2,7 @@
 # network.py  integrator network, DAC switches and the integrator
 # ==============================================================================
 
+import dataclasses
 import json
 import pathlib
 from dataclasses import dataclass
@@ -128,6 +129,19 @@ class Network(Composed):
         length = data["switches"]["s1"]["l"]
         return {name: Driver(entry, name, length) for name, entry in data["drivers"].items()}
 
+    def powered(self, slots: list[Slot]) -> list[Slot]:
+        # a state's current flows from vrefp through S1 or S3 and into vrefn through S4 or S2
+        level = self.data()["level_current"]
+        flows = {"s13": {"s0": level, "d0": level, "s1": level, "d1": level},
+                 "s2": {"s": level, "d": level}, "s4": {"s": level, "d": level}}
+        return [dataclasses.replace(slot, currents=flows[slot.name]) if slot.name in flows else slot
+                for slot in slots]
+
+    def port_currents(self) -> dict[str, float]:
+        # one state at a time: S1 or S3 from vrefp, S4 or S2 into vrefn
+        level = self.data()["level_current"]
+        return Composed.port_currents(self) | {"vrefp": level, "vrefn": level}
+
     def tiers(self) -> list[list[Slot]]:
         switches = self.switches()
         drivers = self.drivers()
@@ -185,6 +199,10 @@ class Integrator(Composed):
 
     def probed(self) -> set[str]:
         return {"n1", "n2", "cmfb_ctl", "xp", "xn", "yp", "yn"}
+
+    def side_ports(self) -> set[str]:
+        # the references enter at the height of the network's switches, not past the OTA
+        return {"vrefp", "vrefn"}
 
     def tiers(self) -> list[list[Slot]]:
         ota = Ota(self.ota_sizing)

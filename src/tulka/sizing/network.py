@@ -200,6 +200,7 @@ class Result:
     drivers: dict
     on: dict[Point, dict[str, float]]
     left: dict[Point, float]
+    level: float = 0.0         # A, a state's current from vrefp at tt
 
 
 def size(design: Design, out: pathlib.Path, workers: int, echo=print) -> Result:
@@ -263,14 +264,15 @@ def size(design: Design, out: pathlib.Path, workers: int, echo=print) -> Result:
     fanout = design.dac["driver_fanout"]
     drivers = {"dac_driver": driver("dac_driver", switches["s4"]["w_total"], switches["s1"]["w_total"], fanout),
                "rz_driver": driver("rz_driver", switches["s5n"]["w_total"], switches["s5p"]["w_total"], fanout)}
-    return Result(rin, switches, drivers, on, left)
+    level = (design.dac["vrefp"] - design.operating["vcmi"]) / tt["rd_ohm"]
+    return Result(rin, switches, drivers, on, left, level)
 
 
 def to_json(result: Result) -> dict:
     rin = result.rin
     return {"rin": {"unit_w": rin.unit_w, "unit_l": rin.unit_l, "series": rin.series, "parallel": rin.parallel,
                     "rows": rin.rows, "dummies": rin.dummies},
-            "switches": result.switches, "drivers": result.drivers}
+            "switches": result.switches, "drivers": result.drivers, "level_current": result.level}
 
 
 def write(result: Result, design: Design, out: pathlib.Path) -> None:

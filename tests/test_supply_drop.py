@@ -1,0 +1,72 @@
+# ==============================================================================
+# test_supply_drop.py  an extracted spine's drop against its hand calculation
+# ==============================================================================
+
+import json
+
+import pytest
+
+from conftest import ROOT, printed, run_ngspice
+from test_ota_extracted import extracted
+from tulka import tech
+from tulka.blocks import BoosterN, load
+from tulka.blocks.compose import PORT_PIN
+from tulka.checks import drops
+from tulka.decks import Corner, header
+
+# M3 off, so its load pulls the follower's gate to vdd, and the follower sources the current asked for
+DECK = """* spine of booster_n carrying the follower's current
+.include header.spice
+.include booster_n.spice
+vdd vdd 0 1.4
+vss vss 0 0
+vin in 0 0
+vbp vbp 0 0.6
+vbn vbn 0 0
+iout out 0 {current}
+xdut in out vdd vss vbn vbp booster_n
+.control
+op
+wrnodev drop.ic
+let idd = -i(vdd)
+echo "idd = $&idd"
+.endc
+.end
+"""
+
+
+def neighbours(text: str, node: str) -> list[tuple[str, float]]:
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("r") and node in words[1:3]:
+            other = words[2] if words[1] == node else words[1]
+            found.append((other, float(words[3])))
+    return found
+
+
+def test_spine_drops_its_sheet_resistance_times_length_over_width_times_current(tmp_path):
+    block = BoosterN(json.dumps(load()))
+    layout = block.layout()
+    spine = layout.spines["vdd"]
+    lowest = min((band for (_, net), band in layout.bands.items() if net == "vdd"), key=lambda band: band.y0)
+    length = (lowest.y0 + lowest.y1) / 2 - PORT_PIN / 2
+    ohms = tech.SHEET_OHMS[tech.MET5] * length / spine.width
+
+    # the label sits on the spine's foot, so every vdd current leaves the pin through one resistor
+    text = extracted("booster_n")
+    (piece, extracted_ohms), = neighbours(text, "vdd")
+    assert extracted_ohms == pytest.approx(ohms, rel=0.05)
+
+    (tmp_path / "header.spice").write_text(header(Corner()))
+    (tmp_path / "booster_n.spice").write_text(text)
+    deck = tmp_path / "spine.sp"
+    deck.write_text(DECK.format(current="3m"))
+    output = run_ngspice(deck)
+    current = printed(output, "idd")
+    assert current == pytest.approx(3e-3, rel=0.01)
+
+    nodes = drops.read_nodes(tmp_path / "drop.ic")
+    measured = 1000 * (nodes[f"xdut.{piece}"] - nodes["vdd"])
+    assert measured == pytest.approx(-1000 * current * ohms, rel=0.03)
+    assert drops.drop(nodes, "vdd", "vdd", "xdut.").size >= abs(measured)

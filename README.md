@@ -16,6 +16,7 @@ make ota-bench       # the sized OTA at every corner and crossing, outside CI
 make ota-extracted   # the same bench on the extracted OTA at five corner points, outside CI
 make network-extracted  # the dac bench at tt with the extracted network in the schematic integrator, outside CI
 make integrator-layout  # drc, lvs, pex and lef of the drawn integrator, outside CI
+make supply-drops    # supply drops at tt of the extracted ota, network and integrator, outside CI
 make pictures        # layout pictures of the drawn blocks into doc/figures
 make mc500           # the integrator's dac and op benches for 500 fixed-seed samples, outside CI
 make                 # every view from source, then signoff run on each configuration
@@ -101,7 +102,7 @@ Note that ngspice applies no temperature coefficient to the kit's res_xhigh_po b
 
 ## Blocks
 
-A block is a `Composed` dataclass (`src/tulka/blocks/compose.py`) that names its instances in tiers: each instance is a primitive or a smaller block with its nets and an orientation (R0, MX, MY or R180). The planner computes every coordinate. Each tier is a row of instances at the least legal distance between their outer layers (centred on the widest tier in a symmetric block), and the tiers are stacked with a routing channel below, between and above them. Every pin leaves its instance by a met3 jog and a met2 riser to its net's met3 track in the nearer channel, nets of several channels are joined by met2 trunks at the left side, and every port's trunk runs on to the bottom (or top) edge, where its labelled met2 pin is. A block placed in a bigger one is reached by a straight riser from each of those pins, and its shapes, with their nets, are kept clear by the bigger block's router. Each route goes through the router of `src/tulka/routing.py`, which refuses a shape that overlaps another net or comes under the layer's spacing to it, or within 1.2 um of a MiM bottom plate, and names both nets. `spice()` writes each primitive's subcircuit and one line for each instance; `merged()` writes one line for each transistor, its fingers as `mult` and `m` (a device drawn in two rows is one line), and one line for each block below, and `merged_all()` adds the blocks below, for the integrator's schematic benches.
+A block is a `Composed` dataclass (`src/tulka/blocks/compose.py`) that names its instances in tiers: each instance is a primitive or a smaller block with its nets and an orientation (R0, MX, MY or R180). The planner computes every coordinate. Each tier is a row of instances at the least legal distance between their outer layers (centred on the widest tier in a symmetric block), and the tiers are stacked with a routing channel below, between and above them. Every pin leaves its instance by a met3 jog and a met2 riser to its net's met3 track in the nearer channel, nets of several channels are joined by met2 trunks at the left side, and every port's trunk runs on to the bottom (or top) edge, where its labelled met2 pin is. The supplies (vdd, vss, and vrefp and vrefn where they are ports) never run on those tracks: each channel that a supply reaches holds a met3 and met4 band of it, a met5 spine joins its bands and ends at the bottom edge in the supply's met5 pin, each supply pin of an instance leaves by as many exits as its sized current needs, and a smaller block's supply pin reaches the band below it on met5 (`src/tulka/blocks/supply.py` sizes the bands, spines and exits, each for its share of the net's drop limit). The integrator's vrefp and vrefn pins are met4 pins on its left edge at the end of their bands, at the height of the network's switches. A block placed in a bigger one is reached by a straight riser from each of those pins, and its shapes, with their nets, are kept clear by the bigger block's router. Each route goes through the router of `src/tulka/routing.py`, which refuses a shape that overlaps another net or comes under the layer's spacing to it, or within 1.2 um of a MiM bottom plate, and names both nets. `spice()` writes each primitive's subcircuit and one line for each instance; `merged()` writes one line for each transistor, its fingers as `mult` and `m` (a device drawn in two rows is one line), and one line for each block below, and `merged_all()` adds the blocks below, for the integrator's schematic benches.
 
 `booster_n`, `booster_p`, `cmfb`, `ota_core` and `ota` are drawn from the sizing (`src/tulka/blocks/booster.py`, `cmfb.py`, `ota.py`) and are cells of `signoff/frontend.toml` with `parasitics = "rc"`, signed off in drc, lvs, pex and lef. Their LEF is committed in `lef/`. Each block's build also writes `build/gds/NAME.rings.json` for the ring check, and `make pictures` draws the pictures of `doc/ota.rst` (Section 6) with `src/tulka/views/picture.py`. `network` (`src/tulka/blocks/network.py`) is drawn the same way and signed off the same way: the Rd and C arrays above, and below them S1 and S3 in one N-well ring tied to vrefp, S2, S4, S5, the three drivers and the Rin array. Its planted faults `cap_open` (the via onto the C array's plate on vxp left out) and `rd_finger_removed_lvs` (one p-side Rd unit left out of the layout) must fail lvs. `make network-extracted` runs the `dac` bench at tt on the integrator with the network that `signoff extract` writes, against the schematic (`doc/integrator.rst`, Section 7). `integrator` is drawn too, `ota` below `network`, and `make integrator-layout` signs off its drc, lvs, pex and lef on a copy of `signoff/frontend.toml` in which it has its layout; the configuration itself does not give it one yet, because every row would then run on the extracted integrator, whose benches take far longer than the CI budget (`doc/integrator.rst`, Section 8). The planted fault `booster_min_width` of `signoff/frontend.toml` makes every transistor of both boosters one finger of 0.42 um in both views, and the `dc_gain` row fails with it on the schematic.
 
@@ -117,7 +118,7 @@ A block is a `Composed` dataclass (`src/tulka/blocks/compose.py`) that names its
 | `src/tulka/layout.py` | boxes, contact arrays, pins, GDS writer |
 | `src/tulka/primitives/` | transistor rows, mirror, pair, row group, guard rings, resistor array, tiling |
 | `src/tulka/views/` | LEF writer, layout pictures |
-| `src/tulka/checks/` | guard-ring and end-dummy checks (KLayout Python), netlist surgery of the loop probe |
+| `src/tulka/checks/` | guard-ring and end-dummy checks (KLayout Python), netlist surgery of the loop probe, supply drops of an extracted operating point |
 | `src/tulka/roundtrip.py` | parameter draws of the round-trip sheets |
 | `src/tulka/sizing/` | table sweep driver, table reader, figures, OTA and network sizing |
 | `src/tulka/routing.py` | checked trunks and via stacks between named nets |
@@ -125,7 +126,7 @@ A block is a `Composed` dataclass (`src/tulka/blocks/compose.py`) that names its
 | `src/tulka/decks.py` | runs the integrator's benches outside sign-off, for the tests |
 | `sizing/` | the ngspice sweep deck, the network's sizing decks and the design choices |
 | `src/tulka/cells.py`, `src/tulka/build.py` | signed-off cells and the view builder |
-| `benches/` | ngspice testbenches; `harness.sp` is shared by the integrator's decks, `run_deck.py` runs them, `loop_probe.py` breaks the loops |
+| `benches/` | ngspice testbenches; `harness.sp` is shared by the integrator's decks, `run_deck.py` runs them, `loop_probe.py` breaks the loops, `supply_drop.py` reads the supply drops of an extracted block |
 | `lef/` | committed LEF of the primitives and drawn blocks, written by `make lef` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds their own inputs and `tests/faults/` the planted faults |
