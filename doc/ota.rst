@@ -728,12 +728,13 @@ a met2 riser to its net's met3 track in the channel. Risers that meet in a
 channel stand a jog pitch (0.7 um) apart, whatever their nets. The
 capacitor's bottom plate leaves through a via2 and its top plate through a
 stack from met5, and each ring is tied by a via1 on the side that faces its
-net's channel. Nets that reach more than one channel, and every port, have a
-met2 trunk at the block's left side. A port's trunk runs on to the block's
-bottom edge (the top edge for the folding nodes yp and yn of ``ota_core``
-and ``ota``, whose tracks lie in the upper channels), where its labelled
-met2 pin and LEF pin are, so that a block placed in a bigger one is reached
-by a straight riser from each pin. Every other trunk goes to the far half of
+net's channel. Nets that reach more than one channel, and every signal port,
+have a met2 trunk at the block's left side. A port's trunk runs on to the
+block's bottom edge (the top edge for the folding nodes yp and yn of
+``ota_core`` and ``ota``, whose tracks lie in the upper channels), where its
+labelled met2 pin and LEF pin are, so that a block placed in a bigger one is
+reached by a straight riser from each pin. vdd and vss run on straps of
+their own, which Section 8 describes. Every other trunk goes to the far half of
 the margin, because the two halves of a symmetric block name their nets in
 pairs, and partners such as xp and xn would otherwise run side by side. A
 block stands at least 1.9 um (the MiM bottom-plate keep-out and a jog pitch)
@@ -776,42 +777,43 @@ The committed LEF in ``lef/`` is held equal to the built one by the
      - M3 in a P+ ring; above it the sink and the native follower M2 in one
        P+ ring, M2 in its own hvi region, the PMOS load in an N-well ring and
        the 150 fF capacitor, one 8.51 um cap_mim_m3_1 unit without dummies
-     - 39.06 x 31.68
-     - 1,237
+     - 37.66 x 35.40
+     - 1,333
      - 503
    * - ``booster_p``
      - the 1:1 mirror in ROOR order in a P+ ring; both input devices and
        the tail in another beside the 50 fF capacitor, one 4.85 um unit
        without dummies; the PMOS sources and cascodes in one N-well ring
-     - 39.23 x 40.87
-     - 1,603
+     - 37.83 x 43.71
+     - 1,654
      - 654
    * - ``cmfb``
      - each tail and the extra sink in a P+ ring; both sensing pairs in ABBA
        order (4 fingers of 1 um per side) either side of both PMOS diodes in
        one N-well ring
-     - 131.98 x 25.36
-     - 3,348
+     - 130.58 x 27.23
+     - 3,555
      - 1,310
    * - ``ota_core``
      - as above, with two of each booster
-     - 155.89 x 177.18
-     - 27,621
+     - 151.69 x 201.21
+     - 30,522
      - 7,713
    * - ``ota``
      - ``cmfb`` below ``ota_core``
-     - 165.69 x 218.49
-     - 36,201
+     - 160.09 x 250.31
+     - 40,071
      - 9,023
 
 The last column adds up the bounding boxes of the primitives, rings and
-dummies included. The ``ota`` takes 36,201 um2, six times the 6,000 um2 of
-the plan's area budget for the OTA, the CMFB and the boosters, and its drawn
-devices alone come to 9,023 um2, 1.5 times the budget. The rest (75 %) is
-routing channels, the trunks at the left of each block and the space beside
-the shorter rows of a tier. The two booster tiers are 32 and 41 um tall
-around cascodes of 7 um, and the rows of the sinks, the tail and the input
-pair are 48 to 80 um wide in a block 156 um wide. A floorplan that fills
+dummies included. The sizes are those of the layout with the supply straps
+of Section 8, whose Table 7 gives the sizes before them. The ``ota`` takes
+40,071 um2, 6.7 times the 6,000 um2 of the plan's area budget for the OTA,
+the CMFB and the boosters, and its drawn devices alone come to 9,023 um2,
+1.5 times the budget. The rest (77 %) is routing channels and supply bands,
+the trunks at the left of each block and the space beside the shorter rows
+of a tier. The rows of the sinks, the tail and the input pair are 48 to
+80 um wide in a block 152 um wide. A floorplan that fills
 that space needs instances that span several tiers, which the planner does
 not place.
 

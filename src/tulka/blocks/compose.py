@@ -460,6 +460,7 @@ class Planner:
         self.sides = [slot.instance() for slot in sides]
         self.top = len(self.tiers)
         require(self.top >= 1 and all(self.tiers), f"{block.name} needs one tier or more, none of them empty")
+        self.rises: dict[int, int] = {}       # least gap between the tiers about each channel
 
     # ------------------------------------------------------------------------------
     # Connections
@@ -718,7 +719,9 @@ class Planner:
             trailing = supply.BAND_SPACE.nm - wide if high else tech.MET3_SPACE.nm
             height = cursor - trailing + above - y
             if lower and upper:
-                height = max(height, least_rise(merge(lower), merge(upper), SPACINGS))
+                if index not in self.rises:
+                    self.rises[index] = least_rise(merge(lower), merge(upper), SPACINGS)
+                height = max(height, self.rises[index])
             y += height
             if index < self.top:
                 tier_base.append(y)
