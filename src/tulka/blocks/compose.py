@@ -10,10 +10,10 @@ from .. import tech
 from ..layout import Box, Drawing, Pin, cut_positions, snap_down, snap_up
 from ..primitives import DiffPair, MimArray, Mirror, MosRow, ResistorArray, RowGroup
 from ..primitives.base import Primitive, require
-from ..tech import Layer, Rule
 from ..primitives.row_group import least_offset
 from ..primitives.sheet import SPACINGS
 from ..routing import Router
+from ..tech import Layer, Rule
 from . import supply
 from .supply import SUPPLIES
 
@@ -578,21 +578,19 @@ class Planner:
         # to the far half of the margin, and no differential pair runs side by side along the block
         through = through[0::2] + through[1::2]
         trunk_x = {net: EDGE_MARGIN + RISER_WIDTH // 2 + index * JOG_PITCH for index, net in enumerate(through)}
-        trunk_left = snap_up(EDGE_MARGIN + len(through) * JOG_PITCH + LEFT_GAP)
+        left = snap_up(EDGE_MARGIN + len(through) * JOG_PITCH + LEFT_GAP)
 
-        # a band in each channel that a supply's pins reach, beside the tier that draws more of its current
-        left = trunk_left
+        # a band in each channel that a supply's pins reach, beside the tier that draws more of its current,
+        # weighed by count where no current is known; a band's members are its pins' currents and x spans
         bands: list[list[tuple[str, list, bool]]] = []
         for index in range(self.top + 1):
             found = []
             for net in supplies:
-                members = [(c.current, placed[c.instance][1].origin[0] + c.box.x0,
-                            placed[c.instance][1].origin[0] + c.box.x1)
-                           for channel, c in power if channel == index and c.net == net]
-                if not members:
-                    continue
-                # weighed by current, and by count where no current is known
                 pins = [c for channel, c in power if channel == index and c.net == net]
+                if not pins:
+                    continue
+                members = [(c.current, placed[c.instance][1].origin[0] + c.box.x0,
+                            placed[c.instance][1].origin[0] + c.box.x1) for c in pins]
                 below = (sum(c.current for c in pins if c.side == "top"), sum(c.side == "top" for c in pins))
                 above = (sum(c.current for c in pins if c.side == "bottom"), sum(c.side == "bottom" for c in pins))
                 found.append((net, members, below >= above))
@@ -614,7 +612,7 @@ class Planner:
             spine_x = {}
             for net in supplies:
                 if net in sided:
-                    # the band runs to the left edge, where its pin is
+                    # no spine: the band runs to the left edge of the block, where its pin is
                     spine_x[net] = (-left, -left)
                     continue
                 members = [member for found in bands for other, group, _ in found if other == net
