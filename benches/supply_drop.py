@@ -11,8 +11,10 @@ farthest piece, in each DAC state.
 
 A block below the integrator is spliced into the schematic integrator by port
 name, where every instance of it is measured, and the integrator is taken
-whole. vrefp and vrefn carry the level current only
-in the +1 and -1 states, so each net's figure is its worst over the three.
+whole. vrefp and vrefn carry the level current only in the +1 and -1
+states, so each net's figure is its worst over the three. The last column
+gives the part of the worst piece's drop that lies in its own device's
+contacts, from the terminal to the wire it is most strongly joined to.
 wrnodev writes six significant digits, so a drop is read to 10 uV on a net
 above 1 V and to 1 uV below it.
 """
@@ -49,14 +51,37 @@ def netlist(cell: str, extracted: str) -> str:
     return bench_module("network_extracted").splice(schematic, extracted, cell)
 
 
-def measure(folder: pathlib.Path, cell: str) -> dict[str, drops.Drop]:
-    found = []
+def cold(deck: str, header: pathlib.Path, cells: pathlib.Path, folder: pathlib.Path) -> dict[str, float]:
+    """One run that solves every operating point from the harness's few nodesets, with ngspice's direct
+    Newton attempt kept, as the OTA bench's cold mode does. The resistor-body errors of gmin stepping are
+    counted; any other error fails."""
+    run_deck, ota_bench = bench_module("run_deck"), bench_module("ota_schematic")
+    text = run_deck.compose(deck, header, cells).replace(f"\n{run_deck.COLD}\n", "\n")
+    output = run_deck.ngspice(text, folder, "cold")
+    errors = ota_bench.seed_errors(output)
+    values = run_deck.figures(output)
+    missing = [figure for figure in FIGURES if figure not in values]
+    if missing:
+        raise drops.DropError(f"the deck printed no {', '.join(missing)}; see {folder / 'cold.log'}")
+    return values | {"body_errors": errors}
+
+
+def measure(folder: pathlib.Path, cell: str, extracted: str) -> tuple[dict[str, drops.Drop], dict]:
+    """The worst piece of each supply over the states and instances, and the part of it in its device's
+    own contacts."""
+    found, scopes, states = [], {}, {}
     for state in STATES:
-        nodes = drops.read_nodes(folder / f"{state}.ic")
+        states[state] = drops.read_nodes(folder / f"{state}.ic")
         for scope in SCOPES[cell]:
             for net in NETS[cell]:
-                found.append(drops.drop(nodes, net, net, scope, state))
-    return drops.worst(found)
+                item = drops.drop(states[state], net, net, scope, state)
+                found.append(item)
+                scopes[item.piece] = scope
+    worst = drops.worst(found)
+    netlist = drops.links(extracted)
+    own = {net: drops.own_drop(netlist, states[item.state], scopes[item.piece], item.piece)
+           for net, item in worst.items()}
+    return worst, own
 
 
 def main(argv: list[str]) -> int:
@@ -65,7 +90,8 @@ def main(argv: list[str]) -> int:
     parser.add_argument("--extracted", type=pathlib.Path, required=True)
     parser.add_argument("--out", type=pathlib.Path, required=True)
     parser.add_argument("--solver", choices=("klu", "sparse"), default="klu")
-    parser.add_argument("--cold", action="store_true", help="solve every operating point from the start")
+    parser.add_argument("--cold", action="store_true",
+                        help="one run, every operating point solved from the harness's nodesets")
     args = parser.parse_args(argv)
 
     run_deck = bench_module("run_deck")
@@ -80,18 +106,21 @@ def main(argv: list[str]) -> int:
         for state in STATES:
             (folder / f"{state}.ic").unlink(missing_ok=True)
         deck = (ROOT / "benches" / "supply_drop.sp").read_text()
-        values = run_deck.simulate(deck, header, cells, folder, FIGURES,
-                                   warm=None if args.cold else run_deck.WARM["op"])
-        found = measure(folder, args.cell)
-    except (drops.DropError, run_deck.BenchError, bench_module("network_extracted").SpliceError) as error:
+        if args.cold:
+            values = cold(deck, header, cells, folder)
+        else:
+            values = run_deck.simulate(deck, header, cells, folder, FIGURES, warm=run_deck.WARM["op"])
+        found, own = measure(folder, args.cell, args.extracted.read_text())
+    except (drops.DropError, run_deck.BenchError, bench_module("network_extracted").SpliceError,
+            bench_module("ota_schematic").BenchError) as error:
         print(f"supply_drop.py: {error}", file=sys.stderr)
         return 1
 
-    start = "cold" if args.cold else "warm"
-    print(f"{args.cell} at tt, 27 C, 1.4 V ({args.extracted}, {args.solver}, {start}, aid {values['op_aid']:g})")
+    start = f"cold, {values['body_errors']:g} resistor-body errors" if args.cold else f"warm, aid {values['op_aid']:g}"
+    print(f"{args.cell} at tt, 27 C, 1.4 V ({args.extracted}, {args.solver}, {start})")
     for figure in FIGURES:
         print(f"{figure} = {values[figure]:.6g}")
-    print("\n".join(drops.table(found)))
+    print("\n".join(drops.table(found, own)))
     misses = drops.over(found)
     for miss in misses:
         print(f"over: {miss}")

@@ -102,5 +102,47 @@ def test_file_without_voltages_fails():
 def test_table_names_each_net_with_its_limit(nodes):
     found = drops.worst([drops.drop(nodes, net, net, "xdut.", "zero") for net in ("vdd", "vss")])
     lines = drops.table(found)
-    assert lines[2] == "| vdd | -0.5000 | 1 | xdut.vdd__label1xn2 | zero | 3 |"
-    assert lines[3] == "| vss | +0.4000 | 1 | xdut.vss__label2xt1 | zero | 2 |"
+    assert lines[2] == "| vdd | -0.5000 | 1 | xdut.vdd__label1xn2 | zero | 3 |  |"
+    assert lines[3] == "| vss | +0.4000 | 1 | xdut.vss__label2xt1 | zero | 2 |  |"
+    assert drops.table(found, {"vss": 0.25})[3].endswith("| 2 | +0.2500 |")
+
+
+# ------------------------------------------------------------------------------
+# Drop in a device's own contacts
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def netlist():
+    return drops.links((CASES / "links.spice").read_text())
+
+
+def test_terminal_drop_is_taken_to_its_strongest_wire(netlist, nodes):
+    # xt1 is joined to the wire xn2 by 50 ohm and to the terminal xt3 by 10 ohm
+    assert drops.own_drop(netlist, nodes, "xdut.", "xdut.vdd__label1xt1") == pytest.approx(0.2)
+
+
+def test_wire_piece_has_no_own_drop(netlist, nodes):
+    assert drops.own_drop(netlist, nodes, "xdut.", "xdut.vdd__label1xn2") is None
+
+
+def test_terminal_joined_to_the_port_takes_the_top_node(netlist, nodes):
+    # the port vss is a bulk terminal only, which counts as wire
+    assert drops.own_drop(netlist, nodes, "xdut.", "xdut.vss__label2xt1") == pytest.approx(0.4)
+
+
+def test_terminal_whose_wire_has_no_voltage_fails(nodes):
+    netlist = drops.links("X1 a vdd__label1xt3 b c sky130_fd_pr__nfet_01v8_lvt w=1 l=1\nR1 vdd__label1xt3 lost 5\n")
+    with pytest.raises(DropError, match="wire xdut.lost next to xdut.vdd__label1xt3 has no voltage"):
+        drops.own_drop(netlist, nodes, "xdut.", "xdut.vdd__label1xt3")
+
+
+def test_garbled_resistor_fails():
+    with pytest.raises(DropError, match="line 2 is no resistor: R1 a b"):
+        drops.links("* case\nR1 a b\n")
+
+
+def test_strongest_wire_is_found_in_either_order(nodes):
+    device = "X1 vdd__label1xt1 g s b sky130_fd_pr__pfet_01v8_lvt w=1 l=1\n"
+    near, far = "R1 vdd__label1xt1 vdd__label1xn2 5\n", "R2 vdd__label1xt1 vdd__label1xt3 50\n"
+    for text in (device + near + far, device + far + near):
+        assert drops.own_drop(drops.links(text), nodes, "xdut.", "xdut.vdd__label1xt1") == pytest.approx(0.2)

@@ -84,6 +84,47 @@ def drop(nodes: dict[str, float], net: str, pin: str, scope: str, state: str = "
     return Drop(net, worst, 1000 * (found[worst] - reference), len(found), state)
 
 
+def links(text: str) -> tuple[dict[str, list[tuple[str, float]]], set[str]]:
+    """The resistors of an extracted netlist, by node, and the nodes that touch a transistor's drain, gate or
+    source; a resistor line that is not read fails."""
+    resistors: dict[str, list[tuple[str, float]]] = {}
+    terminals: set[str] = set()
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.lower().split()
+        if not words or words[0][0] not in "rx":
+            continue
+        if words[0][0] == "x":
+            if len(words) > 5 and "fet" in words[5]:
+                terminals.update(words[1:4])
+            continue
+        try:
+            ohms = float(words[3])
+        except (IndexError, ValueError):
+            raise DropError(f"line {number} is no resistor: {line.strip()}") from None
+        resistors.setdefault(words[1], []).append((words[2], ohms))
+        resistors.setdefault(words[2], []).append((words[1], ohms))
+    return resistors, terminals
+
+
+def own_drop(netlist: tuple[dict[str, list[tuple[str, float]]], set[str]], nodes: dict[str, float], scope: str,
+             piece: str) -> float | None:
+    """mV from a terminal piece to the piece of wire it is most strongly joined to, which is the drop in the
+    device's own contacts; None where the piece touches no transistor or no wire."""
+    resistors, terminals = netlist
+    local = piece[len(scope):] if piece.startswith(scope) else piece
+    if local not in terminals:
+        return None
+    wires = [(ohms, other) for other, ohms in resistors.get(local, []) if other not in terminals]
+    if not wires:
+        return None
+    _, wire = min(wires)
+    # a port of the instance is the node of its name above it, as every bench ties the supplies
+    for name in (scope + wire, wire):
+        if name in nodes:
+            return 1000 * (nodes[piece] - nodes[name])
+    raise DropError(f"wire {scope + wire} next to {piece} has no voltage")
+
+
 def worst(drops: list[Drop]) -> dict[str, Drop]:
     """The largest drop of each net over several operating points."""
     result: dict[str, Drop] = {}
@@ -106,9 +147,12 @@ def over(drops: dict[str, Drop], limits: dict[str, float] = LIMITS_MV) -> list[s
     return found
 
 
-def table(drops: dict[str, Drop], limits: dict[str, float] = LIMITS_MV) -> list[str]:
-    lines = ["| net | drop mV | limit mV | piece | state | pieces |", "|---|---|---|---|---|---|"]
+def table(drops: dict[str, Drop], own: dict[str, float | None] | None = None,
+          limits: dict[str, float] = LIMITS_MV) -> list[str]:
+    """One row for each net; own gives the worst piece's drop in its device's contacts, where known."""
+    lines = ["| net | drop mV | limit mV | piece | state | pieces | own mV |", "|---|---|---|---|---|---|---|"]
     for net, item in drops.items():
+        share = (own or {}).get(net)
         lines.append(f"| {net} | {item.mv:+.4f} | {limits.get(net, math.nan):g} | {item.piece} | {item.state} | "
-                     f"{item.pieces} |")
+                     f"{item.pieces} | {'' if share is None else f'{share:+.4f}'} |")
     return lines
