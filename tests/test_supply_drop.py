@@ -3,6 +3,9 @@
 # ==============================================================================
 
 import json
+import os
+import subprocess
+import sys
 
 import pytest
 
@@ -70,3 +73,11 @@ def test_spine_drops_its_sheet_resistance_times_length_over_width_times_current(
     measured = 1000 * (nodes[f"xdut.{piece}"] - nodes["vdd"])
     assert measured == pytest.approx(-1000 * current * ohms, rel=0.03)
     assert drops.drop(nodes, "vdd", "vdd", "xdut.").size >= abs(measured)
+
+
+def test_bench_that_loads_another_bench_while_it_loads_returns():
+    # the drop bench's cold mode loads the OTA bench, which loads the loop probe as it runs
+    code = "from tulka.decks import bench_module; print(bench_module('ota_schematic').loop_probe.__name__)"
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=120,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT / "src")))
+    assert result.returncode == 0 and result.stdout.strip() == "loop_probe", result.stderr

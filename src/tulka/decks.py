@@ -15,13 +15,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 
 
-_LOADING = threading.Lock()
+_LOADING = threading.RLock()
 
 
 def bench_module(name: str):
     """A bench script of benches/, which runs under the system python3 and is no package."""
     with _LOADING:
-        # one thread loads it; the others wait rather than see it half run
+        # one thread loads it; the others wait rather than see it half run, and a bench that loads another
+        # while it runs holds the lock already
         if name in sys.modules:
             return sys.modules[name]
         spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
