@@ -631,12 +631,15 @@ Table 9 gives the size of each part against the plan's area budget.
      - 1,735
      - 1,000
    * - ``network``
-     - 174.10 x 180.09 um
-     - 31,354
+     - 167.10 x 186.45 um
+     - 31,156
      -
 
-The rest of the cell, 8,944 um2, is the routing channels, the trunks at the
-left edge and the space beside the lower tier's shorter instances.
+The rest of the cell, 8,743 um2, is the routing channels with their supply
+bands, the trunks at the left edge and the space beside the lower tier's
+shorter instances. Before the supply straps of Section 9 the network was
+174.10 x 180.09 um, 31,354 um2, and the extracted figures of Sections 7.1 and
+7.2 are those of that layout.
 
 7.1 Checks
 ----------
@@ -729,8 +732,9 @@ of 0.35 % by 0.003 %; the schematic's reading with these seeds is 0.335 %.
 ===================
 
 ``Integrator`` draws the OTA below the network as one cell (Figure 2),
-185.30 x 415.18 um or 76,933 um2, against the 40,000 um2 of the stretch row
-``area``. The two blocks are joined in the channel between them and by trunks
+175.80 x 466.09 um or 81,939 um2 with the supply straps of Section 9
+(185.30 x 415.18 um or 76,933 um2 before them), against the 40,000 um2 of
+the stretch row ``area``. The two blocks are joined in the channel between them and by trunks
 at the left edge, where vxp and vxn run side by side on the same layers. The
 floorplan with the OTA between the Rd and Rin arrays and the C array above
 it is not drawn, because ``network`` is one block. The nets that the benches
@@ -749,7 +753,9 @@ dummies. The benches keep the merged OTA of ``build/spice/integrator.spice``.
 In the run of 2026-12-21, drc, lvs, pex and lef pass on the integrator, and its LEF is
 committed as ``lef/integrator.lef``.
 ``signoff extract`` writes 1,099 devices, 101,221 resistors and 2,265
-capacitors for it. Summed over each net's pieces, the extraction gives
+capacitors for the layout before the supply straps (111,441 resistors and
+2,295 capacitors with them). Summed over each net's pieces, that extraction
+gives
 473 fF on vxp and 425 fF on vxn (the network's 43 fF of Section 7 and the
 rest from the OTA), 138 and 114 fF on xp and xn, and 159 and 154 fF on yp and
 yn.

@@ -1023,3 +1023,247 @@ A corner of the extracted OTA took 2,690 to 3,530 s of CPU against 6 to 8 s
 for the schematic. Each of its 14 analyses solves its operating point from
 the start, about 2 minutes on this netlist, because the first operating
 point's node voltages as nodesets did not converge (Section 4).
+
+Table 6 and the runs of this section predate the supply straps of
+Section 8, on whose layout the OTA bench has not been run again.
+
+8 Supply straps
+===============
+
+vdd and vss run on straps of their own, never on the signal tracks. Every
+channel that a supply's pins reach holds a band of that supply, met3 and
+met4 of the same outline joined by via3 beside each exit and under the
+spine. A met5 spine runs up from the block's bottom edge across every band
+of its net, with via4 where each band meets it, and the supply's pin is the
+spine's foot on the bottom edge, on met5 in the GDS and in the LEF. Each
+pin of a supply on an instance (a source or drain bus, a capacitor's bottom
+plate, a ring) leaves by jogs and risers as a signal pin does, but lands on
+its band with a via2, and takes as many exits as its current needs, spread
+along the pin. A smaller block's supply pin reaches the band below it on
+met5, with via4 onto the band. The bands lie in the channels and no spine
+comes within 1.6 um (m5.2) of another net's met5, the capacitors' plate
+buses included, so nothing of the straps is drawn on met3 or met4 over a
+MiM array.
+
+The straps are sized from the currents of ``build/sizing/ota.json`` by
+``src/tulka/blocks/supply.py``. A device's current flows through the pins of
+its drain and source, a device drawn in several rows shares it among them,
+and a block's current through a port is the sum over its instances. At one
+level of blocks, each part of a supply's path may drop the share of the
+supply's limit (1 mV for vdd and vss) that Table 7 gives, with every
+current taken at the far end of the part: the sheet resistance and the
+cuts come from the kit's Magic technology file (met4 0.047 and met5
+0.029 Ohm per square, via2 3.41 Ohm per cut).
+
+Table 7 lists the shares and the sizes that follow from them.
+
+.. list-table:: Table 7. Strap sizes from current, at one level of blocks
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Part
+     - Share
+     - Size
+   * - exit
+     - 0.04
+     - one exit more for each 40 uV (vdd, vss) that the pin's current drops
+       across three via2 and its riser, as many as fit at the jog pitch
+   * - band
+     - 0.03
+     - height 0.047 M / 30 uV, at least 1.18 um (a via4 and its enclosure),
+       where M is the larger side's sum of current times distance from the
+       spine, each pin's current spread along it
+   * - spine
+     - 0.05
+     - width 0.029 M / 50 uV, at least 1.6 um, where M is the sum of each
+       band's current times its height above the pin
+
+Three levels of blocks (``ota_core`` in ``ota`` in ``integrator``) spend at
+most 0.36 mV of the 1 mV this way, and the rest is left to the devices' own
+contacts. A spine stands at the current-weighted median of its net's pins,
+in the nearest column that keeps m5.2 from other nets' met5 in the tiers it
+crosses, so that the vdd spine of ``ota_core`` runs up the middle of the
+block to the folding sources and the vss spine beside it. The folding
+sources leave by 39 exits.
+
+Table 8 gives the size of each block before the straps (commit c773080) and
+with them (commit a09c84d), from ``signoff run`` (lvs figure ``area_um2``).
+
+.. list-table:: Table 8. Block sizes before and after the supply straps
+   :header-rows: 1
+   :widths: 22 26 26 13 13
+
+   * - Block
+     - Before (um)
+     - After (um)
+     - Before (um2)
+     - After (um2)
+   * - ``booster_n``
+     - 39.06 x 31.68
+     - 37.66 x 35.40
+     - 1,237
+     - 1,333
+   * - ``booster_p``
+     - 39.23 x 40.87
+     - 37.83 x 43.71
+     - 1,603
+     - 1,654
+   * - ``cmfb``
+     - 131.98 x 25.37
+     - 130.58 x 27.23
+     - 3,348
+     - 3,555
+   * - ``ota_core``
+     - 155.89 x 177.18
+     - 151.69 x 201.21
+     - 27,621
+     - 30,522
+   * - ``ota``
+     - 165.69 x 218.49
+     - 160.09 x 250.31
+     - 36,201
+     - 40,071
+
+The blocks grow by 3 to 11 %. Each is narrower, because vdd and vss no
+longer take a trunk at the left side, and taller by the bands, which hold
+0.4 um (m3.3cd, m4.5ab) from the tracks beside them.
+
+8.1 Supply drops
+----------------
+
+``make supply-drops`` runs ``benches/supply_drop.py`` on each block as
+``signoff extract`` writes it (R and C), spliced into the schematic
+integrator in place of its schematic (``booster_n``, ``booster_p``,
+``cmfb``, ``ota_core``, ``ota``). Each run solves the integrator's
+operating points at tt, 27 C and 1.4 V in the zero, +1 and -1 states, writes
+every node voltage with ngspice's ``wrnodev``, and reads in each state the
+piece of each supply farthest from the voltage of its pin, over every
+instance of the block (``src/tulka/checks/drops.py``). The last column is
+the part of that drop in its device's own contacts, from the terminal to
+the wire it is most strongly joined to. wrnodev writes six significant
+digits, so a drop on vdd is read to 10 uV.
+
+Table 9 gives the runs of 2026-12-21 on the extraction of each layout. The
+smaller blocks ran warm with ngspice's default solver, ``ota_core`` as well,
+and ``ota`` cold under KLU, as ``make supply-drops`` runs them.
+
+.. list-table:: Table 9. Worst supply drop at tt, 27 C, 1.4 V, limit 1 mV
+   :header-rows: 1
+   :widths: 16 8 14 14 14 34
+
+   * - Block
+     - Net
+     - Before (mV)
+     - After (mV)
+     - After, own contacts (mV)
+     - Worst piece after
+   * - ``booster_n``
+     - vdd
+     - -0.25
+     - -0.23
+     - -0.23
+     - source of the PMOS load (1 finger, 1 uA)
+   * -
+     - vss
+     - +0.102
+     - +0.076
+     - +0.076
+     - a source of M3
+   * - ``booster_p``
+     - vdd
+     - -0.55
+     - -0.36
+     - -0.35
+     - a source of the PMOS sources
+   * -
+     - vss
+     - +0.263
+     - +0.118
+     - +0.116
+     - a source of the tail
+   * - ``cmfb``
+     - vdd
+     - -1.42
+     - -0.44
+     - -0.36
+     - a source of the PMOS diodes
+   * -
+     - vss
+     - +0.982
+     - +0.151
+     - +0.076
+     - a source of a tail
+   * - ``ota_core``
+     - vdd
+     - -13.50
+     - -0.43
+     - -0.35
+     - a source of a ``booster_p``'s PMOS sources
+   * -
+     - vss
+     - +3.172
+     - +0.188
+     - +0.073
+     - a source of the tail
+   * - ``ota``
+     - vdd
+     - -17.19
+     - OTA_VDD
+     - OTA_VDD_OWN
+     - OTA_VDD_PIECE
+   * -
+     - vss
+     - +4.900
+     - OTA_VSS
+     - OTA_VSS_OWN
+     - OTA_VSS_PIECE
+
+Every supply of every block now lies within its 1 mV. Before the straps
+the whole current of ``ota`` ran up a 0.34 um met2 trunk to the folding
+sources, 17.2 mV on vdd, and the ``cmfb`` missed its limit on its own. Now
+the devices' own contacts take most of what is left: a PMOS source finger
+of the kit's model reads about 200 Ohm from its terminal to the metal above
+it, so that 1.6 to 2 uA per finger drop 0.35 mV there, and the straps add
+0.01 to 0.11 mV.
+
+8.2 Hand calculation
+--------------------
+
+``tests/test_supply_drop.py`` holds the extraction and the drop reading of
+one strap against its sheet resistance times its length over its width,
+times its current. The vdd spine of ``booster_n`` is 1.6 um wide and runs
+12.82 um from the centre of its pin to the centre of its first band, which
+gives 0.029 x 12.82 / 1.6 = 0.2324 Ohm. ``signoff extract`` gives one
+resistor of 0.2329 Ohm from the pin to the next piece. With 3 mA drawn
+through the native follower from vdd (its gate pulled up, its output sunk
+by an ideal source), that piece reads 0.70 mV below the pin against
+0.697 mV by hand, within the 10 uV that wrnodev resolves at 1.4 V. The test
+holds both within 5 % and 3 %.
+
+8.3 Operating point on the extracted OTA
+----------------------------------------
+
+The same runs give the integrator's operating point with the extracted
+``ota`` in the zero state (Table 10).
+
+.. list-table:: Table 10. Integrator at tt, 27 C, 1.4 V with the extracted ota
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Before
+     - After
+     - Schematic
+   * - supply current (uA)
+     - 225.08
+     - OTA_IDD
+     - SCH_IDD
+   * - offset (mV, input that nulls the output)
+     - 0.041
+     - OTA_VOS
+     - SCH_VOS
+   * - output common mode (V)
+     - 0.7514
+     - OTA_VCM
+     - SCH_VCM
+

@@ -159,7 +159,6 @@ MET4_VIA4_ENCLOSURE            = Rule("via4.4",              0.19)
 MET5_VIA4_ENCLOSURE            = Rule("m5.3",                0.31)
 MET5_WIDTH                     = Rule("m5.1",                1.60)
 MET5_SPACE                     = Rule("m5.2",                1.60)
-MET5_MIN_AREA_UM2              = Rule("m5.4",                4.00)
 WIDE_MET4_SPACE                = Rule("m4.5ab",              0.40)
 
 # threshold, well and thick-oxide markers

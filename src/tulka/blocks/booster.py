@@ -2,10 +2,9 @@
 # booster.py  NMOS-side and PMOS-side boosters drawn from the sizing
 # ==============================================================================
 
+import dataclasses
 import json
 from dataclasses import dataclass
-
-import dataclasses
 
 from ..primitives import DiffPair, MimArray, Mirror, MosRow, ResistorArray, RowGroup
 from ..primitives.base import require
@@ -33,7 +32,8 @@ class Sized(Composed):
 
     def net_current(self, net: str) -> float:
         """The sized current into one net from the drains and sources on it."""
-        return sum(device["current"] for device in self.cell()["devices"] if net in (device["drain"], device["source"]))
+        return sum(device["current"] for device in self.cell()["devices"]
+                   if net in (device["drain"], device["source"]))
 
     def flows(self, slot: Slot, share: float) -> dict[str, float]:
         """The sized current through each port of a slot's primitive, a device drawn in n slots giving each
@@ -68,7 +68,7 @@ class Sized(Composed):
                 counts[name] = counts.get(name, 0) + 1
         result = []
         for slot in slots:
-            if isinstance(slot.unit, Composed) or not slot.devices and not isinstance(slot.unit, ResistorArray):
+            if isinstance(slot.unit, Composed) or (not slot.devices and not isinstance(slot.unit, ResistorArray)):
                 result.append(slot)
                 continue
             share = 1 / max((counts[name] for name in slot.devices), default=1)

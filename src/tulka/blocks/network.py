@@ -111,6 +111,13 @@ class Network(Composed):
     def data(self) -> dict:
         return json.loads(self.sizing)
 
+    def level(self) -> float:
+        """A state's current from vrefp, as the network's sizing found it."""
+        data = self.data()
+        if "level_current" not in data:
+            raise ValueError("the network sizing gives no level current; make sizing writes it")
+        return data["level_current"]
+
     def rin(self) -> ResistorArray:
         rin = self.data()["rin"]
         return ResistorArray(unit_w=rin["unit_w"], unit_l=rin["unit_l"], series=rin["series"],
@@ -131,7 +138,7 @@ class Network(Composed):
 
     def powered(self, slots: list[Slot]) -> list[Slot]:
         # a state's current flows from vrefp through S1 or S3 and into vrefn through S4 or S2
-        level = self.data()["level_current"]
+        level = self.level()
         flows = {"s13": {"s0": level, "d0": level, "s1": level, "d1": level},
                  "s2": {"s": level, "d": level}, "s4": {"s": level, "d": level}}
         return [dataclasses.replace(slot, currents=flows[slot.name]) if slot.name in flows else slot
@@ -139,7 +146,7 @@ class Network(Composed):
 
     def port_currents(self) -> dict[str, float]:
         # one state at a time: S1 or S3 from vrefp, S4 or S2 into vrefn
-        level = self.data()["level_current"]
+        level = self.level()
         return Composed.port_currents(self) | {"vrefp": level, "vrefn": level}
 
     def tiers(self) -> list[list[Slot]]:
