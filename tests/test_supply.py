@@ -37,7 +37,7 @@ def test_exit_count_steps_just_past_the_share():
     assert supply.exit_count("vdd", 1.0001 * budget / 10, 10) == 2
     assert supply.exit_count("vdd", 0.9999 * budget / 10, 10) == 1
     assert supply.exit_count("vdd", 0.0, 10) == 1
-    assert supply.exit_count("vrefp", 0.9999 * budget / 10, 10) == 5
+    assert supply.exit_count("vrefp", 0.9999 * budget / 10, 10) == 10
 
 
 def test_exit_count_refuses_a_negative_current_and_an_unknown_net():
@@ -182,13 +182,28 @@ def test_every_band_meets_its_spine_through_via4():
                    for box in via4), net
 
 
+def jogs(layout, net: str, box=None) -> int:
+    """The met3 jogs of a net, each exit's one, inside an x span where given."""
+    return sum(1 for shape in layout.shapes if shape.layer == tech.MET3 and shape.net == net
+               and shape.owner.startswith("net") and shape.box.width == 2 * JOG_PAD
+               and shape.box.height > shape.box.width and (box is None or box.x0 <= shape.box.x0 <= box.x1))
+
+
 def test_folding_sources_leave_by_as_many_exits_as_their_current_needs():
     layout = OtaCore(SIZING).layout()
     sources = next(instance for instance in layout.instances if instance.name == "sources")
-    box = sources.bbox
-    risers = {shape.box.x0 for shape in layout.shapes if shape.layer == tech.MET2 and shape.net == "vdd"
-              and box.x0 <= shape.box.x0 and shape.box.x1 <= box.x1 and shape.box.height > shape.box.width}
-    assert len(risers) >= 10
+    assert jogs(layout, "vdd", sources.bbox) >= 10
+
+
+def test_bus_beside_its_band_reaches_it_on_met3_alone():
+    # the switches' vrefp buses face the vrefp band across no track, so their exits need no met2 riser
+    layout = Network(NETWORK).layout()
+    s13 = next(instance for instance in layout.instances if instance.name == "s13")
+    risers = [shape for shape in layout.shapes if shape.layer == tech.MET2 and shape.net == "vrefp"
+              and shape.owner.startswith("net") and s13.bbox.x0 <= shape.box.x0 <= s13.bbox.x1
+              and shape.box.height > shape.box.width]
+    # the N-well ring's tie alone takes a riser
+    assert jogs(layout, "vrefp", s13.bbox) >= 10 and len(risers) == 1
 
 
 # ------------------------------------------------------------------------------
@@ -222,10 +237,7 @@ def test_straps_widen_with_the_current():
 
 
 def test_more_current_takes_more_exits():
-    def exits(layout):
-        return sum(1 for shape in layout.shapes if shape.layer == tech.MET2 and shape.net == "vss"
-                   and shape.box.height > shape.box.width and shape.owner.startswith("net"))
-    assert exits(Loaded(200e-6).layout()) > exits(Loaded(1e-6).layout())
+    assert jogs(Loaded(200e-6).layout(), "vss") > jogs(Loaded(1e-6).layout(), "vss")
 
 
 def test_block_without_supply_draws_no_straps():

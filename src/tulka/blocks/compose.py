@@ -710,7 +710,7 @@ class Planner:
                 band_y[(index, net)] = (cursor, cursor + widths[(index, net)])
                 cursor += widths[(index, net)] + supply.BAND_SPACE.nm
             track_base.append(cursor)
-            cursor += tracks * TRACK_PITCH
+            cursor += tracks * TRACK_PITCH + (wide if high and tracks else 0)
             for net in high:
                 band_y[(index, net)] = (cursor, cursor + widths[(index, net)])
                 cursor += widths[(index, net)] + supply.BAND_SPACE.nm
@@ -850,9 +850,14 @@ class Wiring:
                 pin = connection.box.shift(dx, dy)
                 net = connection.net
                 start = self.start(connection, pin, box)
+                direct = False
                 if (channel, net) in self.straps.band_y:
                     end = self.band_centre(channel, net)
-                    targets = self.targets(connection, pin, start, end)
+                    # a bus whose band is the nearest slot of the channel reaches it on its met3 jog alone
+                    direct = connection.kind == "jog" and self.nearest(channel, net, side)
+                    if direct:
+                        start = (pin.y0 + pin.y1) // 2
+                    targets = self.targets(connection, pin, start, end, direct)
                 else:
                     end, targets = self.track_y(channel, net), [None]
                 low, high = min(start, end) - JOG_PITCH, max(start, end) + JOG_PITCH
@@ -869,20 +874,40 @@ class Wiring:
                     require(x is not None, f"no room for the exit of net {connection.net} from instance "
                                            f"{instance.name} on its {side} side")
                     used.append(x)
+                    risers.setdefault((channel, net), []).append(x)
+                    count += 1
+                    if direct:
+                        self.router.via(net, tech.MET2, x, start)
+                        self.router.trunk(net, tech.MET3, Box(x - JOG_PAD, min(start, end) - JOG_PAD,
+                                                              x + JOG_PAD, max(start, end) + JOG_PAD))
+                        continue
                     spans.setdefault(channel, []).append((x, min(start, end), max(start, end), net))
                     self.leave(net, connection, x, pin, box)
                     self.riser(net, x, start, end)
                     self.router.via(net, tech.MET2, x, end, pads=(False, False))
-                    risers.setdefault((channel, net), []).append(x)
-                    count += 1
         return risers
 
+    def nearest(self, channel: int, net: str, side: str) -> bool:
+        """Whether a band is the channel's first slot seen from the side that a pin leaves by, with no
+        track or other band between."""
+        y0, y1 = self.straps.band_y[(channel, net)]
+        others = [span for (where, other), span in self.straps.band_y.items() if where == channel and other != net]
+        if self.nets[channel]:
+            tracks = self.track_base[channel]
+            others.append((tracks, tracks + len(self.nets[channel]) * TRACK_PITCH))
+        if side == "top":
+            return all(low >= y1 for low, _ in others)
+        return all(high <= y0 for _, high in others)
+
     @staticmethod
-    def targets(connection: Connection, pin: Box, start: int, end: int) -> list[int]:
+    def targets(connection: Connection, pin: Box, start: int, end: int, direct: bool = False) -> list[int]:
         """Where the exits of a supply pin should go: as many as keep its share of the drop, spread evenly."""
         reach = REACH[connection.kind]
         room = max(pin.width - 2 * reach, 0)
-        ohms = supply.EXIT_CUTS + supply.riser_ohms(abs(end - start), RISER_WIDTH)
+        if direct:
+            ohms = supply.DIRECT_CUTS + supply.jog_ohms(abs(end - start), 2 * JOG_PAD)
+        else:
+            ohms = supply.EXIT_CUTS + supply.riser_ohms(abs(end - start), RISER_WIDTH)
         count = min(supply.exit_count(connection.net, connection.current, ohms), room // JOG_PITCH + 1)
         return [pin.x0 + reach + room * (2 * index + 1) // (2 * count) for index in range(count)]
 

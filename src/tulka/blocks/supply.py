@@ -16,6 +16,10 @@ EXIT_SHARE  = 0.04
 BAND_SHARE  = 0.03
 SPINE_SHARE = 0.05
 
+# the references get half of each share, because the contacts of S1 and S3 alone take about 0.17 mV of
+# their 0.2 mV at the level current
+SCALE = {"vrefp": 0.5, "vrefn": 0.5}
+
 
 def even(value: float) -> int:
     """A width rounded up to two grid steps, so that a pin's label at its centre stays on the grid."""
@@ -27,15 +31,17 @@ def even(value: float) -> int:
 BAND_LEAST = even(tech.VIA4_SIZE.nm + 2 * tech.MET4_VIA4_ENCLOSURE.nm)
 BAND_SPACE = tech.WIDE_MET4_SPACE
 
-# an exit: via2 onto the jog, onto the riser and onto the band
+# an exit: via2 onto the jog, onto the riser and onto the band; one whose band is the channel's nearest slot
+# runs its met3 jog into the band, over one via2
 EXIT_CUTS = 3 * tech.CUT_OHMS[tech.VIA2]
+DIRECT_CUTS = tech.CUT_OHMS[tech.VIA2]
 
 
 def budget(net: str, share: float) -> float:
     """Volts that one part of a supply's path may drop."""
     if net not in LIMITS_MV:
         raise ValueError(f"net {net} is no supply ({', '.join(SUPPLIES)})")
-    return LIMITS_MV[net] * 1e-3 * share
+    return LIMITS_MV[net] * 1e-3 * share * SCALE.get(net, 1.0)
 
 
 def exit_count(net: str, current: float, ohms: float) -> int:
@@ -87,3 +93,8 @@ def spine_width(net: str, moment: float) -> int:
 def riser_ohms(length: int, width: int) -> float:
     """A met2 riser's resistance."""
     return tech.SHEET_OHMS[tech.MET2] * max(length, 0) / width
+
+
+def jog_ohms(length: int, width: int) -> float:
+    """A met3 jog's resistance."""
+    return tech.SHEET_OHMS[tech.MET3] * max(length, 0) / width
