@@ -22,6 +22,7 @@ above 1 V and to 1 uV below it.
 import argparse
 import json
 import pathlib
+import re
 import resource
 import sys
 
@@ -66,6 +67,37 @@ def cold(deck: str, header: pathlib.Path, cells: pathlib.Path, folder: pathlib.P
     return values | {"body_errors": errors}
 
 
+SECTION = re.compile(r"(?ms)^\* (zero|plus|minus) state\b.*?(?=^\* (?:zero|plus|minus) state\b|^\.endc)")
+TRANSIENT = re.compile(r"transient op", re.I)
+INSTANCE = re.compile(r"^v\(xdut\.", re.I)
+
+
+def refine(deck: str, header: pathlib.Path, cells: pathlib.Path, folder: pathlib.Path) -> dict[str, float]:
+    """Every state again, alone, from the node voltages its first run wrote as nodesets of the integrator's
+    nodes. ngspice finds a hard operating point by its transient op, whose currents are not yet a DC
+    solution (the zero state of the extracted integrator drew 45 uA more that way), so a state that needs
+    the transient op here fails."""
+    run_deck, ota_bench = bench_module("run_deck"), bench_module("ota_schematic")
+    sections = {match.group(1): match.group(0) for match in SECTION.finditer(deck)}
+    missing = [state for state in STATES if state not in sections]
+    if missing:
+        raise drops.DropError(f"the deck has no section for the {', '.join(missing)} state")
+    values: dict[str, float] = {"body_errors": 0}
+    for state in STATES:
+        starts = run_deck.nodesets(folder / f"{state}.ic", INSTANCE)
+        text = run_deck.CONTROL.sub(f".control\nset noaskquit\n{sections[state]}.endc", deck, count=1)
+        output = run_deck.ngspice(run_deck.compose(text, header, cells, starts=starts), folder, f"refine_{state}")
+        if TRANSIENT.search(output):
+            raise drops.DropError(f"the {state} state needed ngspice's transient op again; see "
+                                  f"{folder / f'refine_{state}.log'}")
+        values["body_errors"] += ota_bench.seed_errors(output)
+        values |= run_deck.figures(output)
+    missing = [figure for figure in FIGURES if figure not in values]
+    if missing:
+        raise drops.DropError(f"the refined states printed no {', '.join(missing)}")
+    return values
+
+
 def measure(folder: pathlib.Path, cell: str, extracted: str) -> tuple[dict[str, drops.Drop], dict]:
     """The worst piece of each supply over the states and instances, and the part of it in its device's
     own contacts."""
@@ -107,17 +139,20 @@ def main(argv: list[str]) -> int:
             (folder / f"{state}.ic").unlink(missing_ok=True)
         deck = (ROOT / "benches" / "supply_drop.sp").read_text()
         if args.cold:
-            values = cold(deck, header, cells, folder)
+            first = cold(deck, header, cells, folder)
         else:
-            values = run_deck.simulate(deck, header, cells, folder, FIGURES, warm=run_deck.WARM["op"])
+            first = run_deck.simulate(deck, header, cells, folder, FIGURES, warm=run_deck.WARM["op"])
+        values = refine(deck, header, cells, folder)
         found, own = measure(folder, args.cell, args.extracted.read_text())
     except (drops.DropError, run_deck.BenchError, bench_module("network_extracted").SpliceError,
             bench_module("ota_schematic").BenchError) as error:
         print(f"supply_drop.py: {error}", file=sys.stderr)
         return 1
 
-    start = f"cold, {values['body_errors']:g} resistor-body errors" if args.cold else f"warm, aid {values['op_aid']:g}"
-    print(f"{args.cell} at tt, 27 C, 1.4 V ({args.extracted}, {args.solver}, {start})")
+    start = f"cold, {first['body_errors']:g} resistor-body errors" if args.cold else f"warm, aid {first['op_aid']:g}"
+    print(f"{args.cell} at tt, 27 C, 1.4 V ({args.extracted}, {args.solver}, {start}; each state again from its "
+          f"own node voltages, {values['body_errors']:g} resistor-body errors)")
+    print(f"first run: idd_ua = {first['idd_ua']:.6g}")
     for figure in FIGURES:
         print(f"{figure} = {values[figure]:.6g}")
     print("\n".join(drops.table(found, own)))

@@ -7,10 +7,16 @@ vdn dn 0 {sd*vdd}
 vrz rz 0 {sz*vdd}
 xdut vinp vinn voutp voutn vrefp vrefn vocm up dn rz ibias vdd vss integrator
 
+* Each state sets all three controls, so that supply_drop.py can run one
+* state alone again from its own node voltages.
 .control
 set noaskquit
 
 * zero state
+alterparam su=0
+alterparam sd=0
+alterparam sz=1
+reset
 op
 wrnodev zero.ic
 let vos = 1000 * (v(vinp) - v(vinn))
@@ -20,8 +26,9 @@ echo "vos_mv = $&vos"
 echo "voutcm_v = $&voutcm"
 echo "idd_ua = $&idd"
 
-* +1 and -1, where vrefp and vrefn carry the level current
+* plus state, where vrefp carries the level current
 alterparam su=1
+alterparam sd=0
 alterparam sz=0
 reset
 op
@@ -29,8 +36,10 @@ wrnodev plus.ic
 let ivrefp = -1e6 * i(vrp)
 echo "ivrefp_plus_ua = $&ivrefp"
 
+* minus state, where vrefn carries it
 alterparam su=0
 alterparam sd=1
+alterparam sz=0
 reset
 op
 wrnodev minus.ic
