@@ -81,3 +81,62 @@ def test_bench_that_loads_another_bench_while_it_loads_returns():
     result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, timeout=120,
                             env=dict(os.environ, PYTHONPATH=str(ROOT / "src")))
     assert result.returncode == 0 and result.stdout.strip() == "loop_probe", result.stderr
+
+
+# ------------------------------------------------------------------------------
+# States solved again from their own node voltages
+# ------------------------------------------------------------------------------
+
+DECK_TEXT = (ROOT / "benches" / "supply_drop.sp").read_text()
+PRINTED = {"zero": "vos_mv = 0.03\nvoutcm_v = 0.79\nidd_ua = 229.1\n", "plus": "ivrefp_plus_ua = 16.5\n",
+           "minus": "ivrefn_minus_ua = 16.5\n"}
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    from tulka.decks import bench_module
+    module = bench_module("supply_drop")
+    for state in module.STATES:
+        (tmp_path / f"{state}.ic").write_text(".ic v(xdut.vdd__label1xt1) = 1.3997\n.ic v(vdd) = 1.4\n")
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    return module, tmp_path
+
+
+def fake_ngspice(outputs):
+    def run(text, folder, name):
+        state = name.removeprefix("refine_")
+        assert ".nodeset v(xdut.vdd__label1xt1)=1.3997" in text and ".nodeset v(vdd)" not in text
+        assert text.count(" op\n") + text.count("\nop\n") == 1
+        return outputs[state]
+    return run
+
+
+def test_each_state_is_run_again_alone_and_its_figures_kept(bench, monkeypatch):
+    module, folder = bench
+    monkeypatch.setattr(module.bench_module("run_deck"), "ngspice", fake_ngspice(PRINTED))
+    values = module.refine(DECK_TEXT, folder / "header.spice", folder / "cells.spice", folder)
+    assert values["idd_ua"] == 229.1 and values["ivrefn_minus_ua"] == 16.5 and values["body_errors"] == 0
+
+
+def test_state_that_needs_the_transient_op_again_fails(bench, monkeypatch):
+    module, folder = bench
+    outputs = dict(PRINTED, plus="Note: Transient op started\nNote: Transient op finished successfully\n"
+                               "ivrefp_plus_ua = 16.5\n")
+    monkeypatch.setattr(module.bench_module("run_deck"), "ngspice", fake_ngspice(outputs))
+    with pytest.raises(drops.DropError, match="the plus state needed ngspice's transient op again"):
+        module.refine(DECK_TEXT, folder / "header.spice", folder / "cells.spice", folder)
+
+
+def test_deck_without_a_state_fails(bench):
+    module, folder = bench
+    deck = DECK_TEXT.replace("* minus state", "* minus")
+    with pytest.raises(drops.DropError, match="no section for the minus state"):
+        module.refine(deck, folder / "header.spice", folder / "cells.spice", folder)
+
+
+def test_state_that_prints_no_figure_fails(bench, monkeypatch):
+    module, folder = bench
+    monkeypatch.setattr(module.bench_module("run_deck"), "ngspice", fake_ngspice(dict(PRINTED, zero="")))
+    with pytest.raises(drops.DropError, match="printed no vos_mv, voutcm_v, idd_ua"):
+        module.refine(DECK_TEXT, folder / "header.spice", folder / "cells.spice", folder)
