@@ -115,15 +115,21 @@ $(TRIAL): signoff/frontend.toml
 integrator-layout: views $(TRIAL)
 	signoff run $(TRIAL) --only drc,lvs,pex,lef
 
-# supply drops at tt of the extracted ota, network and integrator, outside CI; the network's operating
-# points converge under ngspice's default solver only, and the OTA's cold
+# supply drops at tt of every drawn block after extraction, outside CI; the smaller blocks' operating points
+# converge warm under ngspice's default solver (the network's under no other), the OTA's and the
+# integrator's cold under KLU
+DROPS_WARM := booster_n booster_p cmfb ota_core network
+DROPS_COLD := ota integrator
+
 supply-drops: views $(TRIAL)
-	signoff extract $(TRIAL) ota network integrator
-	$(PY) benches/supply_drop.py --cell ota --cold --extracted build/extracted/ota.spice --out build/supply_drop/ota
-	$(PY) benches/supply_drop.py --cell network --solver sparse --extracted build/extracted/network.spice \
-	  --out build/supply_drop/network
-	$(PY) benches/supply_drop.py --cell integrator --extracted build/extracted/integrator.spice \
-	  --out build/supply_drop/integrator
+	signoff extract $(TRIAL) $(DROPS_WARM) $(DROPS_COLD)
+	@status=0; for cell in $(DROPS_WARM); do \
+	  $(PY) benches/supply_drop.py --cell $$cell --solver sparse --extracted build/extracted/$$cell.spice \
+	    --out build/supply_drop/$$cell || status=1; \
+	done; for cell in $(DROPS_COLD); do \
+	  $(PY) benches/supply_drop.py --cell $$cell --cold --extracted build/extracted/$$cell.spice \
+	    --out build/supply_drop/$$cell || status=1; \
+	done; exit $$status
 
 # figures of doc/device_tables.rst, committed with their generator
 plots: $(TABLES)

@@ -11,7 +11,7 @@ SUPPLIES = tuple(LIMITS_MV)
 
 # share of a net's drop limit that one level of blocks may spend on each part
 # of the path; three levels spend at most 0.36 of it, which leaves the rest to
-# a device's own contacts (about 0.46 mV at the PMOS folding sources)
+# a device's own contacts (0.32 to 0.36 mV at the PMOS sources)
 EXIT_SHARE  = 0.04
 BAND_SHARE  = 0.03
 SPINE_SHARE = 0.05
@@ -67,17 +67,16 @@ def band_moment(pins: list[tuple[float, int, int]], x0: int, x1: int) -> float:
     for current, a, b in pins:
         if current < 0 or b < a:
             raise ValueError(f"a pin of {current} A from {a} to {b} nm")
-        length = b - a
-        for low, high, sign in ((a, min(b, x0), -1), (max(a, x1), b, 1)):
-            if high <= low:
-                continue
-            edge = x0 if sign < 0 else x1
-            part = current * (high - low) / length if length else current
-            distance = abs((low + high) / 2 - edge)
-            if sign < 0:
-                left += part * distance
-            else:
-                right += part * distance
+
+        def share(low: int, high: int) -> float:
+            return current * (high - low) / (b - a) if b > a else current
+
+        if a < x0:
+            high = min(b, x0)
+            left += share(a, high) * (x0 - (a + high) / 2)
+        if b > x1:
+            low = max(a, x1)
+            right += share(low, b) * ((low + b) / 2 - x1)
     return max(left, right)
 
 

@@ -16,7 +16,7 @@ make ota-bench       # the sized OTA at every corner and crossing, outside CI
 make ota-extracted   # the same bench on the extracted OTA at five corner points, outside CI
 make network-extracted  # the dac bench at tt with the extracted network in the schematic integrator, outside CI
 make integrator-layout  # drc, lvs, pex and lef of the drawn integrator, outside CI
-make supply-drops    # supply drops at tt of the extracted ota, network and integrator, outside CI
+make supply-drops    # supply drops at tt of every drawn block after extraction, outside CI
 make pictures        # layout pictures of the drawn blocks into doc/figures
 make mc500           # the integrator's dac and op benches for 500 fixed-seed samples, outside CI
 make                 # every view from source, then signoff run on each configuration
