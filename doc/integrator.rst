@@ -631,11 +631,11 @@ Table 9 gives the size of each part against the plan's area budget.
      - 1,735
      - 1,000
    * - ``network``
-     - 167.10 x 186.45 um
-     - 31,156
+     - 167.10 x 187.30 um
+     - 31,298
      -
 
-The rest of the cell, 8,743 um2, is the routing channels with their supply
+The rest of the cell, 8,885 um2, is the routing channels with their supply
 bands, the trunks at the left edge and the space beside the lower tier's
 shorter instances. Before the supply straps of Section 9 the network was
 174.10 x 180.09 um, 31,354 um2, and the extracted figures of Sections 7.1 and
@@ -732,7 +732,7 @@ of 0.35 % by 0.003 %; the schematic's reading with these seeds is 0.335 %.
 ===================
 
 ``Integrator`` draws the OTA below the network as one cell (Figure 2),
-175.80 x 466.09 um or 81,939 um2 with the supply straps of Section 9
+175.80 x 476.61 um or 83,788 um2 with the supply straps of Section 9
 (185.30 x 415.18 um or 76,933 um2 before them), against the 40,000 um2 of
 the stretch row ``area``. The two blocks are joined in the channel between them and by trunks
 at the left edge, where vxp and vxn run side by side on the same layers. The
@@ -750,11 +750,11 @@ names each of them by its plain name.
 ``signoff/frontend.toml`` in which the integrator has its layout, compared
 with ``build/spice/integrator_drawn.spice``, the drawn hierarchy with its
 dummies. The benches keep the merged OTA of ``build/spice/integrator.spice``.
-In the run of 2026-12-21, drc, lvs, pex and lef pass on the integrator, and its LEF is
+In the run of 2026-12-21 on the layout with the supply straps (commit 53a7e10), drc, lvs, pex and lef pass on the integrator, and its LEF is
 committed as ``lef/integrator.lef``.
 ``signoff extract`` writes 1,099 devices, 101,221 resistors and 2,265
-capacitors for the layout before the supply straps (111,441 resistors and
-2,295 capacitors with them). Summed over each net's pieces, that extraction
+capacitors for the layout before the supply straps (102,288 resistors and
+2,273 capacitors with them). Summed over each net's pieces, that extraction
 gives
 473 fF on vxp and 425 fF on vxn (the network's 43 fF of Section 7 and the
 rest from the OTA), 138 and 114 fF on xp and xn, and 159 and 154 fF on yp and
@@ -825,3 +825,199 @@ still judge every row on the schematic, stay inside the schematic budget of
 55.9 core-minutes (53.6 + 2.3) on 8 cores, and 28 min 20 s and 49.9
 core-minutes (47.8 + 2.1) pinned to 2 cores (``taskset -c 0,1``), with the
 front end's spec check at 268 and 932 s.
+
+9 Supply straps
+===============
+
+The network and the integrator carry their supplies on the straps of
+``doc/ota.rst``, Section 8: a met3 and met4 band in each channel that a
+supply reaches, a met5 spine from the bottom edge across the bands, and
+exits sized from each pin's current. In the network vrefp and vrefn are
+supplies too. Their bands lie in the channel above the switches, the
+nearest slot to the source buses of S1 to S4, so every exit of those buses
+runs its met3 jog straight into the band over one via2, 12 on each of S1
+and S3 and 6 on each of S2 and S4. The level current, 16.72 uA at tt, comes from the network's sizing
+(``level_current`` of ``build/sizing/network.json``, (vrefp - vcmi) over
+Rd), and each reference carries one level at a time. The drivers draw no DC
+current, so their straps are the least ones.
+
+The references' straps get half of each share of the strap sizing, because
+the contacts of S1 and S3 alone take about 0.17 mV of the 0.2 mV that
+vrefp may drop. In the integrator vrefp and vrefn have no spine. Their
+bands in the channel between the OTA and the network run to the left edge,
+where the integrator's vrefp and vrefn pins are, on met4, so that a
+reference does not run up from the bottom edge past the OTA. vdd and vss
+keep their spines, which cross the OTA clear of its other nets' met5.
+
+Table 12 gives the sizes before the straps (commit c773080) and with them
+(commit 53a7e10), from ``signoff run`` (lvs figure ``area_um2``).
+
+.. list-table:: Table 12. Network and integrator before and after the supply straps
+   :header-rows: 1
+   :widths: 22 26 26 13 13
+
+   * - Block
+     - Before (um)
+     - After (um)
+     - Before (um2)
+     - After (um2)
+   * - ``network``
+     - 174.10 x 180.09
+     - 167.10 x 187.30
+     - 31,354
+     - 31,298
+   * - ``integrator``
+     - 185.30 x 415.18
+     - 175.80 x 476.61
+     - 76,933
+     - 83,788
+
+The integrator grows by 9 %, most of it in the channel between the OTA and
+the network, whose vrefn band is 11.1 um tall to carry a level
+current 47 um from the left edge within its share.
+
+9.1 Supply drops
+----------------
+
+``make supply-drops`` measures the network spliced into the schematic
+integrator and the integrator whole, as ``signoff extract`` writes them,
+with ``benches/supply_drop.py`` as ``doc/ota.rst``, Section 8.1, describes.
+The network ran warm with ngspice's default solver (its operating points
+did not converge under KLU) and the integrator cold under KLU. The cold run
+of the integrator before the straps found no zero-state operating point
+(ngspice's transient op ended in "timestep too small"), so that state was
+solved from the +1 state's node voltages instead of its own; the other
+states and every state after the straps ran as ``make supply-drops`` runs
+them. Table 13 gives the runs of 2026-12-21 on the extraction of each
+layout, the worst piece of each supply over the zero, +1 and -1 states.
+
+.. list-table:: Table 13. Worst supply drop at tt, 27 C, 1.4 V
+   :header-rows: 1
+   :widths: 16 9 9 13 13 13 27
+
+   * - Block
+     - Net
+     - Limit (mV)
+     - Before (mV)
+     - After (mV)
+     - After, own contacts (mV)
+     - Worst piece after
+   * - ``network``
+     - vdd
+     - 1
+     - 0.000
+     - 0.000
+     - a piece of wire; the drivers draw no DC current
+   * -
+     - vss
+     - 1
+     - +0.0017
+     - +0.0008
+     - +0.0007
+     - a source of a driver's NMOS
+   * -
+     - vrefp
+     - 0.2
+     - -0.73
+     - -0.18
+     - -0.17
+     - a source of S1 in the +1 state
+   * -
+     - vrefn
+     - 0.2
+     - +0.748
+     - +0.181
+     - +0.126
+     - a source of S4 in the +1 state
+   * - ``integrator``
+     - vdd
+     - 1
+     - -19.27
+     - -0.52
+     - -0.36
+     - a source of the CMFB's diode
+   * -
+     - vss
+     - 1
+     - +7.174
+     - +0.418
+     - +0.072
+     - a source of a 2.655 / 2 um sink of a booster or of the bias
+   * -
+     - vrefp
+     - 0.2
+     - -2.17
+     - -0.19
+     - -0.17
+     - a source of S3 in the -1 state
+   * -
+     - vrefn
+     - 0.2
+     - +2.187
+     - +0.184
+     - +0.125
+     - a source of S4 in the +1 state
+
+Before the straps every supply of the integrator ran on met2 trunks at the
+left edge from the bottom edge up, so that vdd reached the folding sources
+19.3 mV low and the references reached the switches past the OTA, 2.2 mV
+off. With the straps every supply lies within its limit. Wherever a supply
+carries current, the worst piece is a device terminal and most of its drop
+lies in the device's own contacts: a source finger of S1 or S3 reads about
+170 Ohm from its terminal to the metal above it in the kit's extraction,
+and each of its 13 fingers carries 1.3 uA of a level. wrnodev resolves
+10 uV on vrefp and vdd and 1 uV on vrefn, so the drop of vrefp lies between
+0.185 and 0.195 mV, under its limit by a few of those steps at most.
+
+The references took three attempts, each measured by
+``benches/supply_drop.py`` as ``make supply-drops`` runs it (runs of
+2026-12-21):
+
+1. The straps with the full shares and every exit by jog and riser over
+   three via2 (commit a77a9ae): vrefp -0.200 mV in the network and
+   -0.210 mV in the integrator, vrefn +0.185 and +0.193 mV.
+2. Buses whose band is the nearest slot reach it on their jog over one
+   via2: vrefp -0.190 mV in the network.
+3. Half of each share for the references (commit 53a7e10): Table 13.
+
+9.2 Operating point on the extracted integrator
+-----------------------------------------------
+
+Table 14 gives the integrator's zero-state operating point from the same
+runs, on the extracted integrator and, from ``doc/ota.rst`` Table 10, with
+only the ``ota`` extracted. The figures come from each state solved again
+from its own node voltages; the cold run of the strapped integrator had
+found its zero state by ngspice's transient op and read 276.0 uA there.
+
+.. list-table:: Table 14. Integrator at tt, 27 C, 1.4 V
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Figure
+     - Extracted integrator, before
+     - Extracted integrator, after
+     - Extracted ota, before
+     - Extracted ota, after
+     - Schematic
+   * - supply current (uA)
+     - 224.98
+     - 229.15
+     - 225.08
+     - 229.16
+     - 229.40
+   * - offset (mV)
+     - 0.039
+     - 0.035
+     - 0.041
+     - 0.035
+     - 0.000
+   * - output common mode (V)
+     - 0.7512
+     - 0.7940
+     - 0.7514
+     - 0.7941
+     - 0.7931
+
+With the straps the extracted integrator draws 0.25 uA less than its
+schematic, and its outputs sit 0.9 mV from the schematic's, where before
+they sat 42 mV low and the supply current 4.4 uA low.

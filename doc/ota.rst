@@ -777,38 +777,38 @@ The committed LEF in ``lef/`` is held equal to the built one by the
      - M3 in a P+ ring; above it the sink and the native follower M2 in one
        P+ ring, M2 in its own hvi region, the PMOS load in an N-well ring and
        the 150 fF capacitor, one 8.51 um cap_mim_m3_1 unit without dummies
-     - 37.66 x 35.40
-     - 1,333
+     - 37.66 x 35.50
+     - 1,337
      - 503
    * - ``booster_p``
      - the 1:1 mirror in ROOR order in a P+ ring; both input devices and
        the tail in another beside the 50 fF capacitor, one 4.85 um unit
        without dummies; the PMOS sources and cascodes in one N-well ring
-     - 37.83 x 43.71
-     - 1,654
+     - 37.83 x 43.81
+     - 1,657
      - 654
    * - ``cmfb``
      - each tail and the extra sink in a P+ ring; both sensing pairs in ABBA
        order (4 fingers of 1 um per side) either side of both PMOS diodes in
        one N-well ring
-     - 130.58 x 27.23
-     - 3,555
+     - 130.58 x 27.32
+     - 3,568
      - 1,310
    * - ``ota_core``
      - as above, with two of each booster
-     - 151.69 x 201.21
-     - 30,522
+     - 151.69 x 201.90
+     - 30,626
      - 7,713
    * - ``ota``
      - ``cmfb`` below ``ota_core``
-     - 160.09 x 250.31
-     - 40,071
+     - 160.09 x 251.30
+     - 40,230
      - 9,023
 
 The last column adds up the bounding boxes of the primitives, rings and
 dummies included. The sizes are those of the layout with the supply straps
 of Section 8, whose Table 7 gives the sizes before them. The ``ota`` takes
-40,071 um2, 6.7 times the 6,000 um2 of the plan's area budget for the OTA,
+40,230 um2, 6.7 times the 6,000 um2 of the plan's area budget for the OTA,
 the CMFB and the boosters, and its drawn devices alone come to 9,023 um2,
 1.5 times the budget. The rest (77 %) is routing channels and supply bands,
 the trunks at the left of each block and the space beside the shorter rows
@@ -1037,10 +1037,12 @@ spine. A met5 spine runs up from the block's bottom edge across every band
 of its net, with via4 where each band meets it, and the supply's pin is the
 spine's foot on the bottom edge, on met5 in the GDS and in the LEF. Each
 pin of a supply on an instance (a source or drain bus, a capacitor's bottom
-plate, a ring) leaves by jogs and risers as a signal pin does, but lands on
-its band with a via2, and takes as many exits as its current needs, spread
-along the pin. A smaller block's supply pin reaches the band below it on
-met5, with via4 onto the band. The bands lie in the channels and no spine
+plate, a ring) takes as many exits as its current needs, spread along the
+pin. A bus whose band is the slot of the channel nearest to it runs each
+exit's met3 jog straight into the band, over one via2; any other pin leaves
+by a jog and a riser as a signal pin does and lands on its band with a
+via2. A smaller block's supply pin reaches the band below it on met5, with
+via4 onto the band. The bands lie in the channels and no spine
 comes within 1.6 um (m5.2) of another net's met5, the capacitors' plate
 buses included, so nothing of the straps is drawn on met3 or met4 over a
 MiM array.
@@ -1050,10 +1052,10 @@ The straps are sized from the currents of ``build/sizing/ota.json`` by
 its drain and source, a device drawn in several rows shares it among them,
 and a block's current through a port is the sum over its instances. At one
 level of blocks, each part of a supply's path may drop the share of the
-supply's limit (1 mV for vdd and vss) that Table 7 gives, with every
-current taken at the far end of the part: the sheet resistance and the
-cuts come from the kit's Magic technology file (met4 0.047 and met5
-0.029 Ohm per square, via2 3.41 Ohm per cut).
+supply's limit (1 mV for vdd and vss) that Table 7 gives at its far end,
+with each current counted at its own distance along the part. The sheet
+and cut resistances are the typical ones of the kit's Magic technology
+file (met4 0.047 and met5 0.029 Ohm per square, via2 3.41 Ohm per cut).
 
 Table 7 lists the shares and the sizes that follow from them.
 
@@ -1067,7 +1069,8 @@ Table 7 lists the shares and the sizes that follow from them.
    * - exit
      - 0.04
      - one exit more for each 40 uV (vdd, vss) that the pin's current drops
-       across three via2 and its riser, as many as fit at the jog pitch
+       across its cuts and metal (one via2 and the jog straight into the
+       band, or three via2 and a riser), as many as fit at the jog pitch
    * - band
      - 0.03
      - height 0.047 M / 30 uV, at least 1.18 um (a via4 and its enclosure),
@@ -1084,10 +1087,10 @@ contacts. A spine stands at the current-weighted median of its net's pins,
 in the nearest column that keeps m5.2 from other nets' met5 in the tiers it
 crosses, so that the vdd spine of ``ota_core`` runs up the middle of the
 block to the folding sources and the vss spine beside it. The folding
-sources leave by 39 exits.
+sources leave by 14 exits straight into their band.
 
 Table 8 gives the size of each block before the straps (commit c773080) and
-with them (commit a09c84d), from ``signoff run`` (lvs figure ``area_um2``).
+with them (commit 53a7e10), from ``signoff run`` (lvs figure ``area_um2``).
 
 .. list-table:: Table 8. Block sizes before and after the supply straps
    :header-rows: 1
@@ -1100,29 +1103,29 @@ with them (commit a09c84d), from ``signoff run`` (lvs figure ``area_um2``).
      - After (um2)
    * - ``booster_n``
      - 39.06 x 31.68
-     - 37.66 x 35.40
+     - 37.66 x 35.50
      - 1,237
-     - 1,333
+     - 1,337
    * - ``booster_p``
      - 39.23 x 40.87
-     - 37.83 x 43.71
+     - 37.83 x 43.81
      - 1,603
-     - 1,654
+     - 1,657
    * - ``cmfb``
      - 131.98 x 25.37
-     - 130.58 x 27.23
+     - 130.58 x 27.32
      - 3,348
-     - 3,555
+     - 3,568
    * - ``ota_core``
      - 155.89 x 177.18
-     - 151.69 x 201.21
+     - 151.69 x 201.90
      - 27,621
-     - 30,522
+     - 30,626
    * - ``ota``
      - 165.69 x 218.49
-     - 160.09 x 250.31
+     - 160.09 x 251.30
      - 36,201
-     - 40,071
+     - 40,230
 
 The blocks grow by 3 to 11 %. Each is narrower, because vdd and vss no
 longer take a trunk at the left side, and taller by the bands, which hold
@@ -1141,11 +1144,18 @@ piece of each supply farthest from the voltage of its pin, over every
 instance of the block (``src/tulka/checks/drops.py``). The last column is
 the part of that drop in its device's own contacts, from the terminal to
 the wire it is most strongly joined to. wrnodev writes six significant
-digits, so a drop on vdd is read to 10 uV.
+digits, so a drop on vdd is read to 10 uV. Each state is then solved once
+more alone, from the node voltages of its first run as nodesets of the
+integrator's nodes, and its figures come from that second run. ngspice
+finds a hard operating point by its transient op, whose result is not yet
+a DC solution: on the extracted integrator (``doc/integrator.rst``,
+Section 9) the zero state found that way drew 276.0 uA from vdd, and
+229.2 uA solved again. A state that needs the transient op in its second
+run fails.
 
 Table 9 gives the runs of 2026-12-21 on the extraction of each layout. The
-smaller blocks ran warm with ngspice's default solver, ``ota_core`` as well,
-and ``ota`` cold under KLU, as ``make supply-drops`` runs them.
+smaller blocks and ``ota_core`` ran warm with ngspice's default solver, and
+``ota`` cold under KLU, as ``make supply-drops`` runs them.
 
 .. list-table:: Table 9. Worst supply drop at tt, 27 C, 1.4 V, limit 1 mV
    :header-rows: 1
@@ -1160,71 +1170,71 @@ and ``ota`` cold under KLU, as ``make supply-drops`` runs them.
    * - ``booster_n``
      - vdd
      - -0.25
-     - -0.23
-     - -0.23
+     - -0.22
+     - -0.22
      - source of the PMOS load (1 finger, 1 uA)
    * -
      - vss
      - +0.102
      - +0.076
      - +0.076
-     - a source of M3
+     - a source of the follower's sink
    * - ``booster_p``
      - vdd
      - -0.55
      - -0.36
-     - -0.35
+     - -0.36
      - a source of the PMOS sources
    * -
      - vss
      - +0.263
-     - +0.118
-     - +0.116
+     - +0.108
+     - +0.108
      - a source of the tail
    * - ``cmfb``
      - vdd
      - -1.42
      - -0.44
      - -0.36
-     - a source of the PMOS diodes
+     - a source of the diode that the folding sources mirror
    * -
      - vss
      - +0.982
-     - +0.151
+     - +0.165
      - +0.076
-     - a source of a tail
+     - a source of the extra sink
    * - ``ota_core``
      - vdd
      - -13.50
      - -0.43
-     - -0.35
-     - a source of a ``booster_p``'s PMOS sources
+     - -0.32
+     - a source of the folding sources
    * -
      - vss
      - +3.172
-     - +0.188
-     - +0.073
-     - a source of the tail
+     - +0.178
+     - +0.072
+     - a source of a 2.655 / 2 um sink of a booster or of the bias
    * - ``ota``
      - vdd
      - -17.19
-     - OTA_VDD
-     - OTA_VDD_OWN
-     - OTA_VDD_PIECE
+     - -0.49
+     - -0.36
+     - a source of the CMFB's diode
    * -
      - vss
      - +4.900
-     - OTA_VSS
-     - OTA_VSS_OWN
-     - OTA_VSS_PIECE
+     - +0.239
+     - +0.072
+     - a source of a 2.655 / 2 um sink of a booster or of the bias
 
 Every supply of every block now lies within its 1 mV. Before the straps
 the whole current of ``ota`` ran up a 0.34 um met2 trunk to the folding
 sources, 17.2 mV on vdd, and the ``cmfb`` missed its limit on its own. Now
 the devices' own contacts take most of what is left: a PMOS source finger
-of the kit's model reads about 200 Ohm from its terminal to the metal above
-it, so that 1.6 to 2 uA per finger drop 0.35 mV there, and the straps add
-0.01 to 0.11 mV.
+reads 170 to 200 Ohm from its terminal to the metal above it in the kit's
+extraction, so that 1.6 to 2 uA per finger drop 0.32 to 0.36 mV there, and
+the straps add up to 0.17 mV (vss of ``ota``).
 
 8.2 Hand calculation
 --------------------
@@ -1232,13 +1242,14 @@ it, so that 1.6 to 2 uA per finger drop 0.35 mV there, and the straps add
 ``tests/test_supply_drop.py`` holds the extraction and the drop reading of
 one strap against its sheet resistance times its length over its width,
 times its current. The vdd spine of ``booster_n`` is 1.6 um wide and runs
-12.82 um from the centre of its pin to the centre of its first band, which
-gives 0.029 x 12.82 / 1.6 = 0.2324 Ohm. ``signoff extract`` gives one
-resistor of 0.2329 Ohm from the pin to the next piece. With 3 mA drawn
+12.92 um from the centre of its pin to the centre of its first band, which
+gives 0.029 x 12.92 / 1.6 = 0.2342 Ohm. ``signoff extract`` gives one
+resistor of 0.2347 Ohm from the pin to the next piece. With 3 mA drawn
 through the native follower from vdd (its gate pulled up, its output sunk
 by an ideal source), that piece reads 0.70 mV below the pin against
-0.697 mV by hand, within the 10 uV that wrnodev resolves at 1.4 V. The test
-holds both within 5 % and 3 %.
+0.703 mV by hand, within the 10 uV that wrnodev resolves at 1.4 V (test
+run of 2026-12-21 on the layout of commit 53a7e10). The test holds the
+resistance within 5 % and the drop within 3 %.
 
 8.3 Operating point on the extracted OTA
 ----------------------------------------
@@ -1256,14 +1267,21 @@ The same runs give the integrator's operating point with the extracted
      - Schematic
    * - supply current (uA)
      - 225.08
-     - OTA_IDD
-     - SCH_IDD
+     - 229.16
+     - 229.40
    * - offset (mV, input that nulls the output)
      - 0.041
-     - OTA_VOS
-     - SCH_VOS
+     - 0.035
+     - 0.000
    * - output common mode (V)
      - 0.7514
-     - OTA_VCM
-     - SCH_VCM
+     - 0.7941
+     - 0.7931
+
+The schematic column is the same deck on the schematic integrator, run the
+same day. With its supplies on the signal tracks the extracted OTA drew
+4.3 uA less than its schematic and its outputs sat 42 mV below the
+schematic's; with the straps it draws 0.24 uA less and its outputs sit
+1 mV from the schematic's. The offset is that of the layout's wiring alone,
+because no mismatch is drawn at the nominal point.
 
