@@ -27,18 +27,14 @@ HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
 
 
-def load(name: str, path: pathlib.Path):
-    if name in sys.modules:
-        return sys.modules[name]
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
-
-
-run_deck = load("run_deck", HERE / "run_deck.py")
-surgery = load("surgery", ROOT / "src" / "tulka" / "checks" / "surgery.py")
+if "run_deck" in sys.modules:
+    run_deck = sys.modules["run_deck"]
+else:
+    spec = importlib.util.spec_from_file_location("run_deck", HERE / "run_deck.py")
+    run_deck = importlib.util.module_from_spec(spec)
+    sys.modules["run_deck"] = run_deck
+    spec.loader.exec_module(run_deck)
+surgery = run_deck.load("surgery", ROOT / "src" / "tulka" / "checks" / "surgery.py")
 
 CELL = "integrator"
 PORTS = "vinp vinn voutp voutn vrefp vrefn vocm up dn rz ibias vdd vss"

@@ -38,6 +38,7 @@ and runs on. Such a run stops the bench at once with the node named, and no
 further aid is tried, because the name is wrong in every run.
 """
 
+import importlib.util
 import math
 import os
 import pathlib
@@ -46,6 +47,21 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def load(name: str, path: pathlib.Path):
+    """A module of the project's standard-library code by its path, because this script runs under the
+    system python3, where tulka cannot be imported."""
+    if name in sys.modules:
+        return sys.modules[name]
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+drops = load("drops", ROOT / "src" / "tulka" / "checks" / "drops.py")
 
 AIDS = (
     "",
@@ -83,7 +99,6 @@ def inline(text: str) -> str:
 CONTROL = re.compile(r"(?ims)^\.control\s*$.*?^\.endc\s*$")
 NODESET = re.compile(r"(?im)^\.nodeset\b(.*)\n((?:\+.*\n)*)")
 ENTRY = re.compile(r"(v\([^()\s]+\))\s*=\s*(\{[^{}]*\}|[^\s{}]+)", re.I)
-NODE = re.compile(r"^\.ic\s+(v\([^()\s]+\))\s*=\s*(\S+)$", re.I)
 STARTS = "warm.ic"
 COLD = ".option noopiter"
 
@@ -132,19 +147,11 @@ def nodesets(path: pathlib.Path, nodes: re.Pattern) -> dict[str, str]:
     """The voltages that wrnodev wrote of the nodes chosen; a line that is not a node voltage fails."""
     if not path.is_file():
         raise BenchError(f"ngspice wrote no {path}")
-    starts = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        match = NODE.match(line)
-        try:
-            if not match or not math.isfinite(float(match.group(2))):
-                raise ValueError
-        except ValueError:
-            raise BenchError(f"{path}:{number} is no node voltage: {line}") from None
-        if nodes.match(match.group(1)):
-            starts[match.group(1).lower()] = match.group(2)
+    try:
+        voltages = drops.read_nodes(path)
+    except drops.DropError as error:
+        raise BenchError(str(error)) from None
+    starts = {f"v({name})": repr(value) for name, value in voltages.items() if nodes.match(f"v({name})")}
     if not starts:
         raise BenchError(f"{path} holds none of the nodes to preset")
     return starts

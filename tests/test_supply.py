@@ -7,20 +7,11 @@ from dataclasses import dataclass
 
 import pytest
 
-from conftest import ROOT
+from test_blocks import NETWORK, SIZING, drawn
 from tulka import tech
-from tulka.blocks import DRAWN, BoosterN, Integrator, Network, OtaCore, load, load_network, supply
-from tulka.blocks.compose import JOG_PAD, JOG_PITCH, TRACK_WIDTH, Composed, Planner, Slot
+from tulka.blocks import DRAWN, BoosterN, Network, OtaCore, supply
+from tulka.blocks.compose import JOG_PAD, Composed, Planner, Slot
 from tulka.primitives import MosRow
-
-SIZING = (ROOT / "build" / "sizing" / "ota.json").read_text()
-NETWORK = (ROOT / "build" / "sizing" / "network.json").read_text()
-
-
-def drawn(name: str) -> Composed:
-    if name == "integrator":
-        return Integrator(SIZING, NETWORK)
-    return Network(NETWORK) if name == "network" else DRAWN[name](SIZING)
 
 
 @pytest.fixture(scope="module", params=sorted(DRAWN) + ["network", "integrator"])
