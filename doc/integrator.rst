@@ -1021,3 +1021,35 @@ found its zero state by ngspice's transient op and read 276.0 uA there.
 With the straps the extracted integrator draws 0.25 uA less than its
 schematic, and its outputs sit 0.9 mV from the schematic's, where before
 they sat 42 mV low and the supply current 4.4 uA low.
+
+9.3 CI runs
+-----------
+
+Table 15 gives the clean-clone CI runs of this landing, as ``time bash
+.ci/run`` with an empty HOME and ``../shared`` beside the clone. CI still
+judges every row on the schematic and builds, checks and signs off the
+strapped blocks; the supply drops run outside CI. The plan's Table 11 gives
+90 core-minutes on the schematic.
+
+.. list-table:: Table 15. CI runs of the supply straps' landing
+   :header-rows: 1
+   :widths: 30 14 14 18 14 10
+
+   * - Run
+     - Commit
+     - Wall
+     - Core-minutes (user + system)
+     - Front-end spec check
+     - Faults
+   * - 8 cores
+     - 8763dee
+     - 9 min 6 s
+     - 38.1 (36.4 + 1.7)
+     - 184 s
+     - 84 s
+   * - pinned to 2 cores (``taskset -c 0,1``)
+     - 8763dee
+     - 20 min 52 s
+     - 36.6 (35.0 + 1.6)
+     - 668 s
+     - 126 s
