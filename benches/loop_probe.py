@@ -8,7 +8,7 @@
     python3 benches/loop_probe.py loop      unity-gain frequency and the phase margins
 
 The flat copy of the integrator has the gate terminals on each broken net
-moved to a net of their own (netlist surgery, src/tulka/checks/surgery.py),
+moved to a net of their own (netlist surgery, src/tulka/netlist/surgery.py),
 and a Tian probe sits between the two: a voltage source from the gate side to
 the driving side and a current source into the gate side. Each loop takes one
 run with the voltage injected and one with the current, and its gain is
@@ -34,7 +34,7 @@ else:
     run_deck = importlib.util.module_from_spec(spec)
     sys.modules["run_deck"] = run_deck
     spec.loader.exec_module(run_deck)
-surgery = run_deck.load("surgery", ROOT / "src" / "tulka" / "checks" / "surgery.py")
+surgery = run_deck.load("surgery", ROOT / "src" / "tulka" / "netlist" / "surgery.py")
 
 CELL = "integrator"
 PORTS = "vinp vinn voutp voutn vrefp vrefn vocm up dn rz ibias vdd vss"

@@ -27,7 +27,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "src"))
 
 from tulka.blocks import Integrator, load, load_network  # noqa: E402
-from tulka.checks import surgery  # noqa: E402
+from tulka.netlist import surgery  # noqa: E402
 from tulka.decks import Corner, bench_module, run  # noqa: E402
 
 FIGURES = ("level_plus_ua", "level_minus_ua", "mismatch_pct", "raw_mismatch_pct", "inl_pct", "zero_na")

@@ -162,7 +162,7 @@ being the servo's differential input.
 
 The ``loop`` and ``dcgain`` benches (``benches/loop_probe.py``) flatten the
 integrator and move the gate terminals on each labelled net to a probe node
-(``src/tulka/checks/surgery.py``). A gate tied to its own drain on the net
+(``src/tulka/netlist/surgery.py``). A gate tied to its own drain on the net
 keeps its place, so at cmfb_ctl only the PMOS source gates move and the CMFB
 diode load stays a diode. After R+C extraction the gates of a net sit on its
 pieces, behind wiring resistors, so every gate on the net or on a net joined

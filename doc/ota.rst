@@ -264,7 +264,7 @@ operating point. The OTA is read from any netlist that defines the
 subcircuit ``ota`` with its ports in the order of ``ota_core`` plus
 ``vocm``. By default this is the merged schematic of the sizing, and
 ``make ota-extracted`` gives it the flat netlist of ``signoff extract``.
-Both go through the netlist surgery of ``src/tulka/checks/surgery.py``: the
+Both go through the netlist surgery of ``src/tulka/netlist/surgery.py``: the
 OTA is flattened, and every gate on ``cmfb_ctl``, xp, xn, yp and yn, or on a
 piece of these nets, is moved to a net of its own. Diode-connected devices
 keep their gates, so the CMFB diode stays on ``cmfb_ctl``.

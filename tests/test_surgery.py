@@ -9,7 +9,7 @@ import pytest
 
 from conftest import CASES, ROOT, printed, run_ngspice
 
-MODULE = ROOT / "src" / "tulka" / "checks" / "surgery.py"
+MODULE = ROOT / "src" / "tulka" / "netlist" / "surgery.py"
 SURGERY = CASES / "surgery"
 
 # loaded by path as the loop-probe bench does, so the package and klayout stay out

@@ -118,7 +118,8 @@ A block is a `Composed` dataclass (`src/tulka/blocks/compose.py`) that names its
 | `src/tulka/layout.py` | boxes, contact arrays, pins, GDS writer |
 | `src/tulka/primitives/` | transistor rows, mirror, pair, row group, guard rings, resistor array, tiling |
 | `src/tulka/views/` | LEF writer, layout pictures |
-| `src/tulka/checks/` | guard-ring and end-dummy checks (KLayout Python), netlist surgery of the loop probe, supply drops of an extracted operating point |
+| `src/tulka/checks/` | guard-ring and end-dummy checks (KLayout Python), supply drops of an extracted operating point |
+| `src/tulka/netlist/` | SPICE parser and the loop probe's netlist surgery (standard library only), reduction of an extracted netlist |
 | `src/tulka/roundtrip.py` | parameter draws of the round-trip sheets |
 | `src/tulka/sizing/` | table sweep driver, table reader, figures, OTA and network sizing |
 | `src/tulka/routing.py` | checked trunks and via stacks between named nets |
