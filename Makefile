@@ -8,7 +8,7 @@ PY      := PYTHONPATH=src $(VENV)/bin/python
 CONFIGS := primitives frontend
 WORKERS ?= $(shell nproc)
 
-.PHONY: all deps views lef pictures tables sizing schematics ota-bench ota-extracted network-extracted integrator-layout supply-drops plots gradient mc500 signoff test check-layout clean
+.PHONY: all deps views lef pictures tables sizing schematics ota-bench ota-extracted network-extracted integrator-layout supply-drops reduced reduced-pex plots gradient mc500 signoff test check-layout clean
 
 all: signoff
 
@@ -130,6 +130,28 @@ supply-drops: views $(TRIAL)
 	  $(PY) benches/supply_drop.py --cell $$cell --cold --extracted build/extracted/$$cell.spice \
 	    --out build/supply_drop/$$cell || status=1; \
 	done; exit $$status
+
+# the benches' netlists: signoff extract, the schematic's DC terminal currents at tt and the reduction of
+# each cell, outside CI
+REDUCED := ota network integrator
+
+reduced: views $(TRIAL)
+	signoff extract $(TRIAL) $(REDUCED)
+	$(PY) benches/terminal_currents.py --cells $(REDUCED) --out build/reduced
+	@for cell in $(REDUCED); do \
+	  $(PY) -m tulka.netlist $$cell --extracted build/extracted/$$cell.spice \
+	    --currents build/reduced/$$cell.currents.json --out build/reduced/$$cell.spice || exit 1; \
+	done
+
+# the command's own check of a reduced netlist: the OTA's as its extracted, outside CI
+REDUCED_TRIAL := build/reduced_ota.toml
+
+$(REDUCED_TRIAL): signoff/frontend.toml
+	mkdir -p build
+	sed -e '/^name       = "ota"$$/a extracted  = "build/reduced/ota.spice"' signoff/frontend.toml > $@
+
+reduced-pex: reduced $(REDUCED_TRIAL)
+	signoff run $(REDUCED_TRIAL) --only pex
 
 # figures of doc/device_tables.rst, committed with their generator
 plots: $(TABLES)

@@ -69,6 +69,7 @@ class Flat:
     ports: list[str]
     devices: list[Element] = field(default_factory=list)
     params: list[str] = field(default_factory=list)
+    origins: dict[str, str] = field(default_factory=dict)
 
     @property
     def nets(self) -> set[str]:
@@ -321,6 +322,7 @@ def flatten(netlist: Netlist, top: str) -> Flat:
             flat.devices.append(Element(element.number, name, nodes, rest, element.expression))
 
     expand(cell, (), {port: port for port in cell.ports}, [top])
+    flat.origins = devices
     return flat
 
 
