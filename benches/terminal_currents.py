@@ -53,7 +53,8 @@ def deck(flat: surgery.Flat) -> str:
              f"xdut {PORTS} {TOP}", ".control", "set noaskquit"]
     for state, (up, down, zero) in STATES.items():
         lines += [f"alterparam su={up}", f"alterparam sd={down}", f"alterparam sz={zero}", "reset", "op",
-                  f"wrnodev {state}.ic"]
+                  f"wrnodev {state}.ic", "let supply = -i(vdd)", f'echo "idd_{state} = $&supply"',
+                  "let reference = -i(vrp)", f'echo "irefp_{state} = $&reference"']
         for number, device in enumerate(flat.devices):
             vector = probe(device)
             if vector:
@@ -62,8 +63,8 @@ def deck(flat: surgery.Flat) -> str:
     return "\n".join(lines)
 
 
-def simulate(flat: surgery.Flat, folder: pathlib.Path) -> dict[str, dict[str, list[float]]]:
-    """Per device and state, the current into each terminal (A)."""
+def simulate(flat: surgery.Flat, folder: pathlib.Path) -> tuple[dict[str, dict[str, list[float]]], dict]:
+    """Per device and state, the current into each terminal (A), and the currents of vdd and vrefp."""
     cells = flat.spice(TOP)
     header, netlist = prepare_files(cells, folder, Corner())
     text = run_deck.compose(deck(flat), header, netlist)
@@ -73,7 +74,12 @@ def simulate(flat: surgery.Flat, folder: pathlib.Path) -> dict[str, dict[str, li
         raise CurrentError(f"ngspice reported {found[0]}; see {folder / 'currents.log'}")
     values = run_deck.figures(output)
     result: dict[str, dict[str, list[float]]] = {device.name: {} for device in flat.devices}
+    sources = {}
     for state in STATES:
+        try:
+            sources[state] = {"idd": values[f"idd_{state}"], "irefp": values[f"irefp_{state}"]}
+        except KeyError as error:
+            raise CurrentError(f"ngspice printed no {error.args[0]}") from None
         nodes = drops.read_nodes(folder / f"{state}.ic")
 
         def voltage(net: str) -> float:
@@ -97,7 +103,7 @@ def simulate(flat: surgery.Flat, folder: pathlib.Path) -> dict[str, dict[str, li
                 else:
                     flows[first], flows[second] = -current, current
             result[device.name][state] = flows
-    return result
+    return result, sources
 
 
 def instance(schematic: surgery.Netlist, cell: str) -> tuple[str, dict[str, str]]:
@@ -146,10 +152,10 @@ def main(argv: list[str] | None = None) -> int:
     try:
         schematic = surgery.parse(args.schematic.read_text())
         flat = surgery.flatten(schematic, TOP)
-        currents = simulate(flat, (args.out / "currents").resolve())
+        currents, sources = simulate(flat, (args.out / "currents").resolve())
         for cell in args.cells:
             record = {"generated": f"by benches/terminal_currents.py from {args.schematic}",
-                      "corner": "tt typical 27 1.4", "states": list(STATES),
+                      "corner": "tt typical 27 1.4", "states": list(STATES), "sources": sources,
                       "devices": cell_currents(flat, schematic, cell, currents)}
             (args.out / f"{cell}.currents.json").write_text(json.dumps(record, indent=1) + "\n")
             total = sum(abs(flow) for device in record["devices"] for flow in device["currents"]["zero"]) / 2
