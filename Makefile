@@ -153,6 +153,13 @@ $(REDUCED_TRIAL): signoff/frontend.toml
 reduced-pex: reduced $(REDUCED_TRIAL)
 	signoff run $(REDUCED_TRIAL) --only pex
 
+# the trial configuration with the reduced integrator as its extracted, for the benches' runs outside CI
+REDUCED_INTEGRATOR := build/reduced_integrator.toml
+
+$(REDUCED_INTEGRATOR): $(TRIAL)
+	sed -e '/^schematic  = "build\/spice\/integrator_drawn.spice"$$/a extracted  = "build/reduced/integrator.spice"' \
+	  $(TRIAL) > $@
+
 # figures of doc/device_tables.rst, committed with their generator
 plots: $(TABLES)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[plot]'

@@ -159,7 +159,7 @@ def main(argv: list[str] | None = None) -> int:
                       "devices": cell_currents(flat, schematic, cell, currents)}
             (args.out / f"{cell}.currents.json").write_text(json.dumps(record, indent=1) + "\n")
             total = sum(abs(flow) for device in record["devices"] for flow in device["currents"]["zero"]) / 2
-            print(f"{cell}: {len(record['devices'])} devices, {1e6 * total:.2f} uA through their terminals "
+            print(f"{cell}: {len(record['devices'])} devices, {1e6 * total:.2f} uA summed over their fingers "
                   f"in the zero state")
     except (CurrentError, surgery.SurgeryError, run_deck.BenchError, drops.DropError, OSError) as error:
         print(f"terminal_currents.py: {error}", file=sys.stderr)

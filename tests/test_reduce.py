@@ -239,3 +239,10 @@ def test_the_written_netlist_says_it_is_generated_and_reads_back(tmp_path):
     again = reduction.read(text, "chain")
     assert again.wires == {("a", "a__t"): pytest.approx(1 / 60, rel=1e-5)}
     assert "every net within it" in out.with_suffix(".report").read_text()
+
+
+def test_joined_pieces_keep_the_labelled_name_that_benches_read():
+    labelled = circuit("labelled")
+    flows = {"xm1": [1e-6, 0, -1e-6, 0], "xm2": [1e-6, 0, -1e-6, 0]}
+    result = reduction.reduce(labelled, currents(labelled, flows), rho=1e9)
+    assert [(device.name, device.count, device.nodes[0]) for device in result.circuit.devices] == [("xm1", 2, "out")]

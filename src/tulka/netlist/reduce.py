@@ -153,7 +153,8 @@ def read(text: str, cell: str) -> Circuit:
 # ------------------------------------------------------------------------------
 
 class Joins:
-    """Union of nodes, the first one named staying the representative."""
+    """Union of nodes. The first one named stays the representative, unless only the other is labelled (a
+    name without '__'), because benches read and break nets by their labelled nodes."""
 
     def __init__(self):
         self.parent: dict[str, str] = {}
@@ -169,6 +170,8 @@ class Joins:
     def join(self, keep: str, other: str) -> None:
         keep, other = self.find(keep), self.find(other)
         if keep != other:
+            if "__" in keep and "__" not in other:
+                keep, other = other, keep
             self.parent[other] = keep
 
 
