@@ -15,10 +15,17 @@ run with the voltage injected and one with the current, and its gain is
 T = (Tv Ti - 1) / (Tv + Ti + 2) with Tv = -v(drive) / v(gate) and
 Ti = i / (1 - i), i being the current through the voltage source. The DAC is
 held in the zero state and the servo of benches/harness.sp holds the outputs.
+
+On an extracted integrator every sweep spans only the decades around its own
+crossings, which benches/windows.json gives from the schematic over the 45
+corner points, widened by CROSSING_MARGIN and rounded out to whole decades.
+Each such sweep must end with its loop gain below 0 dB, or the last crossing
+could lie above it, and the gain is read at 1 kHz alone.
 """
 
 import importlib.util
-import os
+import json
+import math
 import pathlib
 import re
 import sys
@@ -44,6 +51,13 @@ PORTS = "vinp vinn voutp voutn vrefp vrefn vocm up dn rz ibias vdd vss"
 DIFFERENTIAL = ("vxp", "vxn")
 SINGLE = {"cm": "cmfb_ctl", "booster_xp": "xp", "booster_xn": "xn", "booster_yp": "yp", "booster_yn": "yn"}
 SWEEP = "dec 20 10k 10g"
+GAIN_SWEEP = "lin 3 900 1.1k"
+SHORT_GAIN_SWEEP = "lin 1 1k 1k"
+CROSSING_MARGIN = 3.0
+
+# the crossings that each short sweep must span, as benches/windows.json names them
+CROSSINGS = {"paired": ("ugbw", "cross_diff", "cross_cm"),
+             **{name: (f"cross_{name}",) for name in SINGLE if name != "cm"}}
 
 
 class ProbeError(Exception):
@@ -117,11 +131,20 @@ class Runs:
         return f"ac{self.count}"
 
 
-def margin(runs: Runs, name: str, vparam: str, iparam: str, gate: str, drive: str, current: str) -> list[str]:
+def edge(name: str, vector: str) -> list[str]:
+    """The loop gain at the top of a short sweep, which must lie below 0 dB."""
+    return [f"let edge_top = length({vector}) - 1", f"let edge_db = vdb({vector})[edge_top]",
+            f'echo "edge_{name}_db = $&edge_db"']
+
+
+def margin(runs: Runs, name: str, vparam: str, iparam: str, gate: str, drive: str, current: str,
+           sweep: str | None = None) -> list[str]:
     """Two runs of one probe, and the phase margin at the loop's last unity crossing."""
-    lines = [f"alterparam {vparam}=1", runs.ac(), f"let tv = -({drive}) / ({gate})"]
+    ac = runs.ac(sweep) if sweep else runs.ac()
+    lines = [f"alterparam {vparam}=1", ac, f"let tv = -({drive}) / ({gate})"]
     voltage = runs.plot
-    lines += [f"alterparam {vparam}=0", f"alterparam {iparam}=1", runs.ac(),
+    ac = runs.ac(sweep) if sweep else runs.ac()
+    lines += [f"alterparam {vparam}=0", f"alterparam {iparam}=1", ac,
               f"let iy = {current}", "let ti = iy / (1 - iy)",
               f"let t = ({voltage}.tv * ti - 1) / ({voltage}.tv + ti + 2)",
               "let lag = cph(t)",
@@ -129,30 +152,37 @@ def margin(runs: Runs, name: str, vparam: str, iparam: str, gate: str, drive: st
               f"meas ac phase_{name} find lag at=cross_{name}",
               f"let pm_{name}_deg = 180 + phase_{name} * 180 / pi",
               f"echo \"pm_{name}_deg = $&pm_{name}_deg\"",
+              *(edge(name, "t") if sweep else []),
               f"alterparam {iparam}=0"]
     return lines
 
 
-def dcgain_control(runs: Runs) -> str:
-    return "\n".join([
-        "alterparam vd=1", runs.ac("lin 3 900 1.1k"),
-        "let gain = (v(voutp) - v(voutn)) / (v(g_vxp) - v(g_vxn))",
-        "meas ac gain_db find vdb(gain) at=1k",
-        "echo \"gain_db = $&gain_db\""])
+def dcgain_control(runs: Runs, short: bool = False) -> str:
+    lines = ["alterparam vd=1", runs.ac(SHORT_GAIN_SWEEP if short else GAIN_SWEEP),
+             "let gain = (v(voutp) - v(voutn)) / (v(g_vxp) - v(g_vxn))"]
+    # a sweep of one point holds nothing for meas to interpolate
+    if short:
+        lines += ["let gain_db = vdb(gain)[0]"]
+    else:
+        lines += ["meas ac gain_db find vdb(gain) at=1k"]
+    return "\n".join(lines + ["echo \"gain_db = $&gain_db\""])
 
 
-def paired(runs: Runs) -> str:
+def paired(runs: Runs, sweep: str | None = None) -> str:
     """The differential and the common-mode probe inject together, because a
     symmetric circuit keeps the two modes apart."""
-    lines = ["alterparam vd=1", "alterparam v_cm=1", runs.ac(),
+    ac = runs.ac(sweep) if sweep else runs.ac()
+    lines = ["alterparam vd=1", "alterparam v_cm=1", ac,
              "let gain = (v(voutp) - v(voutn)) / (v(g_vxp) - v(g_vxn))",
              "let tv = -(v(d_vxp) - v(d_vxn)) / (v(g_vxp) - v(g_vxn))",
              "let tv_cm = -v(d_cmfb_ctl) / v(g_cmfb_ctl)",
              "meas ac ugbw find frequency when vdb(gain)=0 fall=LAST",
              "let ugbw_mhz = ugbw / 1e6",
-             "echo \"ugbw_mhz = $&ugbw_mhz\""]
+             "echo \"ugbw_mhz = $&ugbw_mhz\"",
+             *(edge("ugbw", "gain") if sweep else [])]
     voltage = runs.plot
-    lines += ["alterparam vd=0", "alterparam v_cm=0", "alterparam id=1", "alterparam i_cm=1", runs.ac()]
+    ac = runs.ac(sweep) if sweep else runs.ac()
+    lines += ["alterparam vd=0", "alterparam v_cm=0", "alterparam id=1", "alterparam i_cm=1", ac]
     for name, current, tv in (("diff", "i(vpp) - i(vpn)", "tv"), ("cm", "i(vp_cm)", "tv_cm")):
         lines += [f"let iy = {current}", "let ti = iy / (1 - iy)",
                   f"let t = ({voltage}.{tv} * ti - 1) / ({voltage}.{tv} + ti + 2)",
@@ -160,28 +190,55 @@ def paired(runs: Runs) -> str:
                   f"meas ac cross_{name} find frequency when vdb(t)=0 fall=LAST",
                   f"meas ac phase_{name} find lag at=cross_{name}",
                   f"let pm_{name}_deg = 180 + phase_{name} * 180 / pi",
-                  f"echo \"pm_{name}_deg = $&pm_{name}_deg\""]
+                  f"echo \"pm_{name}_deg = $&pm_{name}_deg\"",
+                  *(edge(name, "t") if sweep else [])]
     lines += ["alterparam id=0", "alterparam i_cm=0"]
     return "\n".join(lines)
 
 
-def loop_control(runs: Runs) -> str:
-    lines = [paired(runs)]
+def loop_control(runs: Runs, sweeps: dict[str, str] | None = None) -> str:
+    sweeps = sweeps or {}
+    lines = [paired(runs, sweeps.get("paired"))]
     for name, label in SINGLE.items():
         if name != "cm":
-            lines += margin(runs, name, f"v_{name}", f"i_{name}", f"v(g_{label})", f"v(d_{label})", f"i(vp_{name})")
+            lines += margin(runs, name, f"v_{name}", f"i_{name}", f"v(g_{label})", f"v(d_{label})", f"i(vp_{name})",
+                            sweeps.get(name))
     return "\n".join(lines)
+
+
+def short_sweeps(path: pathlib.Path | None = None) -> dict[str, str]:
+    """Each probe's short sweep: its crossings' range over the schematic's corner points, widened by
+    CROSSING_MARGIN on both sides and rounded out to whole decades."""
+    path = path or run_deck.WINDOWS
+    if not path.is_file():
+        raise ProbeError(f"no window file {path}")
+    try:
+        ranges = json.loads(path.read_text())["crossings_hz"]
+        found = {probe: [(float(ranges[name][0]), float(ranges[name][1])) for name in names]
+                 for probe, names in CROSSINGS.items()}
+    except (ValueError, KeyError, TypeError, IndexError) as error:
+        raise ProbeError(f"{path} is not read: {error!r}") from None
+    sweeps = {}
+    for probe, spans in found.items():
+        least, greatest = min(span[0] for span in spans), max(span[1] for span in spans)
+        if not (math.isfinite(least) and math.isfinite(greatest) and 0 < least <= greatest):
+            raise ProbeError(f"{path}: the crossings of the {probe} probe span {least} to {greatest} Hz")
+        start = math.floor(math.log10(least / CROSSING_MARGIN))
+        stop = math.ceil(math.log10(greatest * CROSSING_MARGIN))
+        sweeps[probe] = f"dec 20 1e{start} 1e{stop}"
+    return sweeps
 
 
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
-def bench(mode: str, netlist: str) -> tuple[str, str]:
-    """The flat netlist and the deck of one mode."""
+def bench(mode: str, netlist: str, short: bool = False) -> tuple[str, str]:
+    """The flat netlist and the deck of one mode, in its short extracted form with short."""
     parameters, probes = differential_probe()
     if mode == "dcgain":
-        return broken(netlist, DIFFERENTIAL), deck(DIFFERENTIAL, dcgain_control(Runs()), parameters, probes)
+        return (broken(netlist, DIFFERENTIAL),
+                deck(DIFFERENTIAL, dcgain_control(Runs(), short), parameters, probes))
     if mode != "loop":
         raise ProbeError(f"unknown mode {mode}; dcgain or loop")
     labels = DIFFERENTIAL + tuple(SINGLE.values())
@@ -189,10 +246,31 @@ def bench(mode: str, netlist: str) -> tuple[str, str]:
         more_parameters, more_probes = single_probe(name, label)
         parameters += more_parameters
         probes += more_probes
-    return broken(netlist, labels), deck(labels, loop_control(Runs()), parameters, probes)
+    sweeps = short_sweeps() if short else None
+    return broken(netlist, labels), deck(labels, loop_control(Runs(), sweeps), parameters, probes)
 
 
-def finish(mode: str, values: dict[str, float]) -> dict[str, float]:
+def probes(mode: str) -> dict[str, str]:
+    """The window readings of the probe deck: a broken net is read on its driving side, a port of the
+    probed subcircuit."""
+    labels = DIFFERENTIAL if mode == "dcgain" else DIFFERENTIAL + tuple(SINGLE.values())
+    return {name: re.sub(r"v\(xdut\.(\w+)\)", lambda match: f"v(d_{match.group(1)})" if match.group(1) in labels
+                         else match.group(0), expression)
+            for name, expression in run_deck.LABELLED.items()}
+
+
+def finish(mode: str, values: dict[str, float], short: bool = False) -> dict[str, float]:
+    """The least booster margin; in a short form every sweep's top below 0 dB, its readings then
+    dropped."""
+    if short and mode == "loop":
+        for name in ("ugbw", "diff", "cm", *(name for name in SINGLE if name.startswith("booster"))):
+            key = f"edge_{name}_db"
+            if key not in values:
+                raise ProbeError(f"the short sweep of {name} printed no {key}")
+            if not values[key] < 0:
+                raise ProbeError(f"the loop gain of {name} is {values[key]:.3g} dB at the top of its short "
+                                 f"sweep, so its last crossing may lie above it")
+    values = {figure: value for figure, value in values.items() if not figure.startswith("edge_")}
     if mode == "loop":
         boosters = [values[f"pm_{name}_deg"] for name in SINGLE if name.startswith("booster")]
         values["pm_booster_deg"] = min(boosters)
@@ -205,13 +283,16 @@ EXPECT = {"dcgain": ("gain_db",),
 
 
 def measure(mode: str, header: pathlib.Path, netlist: pathlib.Path, folder: pathlib.Path) -> dict[str, float]:
-    flat, text = bench(mode, netlist.read_text())
+    text = netlist.read_text()
+    extracted = run_deck.extracted(text)
+    flat, deck_text = bench(mode, text, short=extracted)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "probe_cells.spice").write_text(flat)
-    # the loop's ten analyses, all in the zero state, start from its first operating point
-    values = run_deck.simulate(text, header, folder / "probe_cells.spice", folder, EXPECT[mode], name=mode,
-                               warm=run_deck.EVERY if mode == "loop" else None)
-    return finish(mode, values)
+    # the schematic loop's ten analyses, all in the zero state, start from its first operating point
+    warm = run_deck.EVERY if mode == "loop" and not extracted else None
+    values = run_deck.simulate(deck_text, header, folder / "probe_cells.spice", folder, EXPECT[mode], name=mode,
+                               warm=warm, extracted=extracted, probes=probes(mode))
+    return finish(mode, values, short=extracted)
 
 
 def main(argv: list[str]) -> int:

@@ -36,9 +36,24 @@ and -40 C, where its probe nets are outside the OTA's names.
 ngspice drops a .nodeset or .ic on a node that does not exist with a warning
 and runs on. Such a run stops the bench at once with the node named, and no
 further aid is tried, because the name is wrong in every run.
+
+An extracted integrator (flat, its devices and wiring in one subcircuit) runs
+cold under KLU, with the harness's and the deck's own nodesets alone and with
+ngspice's direct Newton attempt, which the extracted OTA needed. Under KLU a
+nodeset on a node that only sources touch stops the run, and a nodeset of
+every node saves nothing on an extracted netlist. ngspice-45 refuses .noise
+under KLU, so a deck with a noise analysis keeps the default solver. An
+operating point reached by ngspice's transient op is no DC solution (276 uA
+against 229 uA solved again), so such a run counts as an error.
+
+Every extracted run reads its operating point on labelled nets after each op,
+at the start of each transient, and from an op before an AC or noise analysis
+that has none. A reading outside its window (benches/windows.json) stops the
+bench at once with no figure printed, because no aid mends a wrong circuit.
 """
 
 import importlib.util
+import json
 import math
 import os
 import pathlib
@@ -62,6 +77,7 @@ def load(name: str, path: pathlib.Path):
 
 
 drops = load("drops", ROOT / "src" / "tulka" / "checks" / "drops.py")
+surgery = load("surgery", ROOT / "src" / "tulka" / "netlist" / "surgery.py")
 
 AIDS = (
     "",
@@ -123,7 +139,7 @@ def own_nodesets(text: str, starts: dict[str, str]) -> str:
 
 
 def compose(deck: str, header: pathlib.Path, netlist: pathlib.Path, aid: str = "",
-            starts: dict[str, str] | None = None) -> str:
+            starts: dict[str, str] | None = None, extracted: bool = False) -> str:
     text = inline(deck)
     if starts:
         text = own_nodesets(text, starts)
@@ -131,9 +147,160 @@ def compose(deck: str, header: pathlib.Path, netlist: pathlib.Path, aid: str = "
     if not lines or not lines[0].startswith("*"):
         raise BenchError("the deck has no title line")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    presets = [f".nodeset {node}={value}" for node, value in starts.items()] if starts else [COLD]
+    if extracted:
+        if starts:
+            raise BenchError("an extracted run takes no starting values")
+        presets = [] if NOISE.search(text) else [KLU]
+    else:
+        presets = [f".nodeset {node}={value}" for node, value in starts.items()] if starts else [COLD]
     # an aid's .param comes last, where it overrides the harness's
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, *presets, aid, ".end", ""])
+
+
+# ------------------------------------------------------------------------------
+# Extracted netlists
+# ------------------------------------------------------------------------------
+
+CELL = "integrator"
+KLU = ".option klu"
+NOISE = re.compile(r"(?im)^\s*noise\s")
+TRANSIENT = re.compile(r"\btransient op\b", re.I)
+SQRT = re.compile(r"^error: \S+ out of range for sqrt$", re.I)
+BODY = re.compile(r"^in line b\.\S+\.brbody\w*$", re.I)
+
+
+def extracted(text: str) -> bool:
+    """True when the integrator instantiates no subcircuit of its own file (the command's extraction
+    and the reduction are flat), False for the schematic's hierarchy."""
+    try:
+        netlist = surgery.parse(text)
+    except surgery.SurgeryError as error:
+        raise BenchError(f"the netlist is not read: {error}") from None
+    cell = netlist.subckts.get(CELL)
+    if cell is None:
+        raise BenchError(f"the netlist defines no subcircuit {CELL}")
+    if not cell.elements:
+        raise BenchError(f"subcircuit {CELL} holds no device")
+    return not any(element.kind == "x" and element.model in netlist.subckts for element in cell.elements)
+
+
+def extracted_errors(output: str) -> tuple[list[str], int]:
+    """The errors that void an extracted run, and the count of resistor-body errors, which do not. The
+    direct Newton attempt puts tens of volts across a res_xhigh_po unit now and then, whose body then
+    turns negative, and with enable_noisy_r ngspice reports the root of it and goes on to the same
+    solution (the OTA bench's cold mode counts these the same way). A transient op voids the run."""
+    lines = [line.strip() for line in output.splitlines()]
+    found, bodies = [], 0
+    for index, line in enumerate(lines):
+        following = lines[index + 1] if index + 1 < len(lines) else ""
+        if SQRT.match(line) and BODY.match(following):
+            bodies += 1
+        elif ERROR.search(line) or TRANSIENT.search(line):
+            found.append(line)
+    return found, bodies
+
+
+# ------------------------------------------------------------------------------
+# Operating-point windows
+# ------------------------------------------------------------------------------
+
+WINDOWS = ROOT / "benches" / "windows.json"
+OUTPUT_CM_V = 0.050
+SUMMING_V = 0.010
+INNER_V = 0.050
+INNER = ("xp", "xn", "yp", "yn")
+
+# each reading as the benches' harness names its nets; the output and summing
+# nodes are read against vocm and vcmi
+LABELLED = {"outcm": "(v(voutp) + v(voutn)) / 2 - v(vocm)",
+            "vxp": "v(xdut.vxp) - v(cm)", "vxn": "v(xdut.vxn) - v(cm)",
+            **{net: f"v(xdut.{net})" for net in INNER}}
+ANALYSIS = re.compile(r"^\s*(op|ac|tran|noise|dc)\b", re.I)
+READING = re.compile(r"^\s*window_(\d+)_(\w+)\s*=\s*(.*?)\s*$", re.M)
+
+
+class WindowError(BenchError):
+    pass
+
+
+def reading(point: int, probes: dict[str, str], start: bool = False) -> list[str]:
+    """Control lines that print every window reading of one operating point; start reads a transient's
+    first point."""
+    lines = []
+    for name, expression in probes.items():
+        if start:
+            expression = re.sub(r"(v\([^()]*\))", r"\1[0]", expression)
+        lines += [f"let window_value = {expression}", f'echo "window_{point}_{name} = $&window_value"']
+    return lines
+
+
+def watched(deck: str, probes: dict[str, str] = LABELLED) -> tuple[str, int]:
+    """The deck with window readings after each op and at the start of each transient, and an op of its
+    own before a first analysis of another kind; returns the deck and the number of operating points
+    read."""
+    match = CONTROL.search(deck)
+    if not match:
+        raise BenchError("the deck has no .control block to read its operating point")
+    lines, points = [], 0
+    for line in match.group(0).splitlines():
+        analysis = ANALYSIS.match(line)
+        kind = analysis.group(1).lower() if analysis else ""
+        if kind and kind not in ("op", "tran") and points == 0:
+            points += 1
+            lines += ["op", *reading(points, probes)]
+        lines.append(line)
+        if kind in ("op", "tran"):
+            points += 1
+            lines += reading(points, probes, start=kind == "tran")
+    if not points:
+        raise BenchError("the deck runs no analysis whose operating point can be read")
+    return deck[:match.start()] + "\n".join(lines) + deck[match.end():], points
+
+
+def windows(path: pathlib.Path = WINDOWS) -> dict[str, tuple[float, float]]:
+    """Each window as its least and greatest reading: the inner nets' from the generated file, the output
+    common mode and the summing nodes from their fixed offsets."""
+    if not path.is_file():
+        raise BenchError(f"no window file {path}")
+    try:
+        ranges = json.loads(path.read_text())["nets"]
+        found = {net: (float(ranges[net][0]), float(ranges[net][1])) for net in INNER}
+    except (ValueError, KeyError, TypeError, IndexError) as error:
+        raise BenchError(f"{path} is not read: {error!r}") from None
+    limits = {"outcm": (-OUTPUT_CM_V, OUTPUT_CM_V), "vxp": (-SUMMING_V, SUMMING_V), "vxn": (-SUMMING_V, SUMMING_V)}
+    for net, (least, greatest) in found.items():
+        if not (math.isfinite(least) and math.isfinite(greatest) and least <= greatest):
+            raise BenchError(f"{path}: the range of {net} is {least} to {greatest}")
+        limits[net] = (least - INNER_V, greatest + INNER_V)
+    return limits
+
+
+def readings(output: str) -> dict[tuple[int, str], float]:
+    """Every window reading that a run printed, by operating point and name; an unread value fails."""
+    found = {}
+    for point, name, value in READING.findall(output):
+        try:
+            number = float(value)
+        except ValueError:
+            raise WindowError(f"window reading {name} of operating point {point} is not a number: {value}") \
+                from None
+        if not math.isfinite(number):
+            raise WindowError(f"window reading {name} of operating point {point} is {value}")
+        found[(int(point), name)] = number
+    return found
+
+
+def check(output: str, points: int, limits: dict[str, tuple[float, float]]) -> None:
+    """Every reading of every operating point inside its window; a missing reading fails."""
+    found = readings(output)
+    for point in range(1, points + 1):
+        for name, (least, greatest) in limits.items():
+            if (point, name) not in found:
+                raise WindowError(f"no window reading {name} of operating point {point}")
+            value = found[(point, name)]
+            if not least <= value <= greatest:
+                raise WindowError(f"operating point {point} is outside its window: {name} = {value:.6g} V, "
+                                  f"window {least:.6g} to {greatest:.6g} V")
 
 
 def seed(deck: str) -> str:
@@ -207,9 +374,16 @@ def ngspice(text: str, folder: pathlib.Path, name: str) -> str:
 
 
 def simulate(deck: str, header: pathlib.Path, netlist: pathlib.Path, folder: pathlib.Path,
-             expect: tuple[str, ...] = (), name: str = "run", warm: re.Pattern | None = None) -> dict[str, float]:
+             expect: tuple[str, ...] = (), name: str = "run", warm: re.Pattern | None = None,
+             extracted: bool = False, probes: dict[str, str] = LABELLED) -> dict[str, float]:
     """Runs a deck with each aid in turn until a run reports no error; returns its figures. With warm,
-    the nodes it matches are preset from the deck's first operating point."""
+    the nodes it matches are preset from the deck's first operating point. An extracted run is cold and
+    reads probes at each operating point against the windows."""
+    if extracted:
+        if warm:
+            raise BenchError("an extracted run is not started warm")
+        limits = windows()
+        deck, points = watched(deck, probes)
     seen = []
     for number, aid in enumerate(AIDS):
         starts = None
@@ -220,18 +394,36 @@ def simulate(deck: str, header: pathlib.Path, netlist: pathlib.Path, folder: pat
                 seen.append(f"aid {number}, first operating point: {found[0]}")
                 continue
             starts = nodesets(folder / STARTS, warm)
-        output = ngspice(compose(deck, header, netlist, aid, starts), folder, f"{name}_{number}")
-        found = errors(output)
+        output = ngspice(compose(deck, header, netlist, aid, starts, extracted), folder, f"{name}_{number}")
+        found, bodies = extracted_errors(output) if extracted else (errors(output), 0)
         if found:
             seen.append(f"aid {number}: {found[0]}")
             continue
-        values = figures(output)
+        if extracted:
+            check(output, points, limits)
+        values = {figure: value for figure, value in figures(output).items() if not figure.startswith("window_")}
         missing = [figure for figure in expect if figure not in values]
         if missing:
             raise BenchError(f"the deck printed no {', '.join(missing)}; see {folder / f'{name}_{number}.log'}")
         values["op_aid"] = number
+        if extracted:
+            values["body_errors"] = bodies
         return values
     raise BenchError(f"every aid left an error: {'; '.join(seen)}")
+
+
+# an extracted transient lasts as long as its reading
+SHORT = {"dac_tran": ("tran 0.5n 125n 0 0.2n", "tran 0.5n 87.5n 0 0.2n")}
+
+
+def shortened(name: str, deck: str) -> str:
+    """The deck's short extracted form, where it has one."""
+    if name not in SHORT:
+        return deck
+    long, short = SHORT[name]
+    if deck.count(long) != 1:
+        raise BenchError(f"the {name} deck holds its long form '{long}' {deck.count(long)} times, not once")
+    return deck.replace(long, short)
 
 
 def environment() -> tuple[pathlib.Path, pathlib.Path, pathlib.Path]:
@@ -256,7 +448,9 @@ def main(argv: list[str]) -> int:
         deck = ROOT / "benches" / f"{argv[0]}.sp"
         if not deck.is_file():
             raise BenchError(f"no deck {deck}")
-        values = simulate(deck.read_text(), header, netlist, folder, warm=WARM.get(argv[0]))
+        flat = extracted(netlist.read_text())
+        text = shortened(argv[0], deck.read_text()) if flat else deck.read_text()
+        values = simulate(text, header, netlist, folder, warm=None if flat else WARM.get(argv[0]), extracted=flat)
     except BenchError as error:
         print(f"run_deck.py: {error}", file=sys.stderr)
         return 1
