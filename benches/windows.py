@@ -144,7 +144,7 @@ def main(argv: list[str] | None = None) -> int:
                             f":!{args.file.relative_to(ROOT)}"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     commit += " with uncommitted changes" if dirty else ""
 
-    items = [(bench, corner, netlist, args.out) for bench in ("loop", "op") for corner in corners()]
+    items = [(bench, corner, netlist, args.out.resolve()) for bench in ("loop", "op") for corner in corners()]
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
             results = list(pool.map(job, items))
