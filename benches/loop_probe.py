@@ -220,9 +220,10 @@ def short_sweeps(path: pathlib.Path | None = None) -> dict[str, str]:
         raise ProbeError(f"{path} is not read: {error!r}") from None
     sweeps = {}
     for probe, spans in found.items():
+        for least, greatest in spans:
+            if not (math.isfinite(least) and math.isfinite(greatest) and 0 < least <= greatest):
+                raise ProbeError(f"{path}: a crossing of the {probe} probe spans {least} to {greatest} Hz")
         least, greatest = min(span[0] for span in spans), max(span[1] for span in spans)
-        if not (math.isfinite(least) and math.isfinite(greatest) and 0 < least <= greatest):
-            raise ProbeError(f"{path}: the crossings of the {probe} probe span {least} to {greatest} Hz")
         start = math.floor(math.log10(least / CROSSING_MARGIN))
         stop = math.ceil(math.log10(greatest * CROSSING_MARGIN))
         sweeps[probe] = f"dec 20 1e{start} 1e{stop}"
