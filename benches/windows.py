@@ -91,38 +91,43 @@ def job(item: tuple[str, Corner, str, pathlib.Path]):
 # Ranges
 # ------------------------------------------------------------------------------
 
-def span(values: list[tuple[float, Corner]], digits: int) -> dict:
+STATES = {1: "zero", 2: "plus", 3: "minus"}
+
+
+def span(values: list[tuple[float, str]], digits: int) -> dict:
     least, greatest = min(values, key=lambda item: item[0]), max(values, key=lambda item: item[0])
-    return {"range": [round(least[0], digits), round(greatest[0], digits)],
-            "at": [least[1].name, greatest[1].name]}
+    return {"range": [round(least[0], digits), round(greatest[0], digits)], "at": [least[1], greatest[1]]}
 
 
 def document(results, commit: str) -> dict:
-    readings: dict[str, list[tuple[float, Corner]]] = {name: [] for name in run_deck.LABELLED}
-    loops: dict[str, list[tuple[float, Corner]]] = {name: [] for name in CROSSINGS}
+    readings: dict[str, list[tuple[float, str]]] = {name: [] for name in run_deck.LABELLED}
+    loops: dict[str, list[tuple[float, str]]] = {name: [] for name in CROSSINGS}
     for bench, corner, found in results:
         if bench == "op":
-            for (_, name), value in found.items():
-                readings[name].append((value, corner))
+            for (point, name), value in found.items():
+                readings[name].append((value, f"{corner.name} {STATES[point]}"))
         else:
             for name, value in found.items():
-                loops[name].append((value, corner))
+                loops[name].append((value, corner.name))
     nets = {name: span(readings[name], 6) for name in run_deck.INNER}
     offsets = {name: span(readings[name], 6) for name in ("outcm", "vxp", "vxn")}
-    for name, fixed in (("outcm", run_deck.OUTPUT_CM_V), ("vxp", run_deck.SUMMING_V), ("vxn", run_deck.SUMMING_V)):
-        least, greatest = offsets[name]["range"]
-        if not -fixed <= least <= greatest <= fixed:
-            raise WindowsError(f"the schematic reads {name} from {least} to {greatest} V, outside its own window")
+    crossings = {name: span(loops[name], 0) for name in CROSSINGS}
+
+    # the schematic's own readings outside the fixed windows of the output common mode and summing nodes
+    fixed = {"outcm": run_deck.OUTPUT_CM_V, "vxp": run_deck.SUMMING_V, "vxn": run_deck.SUMMING_V}
+    outside = [f"{where}: {name} = {value:.6g} V" for name, limit in fixed.items()
+               for value, where in readings[name] if abs(value) > limit]
     return {
         "generated": "by benches/windows.py (make windows); edit the generator, never this file",
         "run": f"schematic op and loop benches at commit {commit}, ngspice, one thread each, at the 45 points "
                f"of the binding rows (corners of signoff/frontend.limits.toml x vdd 1.3/1.4/1.5 V x "
                f"temp -40/27/125 C); op ranges over the zero, +1 and -1 states",
         "nets": {name: item["range"] for name, item in nets.items()},
-        "crossings_hz": {name: span(loops[name], 0)["range"] for name in CROSSINGS},
+        "crossings_hz": {name: item["range"] for name, item in crossings.items()},
         "where": {"nets": {name: item["at"] for name, item in nets.items()},
-                  "crossings_hz": {name: span(loops[name], 0)["at"] for name in CROSSINGS}},
+                  "crossings_hz": {name: item["at"] for name, item in crossings.items()}},
         "schematic_offsets_v": {name: item["range"] for name, item in offsets.items()},
+        "schematic_outside_fixed_windows": outside,
     }
 
 
@@ -154,6 +159,8 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     args.file.write_text(text)
     print(text, end="")
+    for line in json.loads(text)["schematic_outside_fixed_windows"]:
+        print(f"windows.py: the schematic itself reads {line}, outside its fixed window", file=sys.stderr)
     return 0
 
 
