@@ -8,7 +8,7 @@ PY      := PYTHONPATH=src $(VENV)/bin/python
 CONFIGS := primitives frontend
 WORKERS ?= $(shell nproc)
 
-.PHONY: all deps views lef pictures tables sizing schematics ota-bench ota-extracted network-extracted integrator-layout supply-drops plots gradient mc500 signoff test check-layout clean
+.PHONY: all deps views lef pictures tables sizing schematics ota-bench ota-extracted network-extracted integrator-layout supply-drops windows short-forms plots gradient mc500 signoff test check-layout clean
 
 all: signoff
 
@@ -130,6 +130,15 @@ supply-drops: views $(TRIAL)
 	  $(PY) benches/supply_drop.py --cell $$cell --cold --extracted build/extracted/$$cell.spice \
 	    --out build/supply_drop/$$cell || status=1; \
 	done; exit $$status
+
+# operating-point windows and crossings of the extracted benches, from the schematic at the 45 points of the
+# binding rows, committed with their generator; outside CI, at most three ngspice runs at once
+windows: schematics
+	$(PY) benches/windows.py --out build/windows --file benches/windows.json --workers 3
+
+# each bench's extracted form on the flattened schematic against its sign-off form at tt, outside CI
+short-forms: schematics
+	$(PY) benches/short_forms.py --out build/short_forms --table benches/short_forms.md --workers 3
 
 # figures of doc/device_tables.rst, committed with their generator
 plots: $(TABLES)

@@ -19,6 +19,7 @@ import argparse
 import concurrent.futures
 import json
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
@@ -131,6 +132,12 @@ def document(results, commit: str) -> dict:
     }
 
 
+def compact(text: str) -> str:
+    """Each list of plain values on one line."""
+    return re.sub(r"\[\s+([^\[\]{}]*?)\s+\]", lambda match: "[" + ", ".join(
+        item.strip() for item in match.group(1).split(",\n")) + "]", text)
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="operating-point windows and crossings from the schematic")
     parser.add_argument("--netlist", type=pathlib.Path, default=ROOT / "build" / "spice" / "integrator.spice")
@@ -153,7 +160,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
             results = list(pool.map(job, items))
-        text = json.dumps(document(results, commit), indent=2) + "\n"
+        text = compact(json.dumps(document(results, commit), indent=2)) + "\n"
     except (WindowsError, run_deck.BenchError, loop_probe.ProbeError) as error:
         print(f"windows.py: {error}", file=sys.stderr)
         return 1
