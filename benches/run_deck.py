@@ -42,9 +42,13 @@ cold under KLU, with the harness's and the deck's own nodesets alone and with
 ngspice's direct Newton attempt, which the extracted OTA needed. Under KLU a
 nodeset on a node that only sources touch stops the run, and a nodeset of
 every node saves nothing on an extracted netlist. ngspice-45 refuses .noise
-under KLU, so a deck with a noise analysis keeps the default solver. An
-operating point reached by ngspice's transient op is no DC solution (276 uA
-against 229 uA solved again), so such a run counts as an error.
+under KLU, so a deck with a noise analysis keeps the default solver. The
+direct Newton attempt brings the resistor-body error above back in every aid
+(on the flattened schematic at tt, 27 C and 1.4 V in each of the seven), so an
+extracted run counts those errors as body_errors, as the OTA bench's cold
+mode does, and any other error voids the run. An operating point reached by
+ngspice's transient op is no DC solution (276 uA against 229 uA solved
+again), so such a run counts as an error.
 
 Every extracted run reads its operating point on labelled nets after each op,
 at the start of each transient, and from an op before an AC or noise analysis

@@ -145,6 +145,7 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--file", type=pathlib.Path, default=run_deck.WINDOWS)
     parser.add_argument("--workers", type=int, default=3)
     args = parser.parse_args(argv)
+    args.file = args.file.resolve()
 
     netlist = args.netlist.read_text()
     if run_deck.extracted(netlist):
