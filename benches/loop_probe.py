@@ -162,7 +162,7 @@ def dcgain_control(runs: Runs, short: bool = False) -> str:
              "let gain = (v(voutp) - v(voutn)) / (v(g_vxp) - v(g_vxn))"]
     # a sweep of one point holds nothing for meas to interpolate
     if short:
-        lines += ["let gain_db = vdb(gain)[0]"]
+        lines += ["let gain_db = db(gain)"]
     else:
         lines += ["meas ac gain_db find vdb(gain) at=1k"]
     return "\n".join(lines + ["echo \"gain_db = $&gain_db\""])

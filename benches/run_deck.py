@@ -168,7 +168,8 @@ def compose(deck: str, header: pathlib.Path, netlist: pathlib.Path, aid: str = "
 CELL = "integrator"
 KLU = ".option klu"
 NOISE = re.compile(r"(?im)^\s*noise\s")
-TRANSIENT = re.compile(r"\btransient op\b", re.I)
+# ngspice's own notes, so that a title naming the transient op is not read as one
+TRANSIENT = re.compile(r"^\s*(?:note\s*:\s*)?transient op\b", re.I)
 SQRT = re.compile(r"^error: \S+ out of range for sqrt$", re.I)
 BODY = re.compile(r"^in line b\.\S+\.brbody\w*$", re.I)
 
