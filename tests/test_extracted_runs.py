@@ -468,7 +468,7 @@ def flat_runs(tmp_path_factory) -> dict[str, subprocess.CompletedProcess]:
         arguments, netlist = cases[name]
         return name, command(arguments, netlist, folders[name])
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         return dict(pool.map(one, cases)) | {f"{name}_folder": folder for name, folder in folders.items()}
 
 
