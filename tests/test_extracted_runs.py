@@ -491,3 +491,45 @@ def test_flat_schematic_runs_cold_under_klu_inside_its_windows(flat_runs):
     deck = (flat_runs["op_folder"] / "run" / f"run_{values['op_aid']:g}.sp").read_text()
     assert run_deck.KLU in deck.splitlines() and run_deck.COLD not in deck
     assert not (flat_runs["op_folder"] / "run" / run_deck.STARTS).exists()
+
+
+# ------------------------------------------------------------------------------
+# Window generator
+# ------------------------------------------------------------------------------
+
+generator = bench_module("windows")
+
+
+@pytest.mark.parametrize("values", [[(0.31, "a"), (0.29, "b"), (0.30, "c")], [(0.30, "c"), (0.29, "b"), (0.31, "a")]])
+def test_range_and_its_points_in_either_order(values):
+    assert generator.span(values, 6) == {"range": [0.29, 0.31], "at": ["b", "a"]}
+
+
+def generated(vxp: float) -> dict:
+    corner = Corner("ff", "high", 125.0, 1.3)
+    readings = {(point, name): CENTRE[name] for point in (1, 2, 3) for name in CENTRE} | {(1, "vxp"): vxp}
+    crossings = {name: 1e8 for name in generator.CROSSINGS}
+    return generator.document([("op", corner, readings), ("loop", corner, crossings)], "0000000")
+
+
+def test_schematic_just_inside_its_summing_window_is_not_listed():
+    assert generated(0.0099)["schematic_outside_fixed_windows"] == []
+
+
+def test_schematic_just_outside_its_summing_window_is_listed():
+    assert generated(0.0101)["schematic_outside_fixed_windows"] == ["ff_high_125_1.3 zero: vxp = 0.0101 V"]
+
+
+def test_generated_file_is_read_by_the_runner(tmp_path):
+    (tmp_path / "windows.json").write_text(generator.compact(json.dumps(generated(0.0), indent=2)))
+    assert run_deck.windows(tmp_path / "windows.json")["xp"] == pytest.approx((0.335, 0.435))
+    assert loop_probe.short_sweeps(tmp_path / "windows.json")["paired"] == "dec 20 1e7 1e9"
+
+
+def test_least_crossing_taken_from_any_of_a_probes_crossings(tmp_path):
+    # the paired probe's least crossing in ugbw and its greatest in cross_cm, against the test file's order
+    data = json.loads(case("windows.json"))
+    data["crossings_hz"]["ugbw"] = [1.1e6, 3.2e8]
+    data["crossings_hz"]["cross_cm"] = [2.0e7, 4.0e9]
+    (tmp_path / "windows.json").write_text(json.dumps(data))
+    assert loop_probe.short_sweeps(tmp_path / "windows.json")["paired"] == "dec 20 1e5 1e11"
