@@ -215,8 +215,8 @@ SUMMING_V = 0.010
 INNER_V = 0.050
 INNER = ("xp", "xn", "yp", "yn")
 
-# each reading as the benches' harness names its nets; the output and summing
-# nodes are read against vocm and vcmi
+# readings on the harness's nets, the outputs against vocm and the summing
+# nodes against vcmi
 LABELLED = {"outcm": "(v(voutp) + v(voutn)) / 2 - v(vocm)",
             "vxp": "v(xdut.vxp) - v(cm)", "vxn": "v(xdut.vxn) - v(cm)",
             **{net: f"v(xdut.{net})" for net in INNER}}
