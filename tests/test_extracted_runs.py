@@ -444,10 +444,10 @@ def tail_at_vss(flat: str) -> str:
     return flat.replace(TAIL, "xota_core_mtail xota.xcore.tail vss vss vss")
 
 
-def command(arguments: list[str], netlist: str, folder) -> subprocess.CompletedProcess:
+def command(arguments: list[str], netlist: str, folder, corner: Corner = TT) -> subprocess.CompletedProcess:
     """One bench as the sign-off command runs it: the system python3, the header, the netlist and a folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(TT))
+    (folder / "header.spice").write_text(header(corner))
     (folder / "cells.spice").write_text(netlist)
     environment = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
                        SIGNOFF_NETLIST=str(folder / "cells.spice"), SIGNOFF_DIR=str(folder / "run"))
@@ -533,3 +533,15 @@ def test_least_crossing_taken_from_any_of_a_probes_crossings(tmp_path):
     data["crossings_hz"]["cross_cm"] = [2.0e7, 4.0e9]
     (tmp_path / "windows.json").write_text(json.dumps(data))
     assert loop_probe.short_sweeps(tmp_path / "windows.json")["paired"] == "dec 20 1e5 1e11"
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the zero state's summing nodes sit 15.7 mV above vcmi at ff, high R and C, 125 C and "
+                          "1.3 V, past the 10 mV window, so the sound flattened schematic is voided there")
+def test_flat_schematic_runs_inside_its_windows_at_ff_high_125_c_1v3(tmp_path):
+    schematic = (ROOT / "build" / "spice" / "integrator.spice").read_text()
+    flat = surgery.flatten(surgery.parse(schematic), "integrator").spice("integrator")
+    result = command(["benches/run_deck.py", "op"], flat, tmp_path, Corner("ff", "high", 125.0, 1.3))
+    if result.returncode != 0 and "outside its window: vxp" not in result.stderr:
+        pytest.fail(f"the run failed for another reason: {result.stderr}")
+    assert result.returncode == 0, result.stderr
