@@ -8,7 +8,7 @@ PY      := PYTHONPATH=src $(VENV)/bin/python
 CONFIGS := primitives frontend
 WORKERS ?= $(shell nproc)
 
-.PHONY: all deps views lef pictures tables sizing schematics ota-bench ota-extracted network-extracted integrator-layout supply-drops reduced reduced-pex plots gradient mc500 signoff test check-layout clean
+.PHONY: all deps views lef pictures tables sizing schematics ota-bench ota-extracted network-extracted integrator-layout supply-drops reduced reduced-pex windows short-forms plots gradient mc500 signoff test check-layout clean
 
 all: signoff
 
@@ -159,6 +159,15 @@ REDUCED_INTEGRATOR := build/reduced_integrator.toml
 $(REDUCED_INTEGRATOR): $(TRIAL)
 	sed -e '/^schematic  = "build\/spice\/integrator_drawn.spice"$$/a extracted  = "build/reduced/integrator.spice"' \
 	  $(TRIAL) > $@
+
+# operating-point windows and crossings of the extracted benches, from the schematic at the 45 points of the
+# binding rows, committed with their generator; outside CI, at most three ngspice runs at once
+windows: schematics
+	$(PY) benches/windows.py --out build/windows --file benches/windows.json --workers 3
+
+# each bench's extracted form on the flattened schematic against its sign-off form at tt, outside CI
+short-forms: schematics
+	$(PY) benches/short_forms.py --out build/short_forms --table benches/short_forms.md --workers 3
 
 # figures of doc/device_tables.rst, committed with their generator
 plots: $(TABLES)
