@@ -6,16 +6,14 @@
     PYTHONPATH=src build/venv/bin/python benches/extracted_bench.py --netlist build/reduced/integrator.spice \
         --bench op --bench dac --corner tt typical 27 1.4 --corner ff low 125 1.3 --out build/second/reduced
 
-Each deck runs as an extracted run of the sign-off: KLU (the default solver
-for noise), no nodesets but the harness's, ngspice's direct Newton attempt
-kept. The resistor-body errors of gmin stepping (a res_xhigh_po unit's
-root of a negative resistance, after which ngspice reaches the same
-solution) are counted, as the OTA bench counts them. A run that reports any
-other error, or whose operating point came from ngspice's transient op (not
-a DC solution), is run again with the next convergence aid of
-benches/run_deck.py. Every run has its own folder and one
-ngspice thread, and its user time (reading included) is reported with its
-figures.
+Each deck is composed and judged as benches/run_deck.py composes and judges
+an extracted run (KLU but for noise, only the harness's nodesets, the direct
+Newton attempt kept, resistor-body errors counted, a transient op an error),
+with its convergence aids in turn, but without the operating-point windows:
+this bench compares netlists, and at ff, 125 C and 1.3 V the schematic's own
+zero state lies outside the summing-node window. Every run has its own
+folder and one ngspice thread, and its user time, reading included, is
+reported with its figures.
 """
 
 import argparse
@@ -30,24 +28,12 @@ from tulka.decks import Corner, bench_module
 from tulka.decks import prepare as prepare_files
 
 run_deck = bench_module("run_deck")
-ota_bench = bench_module("ota_schematic")
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-NOT_KLU = {"noise"}
-TRANSIENT_OP = "transient op"
 
 
 class BenchError(Exception):
     pass
-
-
-def compose(deck: str, header: pathlib.Path, netlist: pathlib.Path, klu: bool, aid: str = "") -> str:
-    text = run_deck.compose(deck, header, netlist, aid).replace(f"\n{run_deck.COLD}\n", "\n")
-    if run_deck.COLD in text:
-        raise BenchError(f"the deck still holds {run_deck.COLD}")
-    if klu:
-        text = text.replace(f".include {header}\n", f".include {header}\n.option klu\n", 1)
-    return text
 
 
 def one(job: tuple) -> tuple[str, dict[str, float]]:
@@ -61,16 +47,13 @@ def one(job: tuple) -> tuple[str, dict[str, float]]:
     for number, aid in enumerate(run_deck.AIDS):
         name = f"{bench}_{number}"
         try:
-            output = run_deck.ngspice(compose(deck, header, cells, bench not in NOT_KLU, aid), folder, name)
+            output = run_deck.ngspice(run_deck.compose(deck, header, cells, aid, extracted=True), folder, name)
+        except run_deck.ExitError as error:
+            seen.append(f"aid {number}: {error}")
+            continue
         except run_deck.BenchError as error:
             raise BenchError(f"{bench} {corner.name}: {error}") from None
-        found = []
-        try:
-            body_errors = ota_bench.seed_errors(output)
-        except ota_bench.BenchError as error:
-            found.append(str(error))
-        if TRANSIENT_OP in output.lower():
-            found.append("an operating point came from the transient op")
+        found, body_errors = run_deck.extracted_errors(output)
         if found:
             seen.append(f"aid {number}: {found[0]}")
             continue

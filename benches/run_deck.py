@@ -106,6 +106,10 @@ class BenchError(Exception):
     pass
 
 
+class ExitError(BenchError):
+    pass
+
+
 def inline(text: str) -> str:
     """The deck with its $ROOT includes written in place."""
     def one(match):
@@ -374,7 +378,7 @@ def ngspice(text: str, folder: pathlib.Path, name: str) -> str:
         raise BenchError(f"ngspice ignored the preset of {', '.join(missing)}, no such node; "
                          f"see {folder / (name + '.log')}")
     if result.returncode != 0:
-        raise BenchError(f"ngspice exit {result.returncode}; see {folder / (name + '.log')}")
+        raise ExitError(f"ngspice exit {result.returncode}; see {folder / (name + '.log')}")
     return output
 
 
@@ -399,7 +403,15 @@ def simulate(deck: str, header: pathlib.Path, netlist: pathlib.Path, folder: pat
                 seen.append(f"aid {number}, first operating point: {found[0]}")
                 continue
             starts = nodesets(folder / STARTS, warm)
-        output = ngspice(compose(deck, header, netlist, aid, starts, extracted), folder, f"{name}_{number}")
+        # An extracted operating point that ngspice gives up on ends the run with exit 1 (the reduced
+        # integrator at tt: timestep too small in the transient op); the next aid may find it.
+        try:
+            output = ngspice(compose(deck, header, netlist, aid, starts, extracted), folder, f"{name}_{number}")
+        except ExitError as error:
+            if not extracted:
+                raise
+            seen.append(f"aid {number}: {error}")
+            continue
         found, bodies = extracted_errors(output) if extracted else (errors(output), 0)
         if found:
             seen.append(f"aid {number}: {found[0]}")

@@ -545,3 +545,32 @@ def test_flat_schematic_runs_inside_its_windows_at_ff_high_125_c_1v3(tmp_path):
     if result.returncode != 0 and "outside its window: vxp" not in result.stderr:
         pytest.fail(f"the run failed for another reason: {result.stderr}")
     assert result.returncode == 0, result.stderr
+
+
+def test_an_extracted_run_that_ngspice_ends_goes_on_to_the_next_aid(tmp_path, monkeypatch):
+    deck = "* exit in the first aid\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n"
+    (tmp_path / "c").write_text("")
+    (tmp_path / "h").write_text("")
+    probes = {name: "v(a) - 1" for name in ("outcm", "vxp", "vxn")}
+    probes.update({name: "v(a) - 0.65" for name in ("xp", "xn")})
+    probes.update({name: "v(a) + 0.1" for name in ("yp", "yn")})
+    real, calls = run_deck.ngspice, []
+
+    def ends_first(text, folder, name):
+        calls.append(name)
+        if len(calls) == 1:
+            raise run_deck.ExitError("ngspice exit 1")
+        return real(text, folder, name)
+
+    monkeypatch.setattr(run_deck, "ngspice", ends_first)
+    values = run_deck.simulate(deck, tmp_path / "h", tmp_path / "c", tmp_path, extracted=True, probes=probes)
+    assert values["op_aid"] == 1 and calls == ["run_0", "run_1"]
+
+
+def test_a_schematic_run_that_ngspice_ends_stops_the_bench(tmp_path, monkeypatch):
+    def ends(text, folder, name):
+        raise run_deck.ExitError("ngspice exit 1")
+
+    monkeypatch.setattr(run_deck, "ngspice", ends)
+    with pytest.raises(run_deck.ExitError, match="ngspice exit 1"):
+        run_deck.simulate("* schematic\n.control\nop\n.endc\n", tmp_path / "h", tmp_path / "c", tmp_path)
