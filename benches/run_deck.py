@@ -158,7 +158,7 @@ def compose(deck: str, header: pathlib.Path, netlist: pathlib.Path, aid: str = "
     if extracted:
         if starts:
             raise BenchError("an extracted run takes no starting values")
-        presets = [] if NOISE.search(text) else [KLU]
+        presets = [ITERATIONS] + ([] if NOISE.search(text) else [KLU])
     else:
         presets = [f".nodeset {node}={value}" for node, value in starts.items()] if starts else [COLD]
     # an aid's .param comes last, where it overrides the harness's
@@ -171,6 +171,10 @@ def compose(deck: str, header: pathlib.Path, netlist: pathlib.Path, aid: str = "
 
 CELL = "integrator"
 KLU = ".option klu"
+# The reduced integrator's cold operating point at tt gave up after ngspice's default 100 iterations in each
+# homotopy and fell to the transient op (167 uA against 229 uA) in two of three netlists reduced from one
+# layout; with 1,000 dynamic gmin stepping finished in both (5 and 88 s), and failed again on the third.
+ITERATIONS = ".option itl1=1000"
 NOISE = re.compile(r"(?im)^\s*noise\s")
 # ngspice's own notes, so that a title naming the transient op is not read as one
 TRANSIENT = re.compile(r"^\s*(?:note\s*:\s*)?transient op\b", re.I)

@@ -146,6 +146,7 @@ def test_klu_except_under_noise(name, tmp_path):
     text, _ = composed(name, tmp_path)
     options = [line.strip().lower() for line in text.splitlines() if line.lower().startswith(".option")]
     assert options.count(run_deck.KLU) == (0 if name == "noise" else 1), options
+    assert options.count(run_deck.ITERATIONS) == 1, options
     assert run_deck.COLD not in options
 
 
