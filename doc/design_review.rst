@@ -9,7 +9,8 @@ The plan of the first integrator was reviewed before any design work for
 ordinary operation, limits and mode changes, and budgets. Nine faults came out
 of that review, one more case came from a second reading of the plan (second
 review, case 1), seven findings came from the review of the plan's first
-amendment and five from that of its second. Each is kept here with the case that shows it, the
+amendment, five from that of its second and five from that of its third. Each is kept here with the
+case that shows it, the
 fix taken in the design, and the test or run that covers it. Where that test
 does not exist yet, the row names the row of ``signoff/pending`` that holds it.
 No limit of the specification was eased for any of them.
@@ -309,13 +310,97 @@ finding is built.
        yp and yn
      - built
 
-6 What is covered now
+6 Review of the third amendment
+===============================
+
+The third amendment replaces the command's R+C netlist in the benches by the
+project's own reduction of it, runs extracted benches cold under KLU with
+operating-point windows, and shortens their sweeps. Table 5 lists the findings
+of its review, which came from ngspice runs on the extracted OTA of commit
+c773080.
+
+.. list-table:: Table 5. Findings of the third amendment
+   :header-rows: 1
+   :widths: 5 30 10 25 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - A limit of 1 % on each terminal's resistance to its net's port
+       refused every netlist measured (up to 44 % on ibias at rho = 10 while
+       the supply current moved by 0.05 %), and joining a bulk-only piece to
+       its neighbour shorted paths that carry source current.
+     - makes a work order impossible
+     - A bulk-only piece is removed by the star-mesh transformation and its
+       bulk terminals are tied to its strongest neighbour. The error is the
+       move of each terminal's voltage with the schematic's DC terminal
+       currents at tt, under 0.1 mV, and the settings are held by a second
+       simulation at tt and at ff, 125 C, 1.3 V.
+     - ``tests/test_reduce.py`` (a bulk-only piece in a mesh with every
+       other resistance exact, a terminal just past 0.1 mV, the worse of
+       two nets in either order); the per-net report of ``make reduced``
+       and the full-against-reduced table (``doc/integrator.rst``,
+       Section 10)
+     - built
+   * - C2
+     - A nodeset of every node saves nothing on the reduced netlist, and
+       under KLU a nodeset on a node that only sources touch stops the run.
+     - makes a work order impossible
+     - Extracted runs keep the harness's nodesets and solve each operating
+       point cold, with KLU for op, ac and tran and the default solver for
+       noise.
+     - ``tests/test_extracted_runs.py`` (no nodeset on a source-only node in
+       any composed extracted deck); the bench cost table
+       (``doc/integrator.rst``, Section 10)
+     - built
+   * - C3
+     - Reading each extracted run cost 20 to 28 s of user time, because the
+       kit's transistor subcircuit copies its binned model cards for each of
+       the 745 finger instances, and the budget counted analysis time alone.
+     - misses the CI rule
+     - The fingers of one device are merged into one instance with mult and
+       m, and the budget is counted in whole-run user time from counted
+       runs.
+     - the bench cost table (``doc/integrator.rst``, Section 10); the
+       clean-clone CI run with the extracted integrator is not made yet,
+       because the sign-off does not judge the extracted integrator yet
+       (``cells:integrator``)
+     - built for the reduction; the CI run is not made
+   * - C4
+     - No extracted bench could tell a collapsed operating point (both
+       outputs near 65 mV, 197 uA) from a working one.
+     - misses a binding row
+     - Every extracted bench reads its operating point from labelled nets
+       against windows, and a run outside them prints no figure.
+     - ``tests/test_extracted_runs.py`` (a copy with the OTA's tail gate at
+       vss voids the run)
+     - built
+   * - C5
+     - Joining every finger of each OTA device shorted the supply drops of
+       a layout whose supplies ran on the signal tracks (the supply current
+       rose from 221.3 to 234.1 uA, the offset moved from 0.67 to
+       -1.31 mV).
+     - misses a binding row
+     - Supply straps hold every terminal within 1 mV of its pin (0.2 mV for
+       the references). Fingers are joined only in clusters whose pieces lie
+       within 0.05 mV of each other, the whole reduction within 0.1 mV, and
+       dummies are merged without joins.
+     - the supply drops of every block (``doc/integrator.rst``, Section 9.1);
+       ``tests/test_reduce.py`` (two fingers that join, two whose pieces lie
+       too far apart, two that differ in one net)
+     - built
+
+7 What is covered now
 =====================
 
-Table 5 lists the primitives that ``signoff run signoff/primitives.toml``
+Table 6 lists the primitives that ``signoff run signoff/primitives.toml``
 judges, each alone and tiled 2 x 2 at its least legal pitch.
 
-.. list-table:: Table 5. Primitives under sign-off
+.. list-table:: Table 6. Primitives under sign-off
    :header-rows: 1
    :widths: 25 45 30
 

@@ -1053,3 +1053,213 @@ strapped blocks; the supply drops run outside CI. The plan's Table 11 gives
      - 36.6 (35.0 + 1.6)
      - 668 s
      - 126 s
+
+10 Reduced extraction
+=====================
+
+The netlist that ``signoff extract`` writes for the strapped integrator holds
+1,099 finger instances, 102,281 wiring resistors and 2,271 capacitors on
+5,832 nodes, and a cold operating point of it takes more than an hour on one
+core. The benches therefore run on a reduction of it, which
+``src/tulka/netlist/reduce.py`` computes and ``make reduced`` writes as
+``build/reduced/CELL.spice`` for ``ota``, ``network`` and ``integrator`` (the
+integrator through the trial configuration of ``make integrator-layout``).
+The reduction keeps every port, capacitor and device with its model, size and
+nets, and changes only the wiring resistors and the number of instances:
+
+1. A node that touches no device terminal, capacitor or port, and is not a
+   net's labelled node, is removed by the star-mesh transformation, lowest
+   degree first, while the lowest degree is 20 or less.
+2. A piece that touches only bulk terminals (MOS bulk, resistor body) is
+   removed the same way, and its bulk terminals are tied to the neighbour to
+   which it had the largest conductance.
+3. A resistor is dropped where two other resistors join its ends with at
+   most 1/ρ of its resistance, the largest resistors first.
+4. The fingers of one device (same model, w and l, same nets on all four
+   terminals, drain and source in either order) are merged into one instance
+   whose ``mult`` and ``m`` are their count, with ad, as, pd and ps
+   averaged. Fingers are joined only in clusters whose pieces lie within
+   0.05 mV of each other, terminal by terminal and in every state, and each
+   terminal's pieces then become one node. A dummy (drain and source on one
+   net) is merged without joining its pieces. Resistors and capacitors stay
+   unit by unit, because ngspice's ``m`` does not scale the noise of a
+   res_xhigh_po (Section 1).
+
+A node that benches read or break keeps its name, because a joined node takes
+the labelled one among its pieces.
+
+The error is judged at each device terminal as a voltage. The DC current of
+every terminal in the schematic's operating point at tt, 27 C and 1.4 V in the
+zero, +1 and -1 states (``benches/terminal_currents.py``, each finger of the
+drawn schematic read from its kit model) is injected into the wiring of the
+extraction and of the reduction, each wired piece measured against its first
+port, else its labelled node, else its first device terminal. The move of
+each terminal's voltage must stay under 0.1 mV in every state. For a terminal
+alone on its net this is the change of its resistance to the port times its
+current. A terminal whose nets the schematic does not all name (the inner
+nodes of a resistor string) takes the largest current of the fingers that
+agree on the named ones. The reduction prints the worst terminal of every net
+in ``build/reduced/CELL.report`` and refuses a netlist over the limit, naming
+the net, the terminal and the state. It also refuses an output whose ports,
+capacitor count or finger count per model and size differ from the input's.
+The currents are checked against the sources that supply them: the fingers
+on vdd draw the supply current less the 10 uA of the bias source, and those
+on vrefp the level current, within 0.01 % (``tests/test_terminal_currents.py``).
+
+10.1 Netlist sizes
+------------------
+
+Table 16 gives each netlist after each step, from the reduction of
+2026-12-22 of the extraction of commit 2bfdfe4's layout with ρ = 30 and a
+degree limit of 20 (``build/full`` in that run, the netlists of Section
+10.2). ``signoff extract`` numbers the pieces of a net differently from run
+to run, so a reduction of a fresh extraction of the same layout can differ by
+an instance or a few dozen resistors.
+
+.. list-table:: Table 16. Nodes, resistors and instances after each step
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Step
+     - ``ota``
+     - ``network``
+     - ``integrator``
+   * - extracted
+     - 4,311 / 73,192 / 745
+     - 1,391 / 6,747 / 354
+     - 5,832 / 102,281 / 1,099
+   * - 1, wire nodes removed
+     - 3,988 / 80,683 / 745
+     - 1,290 / 7,825 / 354
+     - 5,435 / 110,688 / 1,099
+   * - 2, bulk pieces removed
+     - 3,794 / 78,299 / 745
+     - 1,157 / 6,105 / 354
+     - 5,120 / 106,668 / 1,099
+   * - 3, two-resistor paths under 1/30 dropped
+     - 3,794 / 25,696 / 745
+     - 1,157 / 3,219 / 354
+     - 5,120 / 32,036 / 1,099
+   * - 4, fingers joined
+     - 2,266 / 16,671 / 285
+     - 1,023 / 2,704 / 291
+     - 3,476 / 22,093 / 584
+   * - fingers joined, dummies merged
+     - 525, 62
+     - 51, 36
+     - 570, 98
+   * - worst terminal
+     - yn, 0.085 mV
+     - n1, 0.029 mV
+     - yn, 0.080 mV
+
+The integrator's 584 instances are 356 transistors, 152 resistor units and
+76 MiM units. Reading the integrator with the harness and no analysis took
+ngspice 7.5 s of user time on the extraction and 2.2 s on the reduction
+(three runs each of 2026-12-22, on a machine busy with other runs). Each
+``reset`` of a bench reads the netlist again. The reduction itself takes
+3.4 s for the integrator.
+
+``signoff run`` on a trial configuration that names the reduced OTA as the
+``extracted`` of ``ota`` (``make reduced-pex``, run of 2026-12-22) passes
+pex: the command finds the reduced netlist to be the schematic's circuit and
+reads 2,498 fF and 16,671 resistors of wiring in it.
+
+Table 17 gives the settings tried on the integrator, each reduced from the
+same extraction. ρ, the degree limit and the join span were chosen from the
+error report and Table 18: ρ = 30 with a degree limit of 20 is the smallest
+ρ tried that the report accepts, ρ = 100 reads the same within 0.01 % in
+Table 18 with 31 % more resistors, and fingers joined within 0.1 mV of each
+other (the span the plan names) leave one terminal of the folding node
+0.121 mV off, so the span is 0.05 mV. Joining also lowers the error of the
+folding node, which step 3 alone leaves just over the limit.
+
+.. list-table:: Table 17. Settings tried, worst terminal of the integrator
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Setting
+     - Resistors, instances
+     - Result
+   * - ρ = 10, degree 20
+     - refused
+     - yn 0.353 mV
+   * - ρ = 30, degree 20
+     - 22,093, 584
+     - accepted, yn 0.080 mV; chosen
+   * - ρ = 100, degree 20
+     - 28,861, 584
+     - accepted, yp 0.069 mV
+   * - ρ = 30, degree 40
+     - refused
+     - yn 0.165 mV (a gate piece of the folding node)
+   * - ρ = 30, degree 20, no fingers joined
+     - refused
+     - yn 0.1004 mV
+   * - ρ = 30, degree 20, fingers joined within 0.1 mV
+     - refused
+     - yn 0.121 mV
+
+10.2 Full against reduced
+-------------------------
+
+Table 18 compares the benches on the command's netlist and on its
+reduction, each at tt, 27 C and 1.4 V and at ff with low R and C, 125 C and
+1.3 V. The OTA rows are the OTA bench of ``doc/ota.rst`` (``benches/ota_schematic.py
+--cold``, the default solver because of its noise analysis) on
+``build/full/ota.spice`` and on its reduction, runs of 2026-12-22. The full
+runs took 6,184 and 4,646 s of CPU time, the reduced ones 204 and 201 s.
+The tolerances are those of the reduction's second simulation.
+
+.. list-table:: Table 18. Full against reduced extraction
+   :header-rows: 1
+   :widths: 28 12 15 15 15 15
+
+   * - Figure
+     - Tolerance
+     - tt, full
+     - tt, reduced
+     - ff 125 C 1.3 V, full
+     - ff 125 C 1.3 V, reduced
+   * - OTA supply current (uA)
+     - 0.2 %
+     - 229.127
+     - 229.115
+     - 235.274
+     - 235.264
+   * - OTA gain at 1 kHz (dB)
+     - 0.1 dB
+     - 83.987
+     - 83.986
+     - 70.482
+     - 70.479
+   * - OTA UGB (MHz)
+     - 1 %
+     - 111.598
+     - 111.598
+     - 76.359
+     - 76.361
+   * - OTA input noise, 1 to 500 kHz (uVrms)
+     - 1 %
+     - 34.519
+     - 34.517
+     - 42.562
+     - 42.561
+   * - OTA phase margin, differential (deg)
+     - 0.5 deg
+     - 78.490
+     - 78.478
+     - 87.387
+     - 87.380
+   * - OTA phase margin, common mode (deg)
+     - 0.5 deg
+     - 85.290
+     - 85.249
+     - 81.257
+     - 81.224
+   * - OTA phase margin, worst booster (deg)
+     - 0.5 deg
+     - 63.592
+     - 63.581
+     - 64.813
+     - 64.802

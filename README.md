@@ -17,12 +17,16 @@ make ota-extracted   # the same bench on the extracted OTA at five corner points
 make network-extracted  # the dac bench at tt with the extracted network in the schematic integrator, outside CI
 make integrator-layout  # drc, lvs, pex and lef of the drawn integrator, outside CI
 make supply-drops    # supply drops at tt of every drawn block after extraction, outside CI
+make reduced         # signoff extract and the reduction of ota, network and integrator into build/reduced, outside CI
+make reduced-pex     # signoff's pex check of the reduced OTA as its extracted, outside CI
+make windows         # operating-point windows and crossings of the extracted benches, from the schematic, outside CI
+make short-forms     # each bench's extracted form against its sign-off form on the flattened schematic at tt, outside CI
 make pictures        # layout pictures of the drawn blocks into doc/figures
 make mc500           # the integrator's dac and op benches for 500 fixed-seed samples, outside CI
 make                 # every view from source, then signoff run on each configuration
 ```
 
-`make` creates a Python environment in `build/venv` with the dependencies of `pyproject.toml` (gdstk, numpy, klayout, pytest). The machine must provide ngspice, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`.
+`make` creates a Python environment in `build/venv` with the dependencies of `pyproject.toml` (gdstk, numpy, scipy, klayout, pytest). The machine must provide ngspice, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, and `signoff`.
 
 ## Sign-off
 
@@ -110,6 +114,8 @@ A block is a `Composed` dataclass (`src/tulka/blocks/compose.py`) that names its
 
 `make sizing` also sizes the integrator's network by ngspice at the 45 corner points of the binding rows (`python -m tulka.sizing.network`): Rin for 25 kOhm at tt, S1 to S4 for an on-resistance of at most 1 % of Rd, S5 for a charge left in the Rd lines of at most 0.05 % of a level's, and the inverter chains that drive them. `Network` and `Integrator` write their schematics into `build/spice`. The benches of every binding row of `signoff/frontend.toml` (`op`, `supply`, `dcgain`, `loop`, `noise`, `dac`) and the stretch bench `dac_tran` hold the whole integrator and run through `benches/run_deck.py` and `benches/loop_probe.py`, which the sign-off command calls as command benches. `op`, `dac`, `noise` and `loop` start warm: a first ngspice run solves the bench's first operating point from the start, and every analysis of the second run starts from its OTA node voltages, so that a later operating point takes a few Newton iterations instead of several hundred of gmin stepping. On the schematic every binding row is met at all 45 corner points and over 40 mismatch samples; the rows stay open in `signoff/pending` until the integrator is laid out. The datasheet is `doc/integrator.rst`.
 
+An extracted integrator runs on the project's reduction of the command's R+C netlist (`src/tulka/netlist/reduce.py`, `make reduced`): wire nodes and bulk-only pieces removed by the star-mesh transformation, resistors dropped where two others bridge them within 1/30 of their resistance, and the fingers of each device merged with `mult` and `m`, joined only where their pieces lie within 0.05 mV of each other. The reduction prints each net's worst terminal, as the move of its voltage with the schematic's DC terminal currents at tt (`benches/terminal_currents.py`), and refuses a netlist over 0.1 mV. The runners see a flat integrator and run it cold under KLU (the default solver for noise) with the harness's nodesets alone, read its operating point against the windows of `benches/windows.json` and void a run outside them, and sweep only the decades that the figures read (`doc/integrator.rst`, Section 10). `signoff/frontend.toml` does not judge the extracted integrator yet.
+
 ## Layout
 
 | Path | Contents |
@@ -127,7 +133,7 @@ A block is a `Composed` dataclass (`src/tulka/blocks/compose.py`) that names its
 | `src/tulka/decks.py` | runs the integrator's benches outside sign-off, for the tests |
 | `sizing/` | the ngspice sweep deck, the network's sizing decks and the design choices |
 | `src/tulka/cells.py`, `src/tulka/build.py` | signed-off cells and the view builder |
-| `benches/` | ngspice testbenches; `harness.sp` is shared by the integrator's decks, `run_deck.py` runs them, `loop_probe.py` breaks the loops, `supply_drop.py` reads the supply drops of an extracted block |
+| `benches/` | ngspice testbenches; `harness.sp` is shared by the integrator's decks, `run_deck.py` runs them, `loop_probe.py` breaks the loops, `supply_drop.py` reads the supply drops of an extracted block, `terminal_currents.py` gives the reduction the schematic's DC terminal currents, `extracted_bench.py` runs decks on a given extracted netlist, `windows.py` and `short_forms.py` write the windows and the short forms' comparison |
 | `lef/` | committed LEF of the primitives and drawn blocks, written by `make lef` |
 | `signoff/` | configurations, locked limits and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds their own inputs and `tests/faults/` the planted faults |
