@@ -277,6 +277,14 @@ def test_missing_window_file_fails(tmp_path):
         run_deck.windows(tmp_path / "windows.json")
 
 
+def changed_windows(folder, change):
+    """A copy of the test window file with one change."""
+    data = json.loads(case("windows.json"))
+    change(data)
+    (folder / "windows.json").write_text(json.dumps(data))
+    return folder / "windows.json"
+
+
 @pytest.mark.parametrize("change", [
     lambda data: data["nets"].pop("yn"),
     lambda data: data["nets"].__setitem__("xp", [0.4]),
@@ -286,11 +294,8 @@ def test_missing_window_file_fails(tmp_path):
     lambda data: data.pop("nets"),
 ])
 def test_garbled_window_file_fails(tmp_path, change):
-    data = json.loads(case("windows.json"))
-    change(data)
-    (tmp_path / "windows.json").write_text(json.dumps(data))
     with pytest.raises(run_deck.BenchError, match="windows.json"):
-        run_deck.windows(tmp_path / "windows.json")
+        run_deck.windows(changed_windows(tmp_path, change))
 
 
 def test_window_file_not_json_fails(tmp_path):
@@ -398,11 +403,8 @@ def test_long_forms_stay_on_the_schematic():
     lambda data: data["crossings_hz"].__setitem__("ugbw", "wide"),
 ])
 def test_garbled_crossings_fail(tmp_path, change):
-    data = json.loads(case("windows.json"))
-    change(data)
-    (tmp_path / "windows.json").write_text(json.dumps(data))
     with pytest.raises(loop_probe.ProbeError, match="windows.json"):
-        loop_probe.short_sweeps(tmp_path / "windows.json")
+        loop_probe.short_sweeps(changed_windows(tmp_path, change))
 
 
 def margins(edges: dict[str, float]) -> dict[str, float]:
