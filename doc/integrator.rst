@@ -1336,3 +1336,91 @@ and a garbled reading and window file, and a copy of the flattened schematic
 whose OTA tail gate is tied to vss: the ``op`` and ``dcgain`` runs of that
 copy exit with "operating point 1 is outside its window: outcm = 0.435962 V",
 print no figure and try no second aid.
+
+10.4 Bench cost
+---------------
+
+Table 20 gives the cost of each integrator bench run once on the reduced
+integrator (``make reduced``, 583 instances) as the sign-off runs it:
+``signoff sim build/reduced_integrator.toml BENCH --corner C --at vdd=V --at
+temp=T --samples 0 -j 1``, runs of 2026-12-22 on a machine busy with up to
+eleven other ngspice runs. The time is the user time of the whole command,
+reading and every convergence aid included. The sign-off column counts the
+runs of ``signoff run signoff/frontend.toml`` for each bench (45 corner
+points, 40 samples, five ``dac_tran`` corners), and the faults add 45
+``dcgain`` runs (``booster_min_width``) and 45 ``dac`` runs
+(``rd_finger_removed_mismatch``, pending). A bench that did not finish at tt
+within the command's time-out of 30 minutes was not run at the other
+points.
+
+.. list-table:: Table 20. Extracted runs on the reduced integrator
+   :header-rows: 1
+   :widths: 14 12 24 24 26
+
+   * - Bench
+     - Runs
+     - tt, 27 C, 1.4 V
+     - Other points
+     - Note
+   * - ``op``
+     - 40
+     - 79 s
+     - 345 s at ss, -40 C, 1.3 V
+     - ss: first aid ended in the transient op
+   * - ``noise``
+     - 45
+     - 368 s
+     - 46 s at ss, -40 C, 1.3 V; 289 s at ff, 125 C, 1.5 V
+     - default solver
+   * - ``dac``
+     - 85 + 45
+     - over 30 min
+     - not run
+     - aids 0 and 1 each ended in the transient op (1,455 s)
+   * - ``loop``
+     - 45
+     - over 30 min
+     - not run
+     - first operating point unfinished
+   * - ``supply``
+     - 45
+     - over 30 min
+     - not run
+     - first operating point unfinished
+   * - ``dcgain``
+     - 45 + 45
+     - over 30 min
+     - not run
+     - first operating point unfinished
+   * - ``dac_tran``
+     - 5
+     - @DACTRAN@
+     - not run
+     -
+
+The projection is far over the budget. ``op`` and ``noise`` alone come to
+about 53 and 35 to 280 core-minutes, and the 310 runs of ``dac``, ``loop``,
+``supply`` and ``dcgain`` (faults included) would each be cut off by the
+command's time-out, at least 9,300 core-minutes and a failed row at every
+point, against the 30 core-minutes that the plan's Table 11 gives the
+extracted front end (150 for the whole CI run) and the 480 core-minutes of
+the 60-minute gate on 8 cores.
+
+Nearly all of it goes into cold operating points. One takes ngspice from 5 s
+to more than 30 minutes on the reduced integrator, depending on little more
+than the order of its nodes: three reductions of the same layout (ρ = 30 and
+100, one with the pieces named differently) took 5 s, 88 s and a transient
+op at tt. Each ``reset`` solves it again, three times in ``op``, four in
+``dac`` and eleven in ``loop``, and an operating point that ends in the
+transient op costs a whole aid. The reading itself is small (2.2 s a
+``reset``). A start from the schematic's own solution does pay on these
+netlists, against the plan's finding C2, which was measured on a netlist
+whose cold operating point took 4.2 s. With every piece of a net preset to
+that net's voltage in the schematic's zero state at tt (792 nodes, none that
+only sources touch), the zero state converged in 3.4 s on the reduction that
+took 88 s cold, in 9.3 s on the ρ = 100 reduction whose every homotopy had
+failed, and in 185 s on the command's full netlist, which took 1,377 s cold
+(one-off runs of 2026-12-22, not part of the runners). The runners keep the
+harness's nodesets alone, as specified, so the extracted sign-off stays off
+until its operating points are started from such a solution or converge
+cold within seconds.
