@@ -1365,7 +1365,7 @@ points.
    * - ``op``
      - 40
      - 79 s
-     - 345 s at ss, -40 C, 1.3 V
+     - 345 s at ss, -40 C, 1.3 V; over 30 min at ff, 125 C, 1.5 V
      - ss: first aid ended in the transient op
    * - ``noise``
      - 45
@@ -1394,14 +1394,14 @@ points.
      - first operating point unfinished
    * - ``dac_tran``
      - 5
-     - @DACTRAN@
+     - over 30 min
      - not run
-     -
+     - first operating point or transient unfinished
 
 The projection is far over the budget. ``op`` and ``noise`` alone come to
-about 53 and 35 to 280 core-minutes, and the 310 runs of ``dac``, ``loop``,
-``supply`` and ``dcgain`` (faults included) would each be cut off by the
-command's time-out, at least 9,300 core-minutes and a failed row at every
+about 53 to 230 and 35 to 280 core-minutes where they finish, and the 315 runs of ``dac``, ``loop``,
+``supply``, ``dcgain`` and ``dac_tran`` (faults included) would each be cut off by the
+command's time-out, at least 9,450 core-minutes and a failed row at every
 point, against the 30 core-minutes that the plan's Table 11 gives the
 extracted front end (150 for the whole CI run) and the 480 core-minutes of
 the 60-minute gate on 8 cores.

@@ -1025,7 +1025,12 @@ the start, about 2 minutes on this netlist, because the first operating
 point's node voltages as nodesets did not converge (Section 4).
 
 Table 6 and the runs of this section predate the supply straps of
-Section 8, on whose layout the OTA bench has not been run again.
+Section 8. On the strapped layout (commit 2bfdfe4) the bench was run again at
+tt and at ff with low R and C, 125 C and 1.3 V, on the command's netlist and
+on its reduction (``doc/integrator.rst``, Table 18): the UGB reads 111.6 and
+76.4 MHz, the 1 kHz gain 84.0 and 70.5 dB, the differential phase margin
+78.5 and 87.4 degrees, and the full netlist took 6,184 and 4,646 s of CPU
+against 204 and 201 s for the reduced one.
 
 8 Supply straps
 ===============
