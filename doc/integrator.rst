@@ -1398,19 +1398,21 @@ points.
      - not run
      - first operating point or transient unfinished
 
-The projection is far over the budget. ``op`` and ``noise`` alone come to
-about 53 to 230 and 35 to 280 core-minutes where they finish, and the 315 runs of ``dac``, ``loop``,
-``supply``, ``dcgain`` and ``dac_tran`` (faults included) would each be cut off by the
-command's time-out, at least 9,450 core-minutes and a failed row at every
-point, against the 30 core-minutes that the plan's Table 11 gives the
+The projection is far over the budget. Where they finish, ``op`` and
+``noise`` alone come to about 53 to 230 and 35 to 280 core-minutes. The 315
+runs of ``dac``, ``loop``, ``supply``, ``dcgain`` and ``dac_tran`` (faults
+included) would each be cut off by the command's time-out, at least 9,450
+core-minutes and a failed row at every point, against the 30 core-minutes that the plan's Table 11 gives the
 extracted front end (150 for the whole CI run) and the 480 core-minutes of
 the 60-minute gate on 8 cores.
 
 Nearly all of it goes into cold operating points. One takes ngspice from 5 s
 to more than 30 minutes on the reduced integrator, depending on little more
-than the order of its nodes: three reductions of the same layout (ρ = 30 and
-100, one with the pieces named differently) took 5 s, 88 s and a transient
-op at tt. Each ``reset`` solves it again, three times in ``op``, four in
+than the order of its nodes. With the DC iteration limit of 1,000, the zero
+state at tt took 5 s on the ρ = 30 reduction of ``build/full``, 88 s on the
+ρ = 30 reduction of a second extraction of the same layout (the same circuit
+with its pieces numbered differently), and ended in the transient op on the
+ρ = 100 reduction. Each ``reset`` solves it again, three times in ``op``, four in
 ``dac`` and eleven in ``loop``, and an operating point that ends in the
 transient op costs a whole aid. The reading itself is small (2.2 s a
 ``reset``). A start from the schematic's own solution does pay on these

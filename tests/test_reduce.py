@@ -246,3 +246,18 @@ def test_joined_pieces_keep_the_labelled_name_that_benches_read():
     flows = {"xm1": [1e-6, 0, -1e-6, 0], "xm2": [1e-6, 0, -1e-6, 0]}
     result = reduction.reduce(labelled, currents(labelled, flows), rho=1e9)
     assert [(device.name, device.count, device.nodes[0]) for device in result.circuit.devices] == [("xm1", 2, "out")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_unit_on_unnamed_nets_takes_the_larger_current_in_either_order(order):
+    def unit(name, first, second, amperes):
+        return {"name": name, "model": "sky130_fd_pr__res_xhigh_po", "w": 0.69, "l": 7.72,
+                "nets": [first, second, "vss"], "currents": {"zero": [amperes, -amperes, 0]}}
+
+    units = [unit("xr1", "a", "xr_r0_1", 1e-6), unit("xr2", "xr_r0_1", "xr_r0_2", 2e-6),
+             unit("xr3", "xr_r0_2", "xr_r0_3", 3e-6), unit("xr4", "xr_r0_3", "b", 4e-6)]
+    found, _ = reduction.match_currents(circuit("string"), {"states": ["zero"], "devices": units[::order]})
+
+    # the end units match by their named ends, the inner two take the larger of xr2 and xr3
+    assert found["x1"] == [[1e-6, -1e-6, 0.0]] and found["x4"] == [[4e-6, -4e-6, 0.0]]
+    assert found["x2"] == [[3e-6, -3e-6, 0.0]] and found["x3"] == [[3e-6, -3e-6, 0.0]]
