@@ -261,3 +261,9 @@ def test_a_unit_on_unnamed_nets_takes_the_larger_current_in_either_order(order):
     # the end units match by their named ends, the inner two take the larger of xr2 and xr3
     assert found["x1"] == [[1e-6, -1e-6, 0.0]] and found["x4"] == [[4e-6, -4e-6, 0.0]]
     assert found["x2"] == [[3e-6, -3e-6, 0.0]] and found["x3"] == [[3e-6, -3e-6, 0.0]]
+
+
+def test_a_device_without_a_current_fails():
+    chain = circuit("chain")
+    with pytest.raises(reduction.ReductionError, match="no DC current for 1 devices, x1"):
+        reduction.reduce(chain, {})

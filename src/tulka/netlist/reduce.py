@@ -435,11 +435,10 @@ def _clusters(fingers: list[Device], level: dict[str, tuple[float, ...]], span: 
     return clusters
 
 
-def terminal_currents(circuit: Circuit, currents: dict[str, list[list[float]]]) -> dict[str, list[list[float]]]:
+def _every_current(circuit: Circuit, currents: dict[str, list[list[float]]]) -> None:
     missing = [device.name for device in circuit.devices if device.name not in currents]
     if missing:
         raise ReductionError(f"no DC current for {len(missing)} devices, {', '.join(missing[:5])}")
-    return currents
 
 
 def reduce(circuit: Circuit, currents: dict[str, list[list[float]]], rho: float = RHO, degree: int = DEGREE,
@@ -448,7 +447,7 @@ def reduce(circuit: Circuit, currents: dict[str, list[list[float]]], rho: float 
 
     currents gives, for every device, the DC current into each terminal in every state (A), as
     currents[name][state][terminal]."""
-    terminal_currents(circuit, currents)
+    _every_current(circuit, currents)
     net_of = nets(circuit)
     piece_of = pieces_of(circuit)
     reference = references(circuit, piece_of)
