@@ -13,7 +13,9 @@ with its convergence aids in turn, but without the operating-point windows:
 this bench compares netlists, and at ff, 125 C and 1.3 V the schematic's own
 zero state lies outside the summing-node window. Every run has its own
 folder and one ngspice thread, and its user time, reading included, is
-reported with its figures.
+reported with its figures. With --seed every piece of every inner net starts
+at that net's voltage in the flattened schematic's zero state at the same
+corner, which the sign-off's runners do not do.
 """
 
 import argparse
@@ -26,21 +28,72 @@ from concurrent.futures import ProcessPoolExecutor
 
 from tulka.decks import Corner, bench_module
 from tulka.decks import prepare as prepare_files
+from tulka.netlist import reduce as reduction
+from tulka.netlist import surgery
 
 run_deck = bench_module("run_deck")
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
+SCHEMATIC = ROOT / "build" / "spice" / "integrator_drawn.spice"
+ZERO_STATE = """* zero state of the flattened schematic
+.include $ROOT/benches/harness.sp
+vup up 0 0
+vdn dn 0 0
+vrz rz 0 {vdd}
+xdut vinp vinn voutp voutn vrefp vrefn vocm up dn rz ibias vdd vss integrator
+.control
+set noaskquit
+op
+wrnodev zero.ic
+.endc
+.end
+"""
+
+
 class BenchError(Exception):
     pass
 
 
+# ------------------------------------------------------------------------------
+# Start from the schematic
+# ------------------------------------------------------------------------------
+
+def schematic_voltages(corner: Corner, folder: pathlib.Path) -> dict[str, float]:
+    """Each inner net's voltage in the flattened schematic's zero state at the corner, by the extraction's
+    name of the net (x1/n as x1_n)."""
+    flat = surgery.flatten(surgery.parse(SCHEMATIC.read_text()), "integrator")
+    header, cells = prepare_files(flat.spice("integrator"), folder, corner)
+    output = run_deck.ngspice(run_deck.compose(ZERO_STATE, header, cells), folder, "zero")
+    found = run_deck.errors(output)
+    if found:
+        raise BenchError(f"the schematic's zero state at {corner.name}: {found[0]}")
+    nodes = run_deck.drops.read_nodes(folder / "zero.ic")
+    return {name[len("xdut."):].replace(".", "_"): value for name, value in nodes.items() if name.startswith("xdut.")}
+
+
+def seeded(netlist: str, voltages: dict[str, float]) -> list[str]:
+    """A nodeset on every piece of every inner net at that net's schematic voltage. Ports, and so every node
+    that only the harness's sources touch, get none."""
+    circuit = reduction.read(netlist, "integrator")
+    net_of = reduction.nets(circuit)
+    lines = [f".nodeset v(xdut.{node})={voltages[net]!r}" for node, net in sorted(net_of.items())
+             if net in voltages and net not in circuit.ports]
+    if not lines:
+        raise BenchError("no piece of the netlist is on a net of the schematic")
+    return lines
+
+
 def one(job: tuple) -> tuple[str, dict[str, float]]:
-    bench, netlist, corner, folder = job
+    bench, netlist, corner, folder, seed = job
     folder.mkdir(parents=True, exist_ok=True)
-    header, cells = prepare_files(netlist.read_text(), folder, corner)
+    text = netlist.read_text()
+    header, cells = prepare_files(text, folder, corner)
     deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    if seed:
+        starts = seeded(text, schematic_voltages(corner, folder / "schematic"))
+        deck = deck.replace("\n.control\n", "\n" + "\n".join(starts) + "\n.control\n", 1)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.monotonic()
     seen = []
@@ -78,10 +131,12 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--corner", nargs=4, action="append", metavar=("PROCESS", "RESCAP", "TEMP", "VDD"))
     parser.add_argument("--out", type=pathlib.Path, required=True)
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--seed", action="store_true", help="start every operating point from the flattened "
+                        "schematic's zero state at the same corner")
     args = parser.parse_args(argv)
     corners = [Corner(process, rescap, float(temp), float(vdd))
                for process, rescap, temp, vdd in (args.corner or [("tt", "typical", 27, 1.4)])]
-    jobs = [(bench, args.netlist.resolve(), corner, (args.out / bench / corner.name).resolve())
+    jobs = [(bench, args.netlist.resolve(), corner, (args.out / bench / corner.name).resolve(), args.seed)
             for bench in args.bench for corner in corners]
     failed = []
     with ProcessPoolExecutor(max_workers=max(1, min(args.workers, len(jobs)))) as pool:
@@ -89,7 +144,7 @@ def main(argv: list[str] | None = None) -> int:
         for future in futures:
             try:
                 name, values = future.result()
-            except (BenchError, OSError) as error:
+            except (BenchError, OSError, reduction.ReductionError, surgery.SurgeryError) as error:
                 failed.append(str(error))
                 continue
             for figure, value in values.items():

@@ -267,3 +267,16 @@ def test_a_device_without_a_current_fails():
     chain = circuit("chain")
     with pytest.raises(reduction.ReductionError, match="no DC current for 1 devices, x1"):
         reduction.reduce(chain, {})
+
+
+@pytest.mark.parametrize("text, value", [("10", 10.0), ("1.5k", 1500.0), ("2meg", 2e6), ("1e3", 1000.0),
+                                         ("4.7f", 4.7e-15)])
+def test_values_with_a_scale_are_read(text, value):
+    element = reduction.surgery.Element(1, "r1", ["a", "b"], [text])
+    assert reduction._number(element) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["ten", "1.5kohm", "1..5", "-3", "0"])
+def test_values_that_are_no_positive_number_fail(text):
+    with pytest.raises(reduction.ReductionError):
+        reduction._number(reduction.surgery.Element(1, "r1", ["a", "b"], [text]))

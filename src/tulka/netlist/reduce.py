@@ -96,10 +96,15 @@ class Circuit:
         return dict(counts)
 
 
+SCALE  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
+
+
 def _number(element: surgery.Element) -> float:
     try:
-        value = float(element.rest[0])
-    except (IndexError, ValueError):
+        match = NUMBER.match(element.rest[0])
+        value = float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+    except (IndexError, AttributeError, ValueError):
         raise ReductionError(f"line {element.number}: {element.name} has no value that is read: "
                              f"{element.line()}") from None
     if not math.isfinite(value) or value <= 0:
