@@ -1109,7 +1109,8 @@ on vrefp the level current, within 0.01 % (``tests/test_terminal_currents.py``).
 10.1 Netlist sizes
 ------------------
 
-Table 16 gives each netlist after each step, from the reduction of
+Table 16 gives the nodes, resistors and instances of each netlist after each
+step and the time ngspice takes to read the integrator, from the reduction of
 2026-12-22 of the extraction of commit 2bfdfe4's layout with ρ = 30 and a
 degree limit of 20 (``build/full`` in that run, the netlists of Section
 10.2). ``signoff extract`` numbers the pieces of a net differently from run
@@ -1152,6 +1153,10 @@ an instance or a few dozen resistors.
      - yn, 0.085 mV
      - n1, 0.029 mV
      - yn, 0.080 mV
+   * - ngspice's reading, extracted and reduced
+     - not measured
+     - not measured
+     - 7.5 s, 2.2 s
 
 The integrator's 584 instances are 356 transistors, 152 resistor units and
 76 MiM units. Reading the integrator with the harness and no analysis took
@@ -1209,7 +1214,23 @@ reduction, each at tt, 27 C and 1.4 V and at ff with low R and C, 125 C and
 --cold``, the default solver because of its noise analysis) on
 ``build/full/ota.spice`` and on its reduction, runs of 2026-12-22. The full
 runs took 6,184 and 4,646 s of CPU time, the reduced ones 204 and 201 s.
-The tolerances are those of the reduction's second simulation.
+The integrator rows are the ``op`` and ``dac`` decks run by
+``benches/extracted_bench.py`` on ``build/full/integrator.spice`` and on its
+reduction, each pair of figures from a cold start and from a start at the
+flattened schematic's zero state (``--seed``), runs of 2026-12-22. The full
+netlist's ``op`` at tt took 1,377 s cold and 973 s seeded, the reduced one 148
+and 15 s. The full netlist's ``op`` at ff and its ``dac`` at both points did not
+finish cold (stopped after 31 to 120 CPU-minutes in their first convergence
+aid) and had not finished seeded when this table was written. The tolerances are those of the reduction's second simulation.
+
+Every finished figure is within its tolerance but the offset of the seeded
+pair, 0.059 mV apart against 0.05 mV. The offset is not a reading of the
+reduction alone: the two starts of the full netlist, which reach the same
+supply current within 0.002 %, read offsets 0.099 mV apart, while the two
+starts of the reduced one agree within 0.2 uV. The servo leaves the offset
+to the last Newton step, so at ngspice's default tolerances the full
+netlist's offset is known to about 0.1 mV, twice the tolerance, and the
+comparison does not decide it.
 
 .. list-table:: Table 18. Full against reduced extraction
    :header-rows: 1
@@ -1263,6 +1284,30 @@ The tolerances are those of the reduction's second simulation.
      - 63.581
      - 64.813
      - 64.802
+   * - integrator supply current, zero state (uA)
+     - 0.2 %
+     - 229.149, 229.153
+     - 229.135, 229.135
+     - not finished
+     - 242.413, 242.413
+   * - integrator offset (mV)
+     - 0.05 mV
+     - 0.0720, -0.0271
+     - 0.0318, 0.0320
+     - not finished
+     - 0.0460, 0.0451
+   * - integrator output common mode (V)
+     -
+     - 0.79405, 0.79404
+     - 0.79408, 0.79408
+     - not finished
+     - 0.79896, 0.79899
+   * - DAC mismatch (%)
+     - 0.005 %
+     - not finished
+     - -0.0478, -0.0478
+     - not finished
+     - -0.0561, -0.0561
 
 10.3 Extracted runs
 -------------------
