@@ -484,4 +484,9 @@ The three smallest blocks of the OTA, ``booster_n``, ``booster_p`` and
 lvs, pex (R+C) and lef in ``signoff run signoff/frontend.toml``
 (``doc/ota.rst``, Section 6). The booster fault is planted in their
 generators and caught by the ``dc_gain`` row on the schematic. ``ota_core``,
-``ota``, ``network`` and ``integrator`` are not drawn yet.
+``ota`` and ``network`` are drawn and signed off the same way
+(``doc/ota.rst``, ``doc/integrator.rst`` Section 7). ``integrator`` is drawn
+and passes drc, lvs, pex and lef on a trial configuration outside CI
+(``doc/integrator.rst``, Section 8), and its benches run on the reduction of
+its extraction outside CI (Section 10 there); ``signoff/frontend.toml`` does
+not give it its layout yet (``cells:integrator``).
