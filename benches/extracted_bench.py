@@ -96,29 +96,13 @@ def one(job: tuple) -> tuple[str, dict[str, float]]:
         deck = deck.replace("\n.control\n", "\n" + "\n".join(starts) + "\n.control\n", 1)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.monotonic()
-    seen = []
-    for number, aid in enumerate(run_deck.AIDS):
-        name = f"{bench}_{number}"
-        try:
-            output = run_deck.ngspice(run_deck.compose(deck, header, cells, aid, extracted=True), folder, name)
-        except run_deck.ExitError as error:
-            seen.append(f"aid {number}: {error}")
-            continue
-        except run_deck.BenchError as error:
-            raise BenchError(f"{bench} {corner.name}: {error}") from None
-        found, body_errors = run_deck.extracted_errors(output)
-        if found:
-            seen.append(f"aid {number}: {found[0]}")
-            continue
-        break
-    else:
-        raise BenchError(f"{bench} {corner.name}: every aid left an error: {'; '.join(seen)}")
+    try:
+        values = run_deck.simulate(deck, header, cells, folder, name=bench, extracted=True, watch=False)
+    except run_deck.BenchError as error:
+        raise BenchError(f"{bench} {corner.name}: {error}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    values = run_deck.figures(output)
-    if not values:
-        raise BenchError(f"{bench} {corner.name}: the deck printed no figure; see {folder / (name + '.log')}")
-    values["op_aid"] = number
-    values["body_errors"] = body_errors
+    if not set(values) - {"op_aid", "body_errors"}:
+        raise BenchError(f"{bench} {corner.name}: the deck printed no figure; see {folder}")
     values["user_s"] = after.ru_utime - before.ru_utime
     values["wall_s"] = time.monotonic() - started
     return f"{bench} {corner.name}", values

@@ -71,8 +71,8 @@ NOT_READ = "not read"
 # across a res_xhigh_po unit, whose body resistance then turns negative, and
 # with enable_noisy_r ngspice reports the root of it as an error and goes on to
 # the same solution. These are counted; every other error fails the corner.
-SQRT = re.compile(r"^error: \S+ out of range for sqrt$", re.I)
-BODY = re.compile(r"^in line b\.\S+\.brbody\w*$", re.I)
+SQRT = run_deck.SQRT
+BODY = run_deck.BODY
 
 # process corners with the resistor and capacitor corners that the front end pairs with them
 RESCAP = {"tt": "typical", "ss": "high", "ff": "low", "sf": "typical", "fs": "typical"}

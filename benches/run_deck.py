@@ -388,13 +388,15 @@ def ngspice(text: str, folder: pathlib.Path, name: str) -> str:
 
 def simulate(deck: str, header: pathlib.Path, netlist: pathlib.Path, folder: pathlib.Path,
              expect: tuple[str, ...] = (), name: str = "run", warm: re.Pattern | None = None,
-             extracted: bool = False, probes: dict[str, str] = LABELLED) -> dict[str, float]:
+             extracted: bool = False, probes: dict[str, str] = LABELLED, watch: bool = True) -> dict[str, float]:
     """Runs a deck with each aid in turn until a run reports no error; returns its figures. With warm,
     the nodes it matches are preset from the deck's first operating point. An extracted run is cold and
-    reads probes at each operating point against the windows."""
-    if extracted:
-        if warm:
-            raise BenchError("an extracted run is not started warm")
+    reads probes at each operating point against the windows, unless watch is off (a comparison of
+    netlists outside sign-off)."""
+    watch = extracted and watch
+    if extracted and warm:
+        raise BenchError("an extracted run is not started warm")
+    if watch:
         limits = windows()
         deck, points = watched(deck, probes)
     seen = []
@@ -420,7 +422,7 @@ def simulate(deck: str, header: pathlib.Path, netlist: pathlib.Path, folder: pat
         if found:
             seen.append(f"aid {number}: {found[0]}")
             continue
-        if extracted:
+        if watch:
             check(output, points, limits)
         values = {figure: value for figure, value in figures(output).items() if not figure.startswith("window_")}
         missing = [figure for figure in expect if figure not in values]
