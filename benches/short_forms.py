@@ -56,17 +56,20 @@ class CompareError(Exception):
     pass
 
 
-def raised_rd(netlist: str) -> str:
-    """A copy whose p-side Rd has 1 % more in series at n1."""
+def sized_at_tt() -> dict[str, str]:
+    """The network's sizing row at tt, 27 C and 1.4 V."""
     with (ROOT / "build" / "sizing" / "network.csv").open() as stream:
-        row = next((row for row in csv.DictReader(stream)
-                    if row["corner"] == "tt" and float(row["temp"]) == 27 and float(row["vdd"]) == 1.4), None)
-    if row is None:
-        raise CompareError("network.csv has no tt point at 27 C and 1.4 V")
+        for row in csv.DictReader(stream):
+            if row["corner"] == "tt" and float(row["temp"]) == 27 and float(row["vdd"]) == 1.4:
+                return row
+    raise CompareError("network.csv has no tt point at 27 C and 1.4 V")
+
+
+def raised_rd(netlist: str, ohms: float) -> str:
+    """A copy whose p-side Rd has ohms more in series at n1."""
     line = "Xrd n1 vxp n2 vxn vss resistor_array"
     if netlist.count(line) != 1:
         raise CompareError(f"the schematic holds '{line}' {netlist.count(line)} times, not once")
-    ohms = 0.01 * float(row["rd_ohm"])
     return netlist.replace(line, f"Xrd n1_raised vxp n2 vxn vss resistor_array\nRraised n1 n1_raised {ohms:.6g}")
 
 
@@ -143,7 +146,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if run_deck.extracted(schematic):
             raise CompareError(f"{args.netlist} is flat; the long forms run on the schematic")
-        raised = raised_rd(schematic)
+        raised = raised_rd(schematic, 0.01 * float(sized_at_tt()["rd_ohm"]))
         items = []
         for bench in FIGURES:
             netlist = raised if bench in RAISED else schematic

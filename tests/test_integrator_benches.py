@@ -18,17 +18,14 @@ from tulka.sizing.design import load as load_design
 run_deck = bench_module("run_deck")
 loop_probe = bench_module("loop_probe")
 
+short_forms = bench_module("short_forms")
 NETLIST = ROOT / "build" / "spice" / "integrator.spice"
 BOLTZMANN = 1.380649e-23
 TT = Corner("tt", "typical", 27.0, 1.4)
 
 
 def sized_at_tt() -> dict[str, str]:
-    with (ROOT / "build" / "sizing" / "network.csv").open() as stream:
-        for row in csv.DictReader(stream):
-            if row["corner"] == "tt" and float(row["temp"]) == 27 and float(row["vdd"]) == 1.4:
-                return row
-    raise AssertionError("network.csv has no tt point at 27 C and 1.4 V")
+    return short_forms.sized_at_tt()
 
 
 def rd_at_tt() -> float:
@@ -41,13 +38,6 @@ def offset(netlist: str, millivolts: float) -> str:
     assert netlist.count(line) == 1
     return netlist.replace(line, f"Xota vxp_off vxn voutp voutn vocm cmfb_ctl xp xn yp yn ibias vdd vss ota\n"
                                  f"Vplanted vxp_off vxp {millivolts:g}m")
-
-
-def raised_rd(netlist: str, ohms: float) -> str:
-    """A copy whose p-side Rd has ohms more in series at n1."""
-    line = "Xrd n1 vxp n2 vxn vss resistor_array"
-    assert netlist.count(line) == 1
-    return netlist.replace(line, f"Xrd n1_raised vxp n2 vxn vss resistor_array\nRraised n1 n1_raised {ohms:.6g}")
 
 
 def bench(name: str):
@@ -78,7 +68,7 @@ def readings(folders) -> dict[str, dict[str, float]]:
     netlist = NETLIST.read_text()
     rd = rd_at_tt()
     dac, op = bench("dac"), bench("op")
-    raised = raised_rd(netlist, 0.01 * rd)
+    raised = short_forms.raised_rd(netlist, 0.01 * rd)
     # one Rd raised by 1 % and 5 mV at the OTA's input, so that the mismatch,
     # the levels and the zero state's current all read well away from zero
     both = offset(raised, 5)
