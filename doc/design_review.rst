@@ -477,7 +477,8 @@ of ``signoff run signoff/frontend.toml`` that its Section 4 gives, every
 binding row's schematic item passes at all 45 corner points, and
 ``dac_mismatch`` reads 0.317 % at 3 sigma of 40 samples. The stretch row
 ``offset`` reads 11.8 mV at 3 sigma against its 5 mV. The binding rows stay
-open until the integrator is laid out and extracted.
+open until the sign-off judges them on the extracted integrator, which
+misses ``ugbw`` at 125 C (``doc/ota.rst``, Section 7).
 
 The three smallest blocks of the OTA, ``booster_n``, ``booster_p`` and
 ``cmfb``, are drawn from the primitives with the sized devices and pass drc,

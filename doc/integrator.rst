@@ -172,7 +172,10 @@ is found by its exact name only, so a label that names an inner net by its
 last component alone is missing. The differential and
 common-mode probes inject in the same two runs, because the symmetric
 schematic keeps the two modes apart; each booster probe has two runs of its
-own.
+own. ``ugbw_mhz`` is (voutp - voutn) / (g_vxp - g_vxn) of the voltage
+injection run, read with the differential input source of the harness still
+driving and with the input pair's capacitance behind the probe, off the
+summing nodes, so it lies above the UGB loaded by the integrator.
 
 All benches run through ``benches/run_deck.py``, which gives ngspice the
 sign-off command's header and cells and ``enable_noisy_r``. Now and then a
@@ -227,7 +230,8 @@ described above, with every matched group of the OTA rounded to its layout
 pattern (``doc/ota.rst``, Section 1). The spec check took 342 s on 8 cores,
 5 of them busy with other runs. Every binding row is met at all 45 corner points, and
 ``dac_mismatch`` over 40 fixed-seed mismatch samples at tt. The rows stay
-open in ``signoff/pending`` until the integrator is laid out and extracted.
+open in ``signoff/pending`` until the sign-off judges them on the extracted
+integrator, which misses ``ugbw`` at 125 C (``doc/ota.rst``, Section 7).
 
 .. list-table:: Table 4. Binding rows on the schematic
    :header-rows: 1
@@ -244,7 +248,9 @@ open in ``signoff/pending`` until the integrator is laid out and extracted.
    * - ``ugbw``
      - >= 60 MHz
      - 123.5 MHz
-     - ff, 125 C, 1.3 V; up to 260.8 MHz
+     - ff, 125 C, 1.3 V; up to 260.8 MHz; read with the input source
+       driving and the input pair's capacitance off the summing nodes,
+       above the UGB loaded by the integrator (Section 3)
    * - ``pm_diff``
      - >= 55 deg
      - 79.7 deg
@@ -282,7 +288,13 @@ and S3 now form one row group and the network's instances come in another
 order, so the 40 samples draw their mismatch in another order.
 
 The thinnest margins are those of the gain, 1.8 dB, and of the booster
-loops, 3.8 degrees at the yp booster. The stretch row ``offset`` is missed
+loops, 3.8 degrees at the yp booster. Every row is read with the outputs at
+vocm: the CMFB holds their common mode there, the servo leaves them a few
+tens of mV apart (Section 3), and the clocked transients start from that
+point. With the outputs held 0.2 V apart the gain falls below 66 dB at ss,
+125 C and 1.3 V (issue 33, outside the sign-off), and the output swing over
+which the row holds is not fixed yet (``study:loop_model`` in
+``signoff/pending``). The stretch row ``offset`` is missed
 on the schematic, 8.5 mV at 3 sigma of the 40 samples against 5 mV. The ``op`` bench reads the input that nulls the
 output in the zero state, where an offset at the OTA's input appears
 multiplied by (Rin + Rd) / Rd, about 2.0 (Section 5). The sizing's 4.8 mV at

@@ -984,9 +984,20 @@ the five ran at once. The booster column gives the worst of the four loops.
      - 228
      - 3530
 
-Every figure meets its row at every point. The UGB falls the most, by 37
-to 46 % (183 to 106 MHz at tt, 118 to 72 MHz at ff, 125 C, 1.3 V), so its
-margin at ff, 125 C, 1.3 V shrinks from 58 to 12 MHz. The differential
+Every figure meets its row at every point. This bench reads the UGB with
+the schematic network around the extracted OTA, as (outp - outn) over the
+probe's drive at the OTA's gates, so the input pair's capacitance hangs
+behind the probe and not on the summing nodes. The integrator extracted
+whole (``ota`` below ``network``), read with that capacitance left on the
+summing nodes, misses the UGB row at 125 C (tt, ss and ff at 1.3 V, ff at
+1.5 V; issue 33) and meets it at tt, 27 C, 1.4 V: the wiring on the summing
+nodes and outputs comes on top of that on the folding nodes traced below,
+and the input pair was sized for the schematic's load. The row stays open
+in ``signoff/pending``.
+
+Against the schematic, the UGB of Table 6 falls the most, by 37 to 46 %
+(183 to 106 MHz at tt, 118 to 72 MHz at ff, 125 C, 1.3 V), so its margin at
+ff, 125 C, 1.3 V shrinks from 58 to 12 MHz. The differential
 phase margin falls by 5 to 9 degrees, the common-mode margin rises by 4 to
 19 degrees, and the least booster margin is 59.5 degrees (yn at ss with low
 R and C, 125 C, 1.5 V) against 59.3 on the schematic. The gain at 1 kHz
