@@ -158,7 +158,7 @@ found by reading the plan; none has been simulated yet.
      - ``checks:surgery_diode``, ``frontend:spec:pm_cm*``
 
 4 Review of the first amendment
-==============================
+===============================
 
 The amendment interleaves the resistor arrays and folds them into rows, and
 gives the ``dac`` bench a three-state transient. Table 3 lists the findings
