@@ -248,9 +248,8 @@ integrator, which misses ``ugbw`` at 125 C (``doc/ota.rst``, Section 7).
    * - ``ugbw``
      - >= 60 MHz
      - 123.5 MHz
-     - ff, 125 C, 1.3 V; up to 260.8 MHz; read with the input source
-       driving and the input pair's capacitance off the summing nodes,
-       above the UGB loaded by the integrator (Section 3)
+     - ff, 125 C, 1.3 V; up to 260.8 MHz; above the UGB loaded by the
+       integrator (Section 3)
    * - ``pm_diff``
      - >= 55 deg
      - 79.7 deg
